@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design began by reviewers who had only the
+specification and the plan. A second reading of the plan added the cases
+C1 to C3. Each finding below gives the failing case, its severity, the fix
+or the reason for none, what covers it, and its state in this revision.
+"Open" means the covering bench or model is not built yet; every open item
+is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - A DC or slow input smaller than the x comparator's offset is misread
+       every clock, so dec() returns 0 and the residue integrates without
+       limit (+6 mV in, 8 mV offset: past 1.1 VR in 4 clocks).
+     - serious
+     - Every comparator is chopped by the logic's chop bit.
+     - Model residue check with 3-sigma offsets at a low tone and at
+       +-0.01 FS DC; transistor agreement point at +0.01 FS.
+     - Chopping built in the logic and the comparators. The model and the
+       agreement bench are not built yet: open.
+   * - R2
+     - OTA1 phase margin taken with the next stage as load hides the
+       lighter hold load of p4 and p1 (23 to 34 deg where 60 was planned).
+     - serious
+     - pm_deg is the least over both OTAs in three configurations.
+     - ``ota_loop`` bench, rows ota_phase_margin and cmfb_phase_margin.
+     - STATE_R2
+   * - R3
+     - The DAC select arrived after its integrate phase had begun, because
+       d_cosim's default 1 ns delay was not budgeted.
+     - serious
+     - d_cosim and both bridges set to 0.1 ns; s1 to p2 widened to 3.5 ns.
+     - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
+       (at least 0 ns at every corner); the flow's max-delay constraint.
+     - STATE_R3
+   * - R4
+     - A 1% difference between the +1 and -1 steps of integrator 1 costs
+       19 dB, because it enters unshaped.
+     - serious
+     - One CD per side, switched from vcm to refp or refn.
+     - Model block bench that measures both steps; row sndr.
+     - One CD per side is built. The model is not built yet: open.
+   * - R5
+     - One 336-clock sine run was estimated at 17.5 CPU-minutes, which
+       would break the CI budget.
+     - serious
+     - CI budget set from a measured 32-clock run at ss_hot.
+     - CPU time of each bench and of the 32-clock run in the README.
+     - STATE_R5
+   * - R6
+     - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
+       give a 1.107 VR residue peak, over the 1.10 row.
+     - serious
+     - Chopping and a 5 mV sigma design target.
+     - Model residue check (R1); row comparator_offset.
+     - STATE_R6
+   * - R7
+     - The settling window is p2 to p2e with two switches in series;
+       tau(OTA) = 2 ns leaves 0.2% instead of 0.1%.
+     - minor
+     - tau(OTA) at most 1.7 ns with the switches; gm/ID at most 10.
+     - OTA settling block bench for the model; rows match and sndr.
+     - STATE_R7
+   * - R8
+     - The power row leaves out the logic, which has no transistors in
+       ngspice.
+     - minor
+     - The datasheet adds the logic's power from the flow report.
+     - Datasheet power table.
+     - The flow is not built yet: open.
+   * - R9
+     - At power-up, forcing the latches to one state during reset makes
+       every decision -1 and pumps a1 by VR a clock.
+     - minor
+     - rst_n clears only the codes and the chop state; decisions stay live.
+     - ``startup`` bench, row startup; Icarus reset test.
+     - STATE_R9
+   * - R10
+     - In the loop-gain bench, summing and CMFB nodes reach DC only through
+       capacitors, so the operating point is wrong, and a failed measure
+       keeps an old value.
+     - minor
+     - DC paths through kit resistors or switches open in the AC analysis;
+       the bench compares its operating point with a transient and fails
+       on a missing event.
+     - ``ota_loop`` bench.
+     - STATE_R10
+   * - R11
+     - The integrator had no ibias port and ph_cm/ph_cmb were tied to no
+       phase.
+     - minor
+     - Ports added; each CMFB takes ph_cm from its own integrate phase and
+       ph_cmb from the other integrator's.
+     - Netlisting in CI: ``spice/integrator.spice`` and
+       ``spice/modulator.spice`` are simulated in every bench.
+     - Closed.
+   * - C1
+     - At 250 kHz 32 clocks are half a sine period, so every decimated
+       sample of one phase has the same magnitude. With the filter started
+       at a zero crossing, an output that averages zero passes the 1.5%
+       match limit; started at a peak, a one-clock misalignment shows
+       0.04% instead of 2.3%.
+     - serious
+     - Both sinc3 filters are evaluated at every clock after settling, so
+       all 32 decimation phases are compared.
+     - ``ishvane/measure.py``; tests in ``tests/test_measure.py`` for a
+       zero output at the zero-crossing phase and for a one-clock shift.
+     - Closed.
+   * - C2
+     - The OTA leak makes the local mean of a1 equal x - 0.5 sgn(x), a
+       square wave of 0.1% VR at 60 dB gain whose in-band harmonics cost
+       about 6 dB at a 17 kHz tone; at bin 255 the harmonics fall out of
+       band and the sndr row still passes.
+     - serious
+     - The model's FFT runs at bin 17 as well as bin 255 and reports the
+       lower SNDR; the OTA1 gain target is 70 dB over its output swing.
+     - Model sndr row (both tones).
+     - STATE_C2
+   * - C3
+     - No configuration holds the drawn first integrator to DRC, LVS and
+       the extracted phase-margin row, so a swapped capacitor or wiring
+       parasitics in the layout pass unseen.
+     - serious
+     - A configuration of kind analog for integrator 1 with DRC, LVS and
+       the phase-margin row on its extracted netlist, and the model's
+       integrator 1 parameters from that netlist.
+     - The analog configuration, once drawn.
+     - The layout is not drawn yet: open, listed as integrator1_layout.

@@ -1,0 +1,71 @@
+import os
+import sys
+
+import numpy as np
+
+from ishvane import measure, rawfile
+from ishvane.timing import (CODE_READ_INSTANT, PERIOD, PHASE_END, PHASE_START,
+                            RESET_CLOCKS, SAMPLE_INSTANT, SINE_CLOCKS, VR)
+
+SOURCES = ["vdd", "refp_source", "refn_source", "vcm_source", "vcmi_source"]
+CURRENTS = ["i(vsupply)", "i(vrefp)", "i(vrefn)", "i(vcm)", "i(vcmi)"]
+
+
+def figures(waves):
+    time = rawfile.signal(waves, "time")
+    vdd = float(np.median(rawfile.signal(waves, "v(vdd)")))
+    node = lambda name: rawfile.signal(waves, f"v({name})")
+
+    # residues at the end of every phase of the sine run
+    held = np.sort(np.concatenate([
+        measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, end) for end in PHASE_END.values()]))
+    residue1 = measure.residue_pct(time, node("xmod.a1p"), node("xmod.a1n"), held)
+    residue2 = measure.residue_pct(time, node("xmod.a2p"), node("xmod.a2n"), held)
+
+    # output code against the sampled input
+    bits = [node(f"y{index}") for index in (3, 2, 1, 0)]
+    y = measure.codes(time, bits, measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, CODE_READ_INSTANT), vdd) / 2
+    sampled = measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, SAMPLE_INSTANT)
+    x = measure.at(time, node("inp") - node("inn"), sampled) / VR
+    match = measure.match_error_pct(y, x)
+
+    # power over the sine run
+    window = (RESET_CLOCKS * PERIOD, (RESET_CLOCKS + SINE_CLOCKS) * PERIOD)
+    supplies = [(node(source), rawfile.signal(waves, current)) for source, current in zip(SOURCES, CURRENTS)]
+    power = measure.mean_power(time, window, supplies)
+
+    # decision ahead of each integrate phase
+    lead1 = measure.select_lead(
+        time, [node("xmod.t1p"), node("xmod.t1n")], vdd / 2,
+        measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, PHASE_START["p2"]),
+        PHASE_END["p2"] - PHASE_START["p2"])
+    lead2 = measure.select_lead(
+        time, [node("xmod.t2p"), node("xmod.t2n")], vdd / 2,
+        measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, PHASE_START["p4"]),
+        PHASE_END["p4"] - PHASE_START["p4"])
+
+    return {
+        "residue_pct": max(residue1, residue2),
+        "residue1_pct": residue1,
+        "residue2_pct": residue2,
+        "match_error_pct": match,
+        "power_mw": 1e3 * power,
+        "dac_select_lead_ns": 1e9 * min(lead1, lead2),
+        "code_peak": float(np.max(np.abs(2 * y))),
+    }
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sine.raw")
+    try:
+        values = figures(rawfile.read(path))
+    except (rawfile.RawFileError, measure.MeasureError) as error:
+        print(f"sine: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
