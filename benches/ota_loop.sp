@@ -1,8 +1,7 @@
-ota_loop
+Ishvane OTA loop gain in the integrate and hold configurations
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/cells/ota.spice
 .include build/cells/bias.spice
-.temp 27
 .param vdd=1.8
 
 * supplies and references

@@ -17,7 +17,7 @@ rrefp refp_source refp 50
 rrefn refn_source refn 50
 rcm vcm_source vcm 50
 rcmi vcmi_source vcmi 50
-ibias vdd ibias 20u
+ibias ibias 0 20u
 
 * input through the sense network
 vinp inp_source 0 sin({vdd/2} {amplitude} 250k)

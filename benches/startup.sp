@@ -21,7 +21,7 @@ rcm vcm_source vcm 50
 rcmi vcmi_source vcmi 50
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-bbias vdd ibias i=v(ramp)*20u
+bbias ibias 0 i=v(ramp)*20u
 
 * clock phases, scaled by the ramp and fed from 50 ohm
 vp1 p1_ideal 0 pulse(0 1 0 {edge} {edge} {12.0n-edge} {period})
@@ -60,7 +60,7 @@ rrst rst_source rst_n 50
 
 xmod inp inn refp refn vcm vcmi ibias p1 p1e p2 p2e p3 p3e p4 p4e s1 s2 rst_n y3 y2 y1 y0 vdd 0 modulator
 
-.tran 1n {96*period} uic
+.tran 1n {64*period} uic
 
 .control
 set num_threads=1

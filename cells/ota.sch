@@ -144,14 +144,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -640 0 0 {name=C2 model=cap_mim_m3_1 W=7 
 C {lab_pin.sym} 2020 -670 0 1 {name=l91 lab=outn}
 C {lab_pin.sym} 2020 -610 0 1 {name=l92 lab=vctrl}
 T {cmfb sense} 2050 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -860 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -860 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -890 0 1 {name=l93 lab=shp}
 C {lab_pin.sym} 200 -830 0 1 {name=l94 lab=shbp}
-T {refresh charge, cm settles in a few clocks} 230 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -860 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {refresh charge, equal to sense} 230 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -860 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -890 0 1 {name=l95 lab=shn}
 C {lab_pin.sym} 460 -830 0 1 {name=l96 lab=shbn}
-T {refresh charge, cm settles in a few clocks} 490 -940 0 0 0.2 0.2 {}
+T {refresh charge, equal to sense} 490 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -860 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -890 0 1 {name=l97 lab=shp}
 C {lab_pin.sym} 700 -860 0 0 {name=l98 lab=ph_cmb}
@@ -268,3 +268,7 @@ C {ipin.sym} 0 -380 0 0 {name=p7 lab=ph_cm}
 C {ipin.sym} 0 -410 0 0 {name=p8 lab=ph_cmb}
 C {iopin.sym} 0 -440 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 0 -470 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -1300 0 0 {name=C9 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -1330 0 1 {name=l201 lab=vcmref}
+C {lab_pin.sym} 1760 -1270 0 1 {name=l202 lab=vss}
+T {holds cmfb reference through refresh kicks} 1790 -1380 0 0 0.2 0.2 {}

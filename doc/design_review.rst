@@ -34,7 +34,7 @@ is listed in ``signoff/pending``.
      - serious
      - pm_deg is the least over both OTAs in three configurations.
      - ``ota_loop`` bench, rows ota_phase_margin and cmfb_phase_margin.
-     - STATE_R2
+     - Built. Least margins on the schematic: 67.9 to 70.8 deg differential and 79 to 85 deg common mode over the four corners; the extracted layout is open.
    * - R3
      - The DAC select arrived after its integrate phase had begun, because
        d_cosim's default 1 ns delay was not budgeted.
@@ -42,7 +42,7 @@ is listed in ``signoff/pending``.
      - d_cosim and both bridges set to 0.1 ns; s1 to p2 widened to 3.5 ns.
      - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
        (at least 0 ns at every corner); the flow's max-delay constraint.
-     - STATE_R3
+     - Built. 2.49 ns at tt, 2.37 ns at ss_cold, 2.24 ns at ss_hot; ff_cold had not finished in the first whole run.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
        19 dB, because it enters unshaped.
@@ -56,21 +56,21 @@ is listed in ``signoff/pending``.
      - serious
      - CI budget set from a measured 32-clock run at ss_hot.
      - CPU time of each bench and of the 32-clock run in the README.
-     - STATE_R5
+     - Measured: 144 CPU-seconds for 32 clocks at ss_hot. A whole run takes about 70 minutes on 8 cores, set by the ff_cold sine run, so the 30-minute aim is missed: open.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.
      - serious
      - Chopping and a 5 mV sigma design target.
      - Model residue check (R1); row comparator_offset.
-     - STATE_R6
+     - Offset sigma 7.2 mV over 30 samples at tt, under the 8 mV row but over the 5 mV target. The model check is not built: open.
    * - R7
      - The settling window is p2 to p2e with two switches in series;
        tau(OTA) = 2 ns leaves 0.2% instead of 0.1%.
      - minor
      - tau(OTA) at most 1.7 ns with the switches; gm/ID at most 10.
      - OTA settling block bench for the model; rows match and sndr.
-     - STATE_R7
+     - OTA1 crossover gives tau of 1.49 ns at ss_hot (an estimate from the loop gain); no settling transient or model yet: open.
    * - R8
      - The power row leaves out the logic, which has no transistors in
        ngspice.
@@ -84,7 +84,7 @@ is listed in ``signoff/pending``.
      - minor
      - rst_n clears only the codes and the chop state; decisions stay live.
      - ``startup`` bench, row startup; Icarus reset test.
-     - STATE_R9
+     - Built. 5 clocks at tt and ss_hot, 4 at ff_cold; at ss_cold a residue is still over 110% of VR when the run ends, so the row is open. The reset test is not built.
    * - R10
      - In the loop-gain bench, summing and CMFB nodes reach DC only through
        capacitors, so the operating point is wrong, and a failed measure
@@ -94,7 +94,7 @@ is listed in ``signoff/pending``.
        the bench compares its operating point with a transient and fails
        on a missing event.
      - ``ota_loop`` bench.
-     - STATE_R10
+     - Built. The bench compares its operating point with a 12-clock transient and prints no figure when a check or a measure fails.
    * - R11
      - The integrator had no ibias port and ph_cm/ph_cmb were tied to no
        phase.
@@ -125,7 +125,7 @@ is listed in ``signoff/pending``.
      - The model's FFT runs at bin 17 as well as bin 255 and reports the
        lower SNDR; the OTA1 gain target is 70 dB over its output swing.
      - Model sndr row (both tones).
-     - STATE_C2
+     - OTA1 gain is 61 dB at mid-swing and 58 dB at the swing edge at tt, 45 dB at the edge at ss_hot. The 70 dB target is missed and the model is not built: open.
    * - C3
      - No configuration holds the drawn first integrator to DRC, LVS and
        the extracted phase-margin row, so a swapped capacitor or wiring

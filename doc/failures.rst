@@ -22,3 +22,57 @@ Fix
    confirmed the integrator wiring, the logic and the bench before the
    transistor cells were connected. The stand-ins were never part of the
    repository.
+
+Bias current fed into the wrong pin direction
+---------------------------------------------
+
+Symptom
+   In the first 40-clock sine runs on transistors, integrator 1 moved by
+   about a third of the expected step, often with the wrong sign. The
+   summing nodes of OTA1 sat 80 mV apart in every hold, the CMFB reference
+   ``vcmref`` was at -0.03 V and the CMFB control node near 0.05 V.
+
+Cause
+   The bias cell takes its current out of the ``ibias`` pin (a PMOS diode),
+   but the sine and start-up benches pushed 20 uA into it. The OTAs were
+   left with almost no bias, so their gain collapsed.
+
+Fix
+   Both benches pull 20 uA out of ``ibias``. While the cause was being
+   found, the switched CMFB capacitors were made equal to the sense
+   capacitors (100 fF) so that the output common mode settles within the
+   16 reset clocks, and ``vcmref`` got a 1 pF MIM bypass so that the
+   refresh charge does not move it. Both changes were kept.
+
+Lost shift decision near full scale (open)
+------------------------------------------
+
+Symptom
+   In the whole sign-off run the residue peaks at 243% of VR at tt, 206%
+   at ss_cold and 229% at ss_hot, and the match error is 2.36%, 4.65% and
+   1.60% of full scale. Every excursion starts at one clock where t1 is 0
+   although x and the held a1 have the same clear polarity (tt clock 207:
+   x = 0.53 V, a1 = 0.46 V; ss_cold clocks 28 and 272; ss_hot clock 47).
+   With x near full scale a shift takes only VR - x off a1 a clock, so one
+   lost shift leaves a1 above VR for about ten clocks and a2 integrates the
+   excess up to 2.4 VR.
+
+Cause
+   Not yet found. In the tt case the x comparator's output did not toggle
+   at the strobe after the chop bit changed, although its input was
+   0.53 V; t2 in the same clocks shows that the a1 comparator and the logic
+   were right. A rerun of the first 210 clocks with more nodes saved, which
+   changes ngspice's time steps, did not lose the decision at clock 207.
+   That points at the simulation rather than the circuit: ngspice can take
+   a long step across the start of regeneration and settle the latch in
+   the wrong state, which was also seen in the comparator bench and is why
+   that bench limits its step after each strobe. The rerun, though not the
+   sign-off run, also showed t1p and t1n both high between the p4 edge and
+   the next strobe in several clocks, which no state of the logic can give,
+   so the d_cosim outputs may also go stale when ngspice rejects a step
+   after a logic event.
+
+Fix
+   Pending. The next step is a sine run with the step held short for 1.5 ns
+   after each strobe, then, if the lost decisions stay, a look at the
+   comparator's reset and at the d_cosim outputs at rejected steps.

@@ -49,7 +49,7 @@ def main(raw_path, png_path):
     axes[3].set_ylabel("chop")
     axes[3].set_xlabel(f"clock after clock {FIRST_CLOCK}")
 
-    figure.suptitle("sine bench, tt, schematic", fontsize=10)
+    figure.suptitle("sine bench at tt, schematic netlists", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path, dpi=80)
 
