@@ -42,7 +42,7 @@ is listed in ``signoff/pending``.
      - d_cosim and both bridges set to 0.1 ns; s1 to p2 widened to 3.5 ns.
      - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
        (at least 0 ns at every corner); the flow's max-delay constraint.
-     - Built. 2.49 ns at tt, 2.37 ns at ss_cold, 2.24 ns at ss_hot; ff_cold had not finished in the first whole run.
+     - Built. 2.49 ns at tt, 2.37 ns at ss_cold, 2.24 ns at ss_hot, 2.69 ns at ff_cold.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
        19 dB, because it enters unshaped.
@@ -56,7 +56,7 @@ is listed in ``signoff/pending``.
      - serious
      - CI budget set from a measured 32-clock run at ss_hot.
      - CPU time of each bench and of the 32-clock run in the README.
-     - Measured: 144 CPU-seconds for 32 clocks at ss_hot. A whole run takes about 70 minutes on 8 cores, set by the ff_cold sine run, so the 30-minute aim is missed: open.
+     - Measured: 144 CPU-seconds for 32 clocks at ss_hot. A whole CI run took 57.5 minutes on 8 cores, set by the ff_cold sine run, so the 30-minute aim is missed: open.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.

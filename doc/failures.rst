@@ -49,8 +49,8 @@ Lost shift decision near full scale (open)
 
 Symptom
    In the whole sign-off run the residue peaks at 243% of VR at tt, 206%
-   at ss_cold and 229% at ss_hot, and the match error is 2.36%, 4.65% and
-   1.60% of full scale. Every excursion starts at one clock where t1 is 0
+   at ss_cold, 229% at ss_hot and 307% at ff_cold, and the match error is
+   2.36%, 4.65%, 1.60% and 56.4% of full scale. Every excursion starts at one clock where t1 is 0
    although x and the held a1 have the same clear polarity (tt clock 207:
    x = 0.53 V, a1 = 0.46 V; ss_cold clocks 28 and 272; ss_hot clock 47).
    With x near full scale a shift takes only VR - x off a1 a clock, so one
@@ -73,6 +73,13 @@ Cause
    after a logic event.
 
 Fix
-   Pending. The next step is a sine run with the step held short for 1.5 ns
-   after each strobe, then, if the lost decisions stay, a look at the
-   comparator's reset and at the d_cosim outputs at rejected steps.
+   Pending. A tt sine run with the time step held short for 1.5 ns after
+   each strobe (a bench-side guard node, not committed) made things worse:
+   289% of VR and a 46.6% match error. In that run t1p and t1n are
+   both high through every integrate phase from clock 262 for 41 clocks.
+   No state of the logic gives that, so the d_cosim outputs seen by the
+   circuit can part from the state of the Verilated model. The next step is a
+   logic-only deck that forces rejected time steps around the p4 edge and
+   the strobes, to find the case in which d_cosim loses an output change,
+   and then either a netlist form that avoids it or another way of running
+   the logic inside ngspice.

@@ -40,27 +40,25 @@ All figures come from the schematic netlists (xschem leaf cells with junction
 areas and estimated wire loads, SPICE above them), simulated with ngspice 45 and
 the kit's models. No layout is drawn yet.
 
-The first whole sign-off run of this revision (`signoff run signoff/ishvane.toml`)
-gave the sine, start-up and comparator figures below; the ota_loop figures come
-from `signoff sim signoff/ishvane.toml ota_loop --corner C` at each corner,
-because that run was made before the bench stopped setting its own temperature.
-The ff_cold sine run was cut off at the bench's time limit then, which has since
-been raised.
+The figures below come from `.ci/run` on a clean clone of this revision (its
+`signoff run signoff/ishvane.toml`), except the ota_loop figures, which come from
+`signoff sim signoff/ishvane.toml ota_loop --corner C` at each corner on the same
+netlists.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| residue (peak held residue, % of VR) | ≤ 110 | 242.8 | 205.7 | 229.5 | not finished | missed |
-| match (% of full scale) | ≤ 1.5 | 2.36 | 4.65 | 1.60 | not finished | missed |
-| power (mW) | ≤ 8 at tt | 1.70 | 1.56 | 1.59 | not finished | met |
-| dac_select_lead (ns) | ≥ 0 | 2.49 | 2.37 | 2.24 | not finished | met where run |
+| residue (peak held residue, % of VR) | ≤ 110 | 242.8 | 205.7 | 229.5 | 307.2 | missed |
+| match (% of full scale) | ≤ 1.5 | 2.36 | 4.65 | 1.60 | 56.4 | missed |
+| power (mW) | ≤ 8 at tt | 1.70 | 1.56 | 1.59 | 1.81 | met |
+| dac_select_lead (ns) | ≥ 0 | 2.49 | 2.37 | 2.24 | 2.69 | met |
 | startup (clocks) | ≤ 32 | 5 | not settled | 5 | 4 | missed at ss_cold |
 | ota_phase_margin (deg) | ≥ 60 | 69.3 | 68.6 | 70.8 | 67.9 | met |
 | cmfb_phase_margin (deg) | ≥ 45 | 79.6 | 85.3 | 79.2 | 79.1 | met |
 | comparator_offset (sigma, mV, 30 samples) | ≤ 8 | 7.16 | | | | met |
 
 Power is within the plan's 2.4 mW. The residue and match rows are missed because
-a shift decision is lost about once in 300 clocks near full scale, after which
-the residues run off for tens of clocks; `doc/failures.rst` gives what is known
+shift decisions are lost (about once in 300 clocks at tt, more often at
+ff_cold), after which the residues run off for tens of clocks; `doc/failures.rst` gives what is known
 of the cause. Between such events the residues stay inside the span and the
 technique works as planned.
 
@@ -154,15 +152,15 @@ from `/usr/bin/time` around `signoff sim`:
 |---|---|
 | sine bench cut to 32 clocks, ss_hot | 144 s |
 | sine bench, 336 clocks, ss_hot (scaled from the 32-clock run) | about 25 min |
-| sine bench, 336 clocks, ff_cold | over 60 min wall on a loaded machine; cut off at the limit |
+| sine bench, 336 clocks, ff_cold | about 57 min (the longest run in CI) |
 | startup, 64 clocks, ss_hot | 401 s |
 | ota_loop, ff_cold | 95 s |
 | comparator, 30 samples at tt | 170 s in all |
-| whole `signoff run` | 13,259 CPU-seconds, 60 minutes wall with the ff_cold sine cut off |
+| whole `.ci/run` on a clean clone | 57.5 minutes wall |
 
-The sine bench's limit is set to 100 minutes so that the ff_cold run can finish;
-a whole run then takes about 70 minutes, over the 30-minute aim. This is listed
-in `signoff/pending`.
+The sine bench's limit is 100 minutes so that the ff_cold run can finish. A
+whole CI run takes 57.5 minutes, over the 30-minute aim, and this is listed in
+`signoff/pending`.
 
 ## Files
 
