@@ -5,8 +5,13 @@ The plan was reviewed before design began by reviewers who had only the
 specification and the plan. A second reading of the plan added the cases
 C1 to C3. Each finding below gives the failing case, its severity, the fix
 or the reason for none, what covers it, and its state in this revision.
-"Open" means the covering bench or model is not built yet; every open item
-is listed in ``signoff/pending``.
+"Open" means the covering bench or model is not built yet, or the row is
+missed; every open item is listed in ``signoff/pending``. Every figure in the
+State column comes from the schematic netlists. The sine, start-up and
+comparator figures are from ``.ci/run`` on a clean clone, the loop-gain figures
+from ``signoff sim signoff/ishvane.toml ota_loop --corner C`` at each corner,
+and the OTA1 DC gain from a DC sweep deck of OTA1 that was run while the cell
+was designed and is not in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +75,7 @@ is listed in ``signoff/pending``.
      - minor
      - tau(OTA) at most 1.7 ns with the switches; gm/ID at most 10.
      - OTA settling block bench for the model; rows match and sndr.
-     - OTA1 crossover gives tau of 1.49 ns at ss_hot (an estimate from the loop gain); no settling transient or model yet: open.
+     - The OTA1 integrate-configuration crossover (fc1a of the ota_loop bench) gives tau = 1/(2 pi fc) = 1.59 ns at ss_hot, an estimate; no settling transient or model yet: open.
    * - R8
      - The power row leaves out the logic, which has no transistors in
        ngspice.

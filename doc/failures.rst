@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives the symptom, the cause and the fix, in the order the failures were met.
+Each entry gives the symptom, the cause and the fix. Figures are from ngspice runs of the schematic netlists, and each
+entry names the run.
 
 Chopped comparator stand-in read the wrong polarity
 ---------------------------------------------------
@@ -83,3 +84,101 @@ Fix
    the strobes, to find the case in which d_cosim loses an output change,
    and then either a netlist form that avoids it or another way of running
    the logic inside ngspice.
+
+Comparator SR latch gave a state-dependent offset
+-------------------------------------------------
+
+Symptom
+   In the first comparator cut, with the NAND SR latch wired straight to the
+   StrongARM outputs, the trip point moved 10 to 15 mV towards the stored
+   state (comparator bench copies at tt, no mismatch).
+
+Cause
+   The NAND inputs load the two latch nodes differently depending on the
+   stored state.
+
+Fix
+   An inverter pair buffers each latch node ahead of the SR latch, the first
+   skewed to a low threshold so that the common-mode dip at the start of
+   regeneration does not set both outputs.
+
+Comparator offset set by the chopper switches
+---------------------------------------------
+
+Symptom
+   With minimum-size chopper switches the offset sigma came out near 35 mV
+   (comparator bench copies with mismatch, seeds 1 to 9, tt).
+
+Cause
+   At evaluation the tail node falls about 0.65 V and kicks both gates down
+   about 0.2 V through the input pair; the mismatch of the series switch
+   resistances turns that into a differential error.
+
+Fix
+   Larger chopper switches and a small MIM from each gate to the strobe that
+   cancels the kick. The sigma is now 7.16 mV over the 30 samples of
+   ``.ci/run`` at tt, under the 8 mV row but over the 5 mV design target, so
+   the target stays open in ``signoff/pending``.
+
+Comparator bench read a decision from a long time step
+------------------------------------------------------
+
+Symptom
+   With no mismatch the comparator bench found offsets of -14 mV.
+
+Cause
+   ngspice's step control does not see a millivolt difference at the start of
+   regeneration, and a long step there settled the latch in the wrong state.
+
+Fix
+   The bench has a bench-side node that rings for 2.5 ns after each strobe,
+   which keeps the steps short there. The same mechanism is one suspect for
+   the lost shift decisions below.
+
+Comparator bench failed on one mismatch sample
+----------------------------------------------
+
+Symptom
+   In the first 30-sample ``signoff sim`` run at tt, sample 16 printed no
+   offset: the fine ramp did not show exactly one flip.
+
+Cause
+   The fine pass starts a new transient from the operating point, and its
+   first strobe starts from another tail precharge than every later strobe,
+   so it is not typical of the latch.
+
+Fix
+   The fine pass does not read its first strobe, as the resolution pass
+   already did. All 30 samples then measure, and the row is met with
+   7.16 mV.
+
+Loop-gain bench ran at 27 C at every corner
+-------------------------------------------
+
+Symptom
+   In the first whole sign-off run the ota_loop bench gave no figure at
+   ss_cold, ss_hot and ff_cold: the deck ran at 27 C.
+
+Cause
+   The deck kept a ``.temp 27`` line from its stand-alone use, which the
+   sign-off tool does not replace.
+
+Fix
+   The line is gone; the bench meets both rows at all four corners
+   (``signoff sim`` at each corner).
+
+OTA1 gain low at the edge of the swing (open)
+---------------------------------------------
+
+Symptom
+   OTA1's DC gain is 61 dB at mid-swing at tt but 58 dB at +-0.33 V per
+   side, and 45 dB at the swing edge at ss_hot (DC sweep deck of OTA1 in a
+   closed loop, run while the cell was designed and not in the repository).
+
+Cause
+   The NMOS cascode bias comes from one diode, so at high temperature the
+   fold node rises and the cascode nearly leaves saturation.
+
+Fix
+   Pending: a tracking cascode bias and longer devices, and a gain bench in
+   the repository to hold the figure.

@@ -67,8 +67,9 @@ model-to-transistor agreement, the logic bench and reset test, the flow's
 violations and slack), the drawn first integrator and the planted faults are
 listed, with their reasons, in `signoff/pending`.
 
-The plot below was drawn by `scripts/plot_sine.py` from the tt sine run of the
-same sign-off run (schematic). Over these twelve clocks both residues stay inside
+The plot below was drawn by `scripts/plot_sine.py` from the tt sine run of a
+local `signoff run signoff/ishvane.toml` on the same netlists and decks, whose tt
+figures equal those above (schematic). Over these twelve clocks both residues stay inside
 ±VR, every shift of t1 or t2 moves the residue by one step, the output code Y
 follows, and the chop bit alternates every clock.
 
@@ -152,7 +153,7 @@ from `/usr/bin/time` around `signoff sim`:
 |---|---|
 | sine bench cut to 32 clocks, ss_hot | 144 s |
 | sine bench, 336 clocks, ss_hot (scaled from the 32-clock run) | about 25 min |
-| sine bench, 336 clocks, ff_cold | about 57 min (the longest run in CI) |
+| sine bench, 336 clocks, ff_cold | about 57 min wall, the last run to end in `.ci/run` |
 | startup, 64 clocks, ss_hot | 401 s |
 | ota_loop, ff_cold | 95 s |
 | comparator, 30 samples at tt | 170 s in all |
