@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design began by reviewers who had only the
 specification and the plan. A second reading of the plan added the cases
-C1 to C3. Each finding below gives the failing case, its severity, the fix
-or the reason for none, what covers it, and its state in this revision.
+C1 to C3, and the review of the logic change after the first transistor
+run added R12 to R15. Each finding below gives the failing case, its
+severity, the fix or the reason for none, what covers it, and its state in
+this revision.
 "Open" means the covering bench or model is not built yet, or the row is
 missed; every open item is listed in ``signoff/pending``. Every figure in the
 State column comes from the schematic netlists. The sine, start-up and
@@ -109,6 +111,49 @@ was designed and is not in the repository.
      - Netlisting in CI: ``spice/integrator.spice`` and
        ``spice/modulator.spice`` are simulated in every bench.
      - Closed.
+   * - R12
+     - d_cosim drops an output change when two input changes that each
+       change an output arrive within one analog step. The x and a2
+       comparators both resolve 20 to 90 ps after s1; with s(a2) read
+       straight from ca2, t1 was lost at one clock near full scale and both
+       residues ran off to 2.4 VR.
+     - serious
+     - s(a2) is registered on p2's rise and t2 uses the register, so no two
+       output-changing inputs reach the logic within 1 ns of each other.
+     - Logic bench through d_cosim with jittered decisions (row
+       logic_failures); sine bench at every corner (rows residue and match).
+     - Logic changed. The sine bench meets residue and match at every
+       corner (Results in ``README.md``). The logic bench and a
+       wrong-decision figure of the sine and start-up benches are not built
+       yet: open.
+   * - R13
+     - With Y loaded on p2's fall, the Y change and the a1 decision can share
+       one step, and a lost Y leaves one output sample 1 LSB wrong (2.3% in
+       the match figure).
+     - serious
+     - Y is loaded on p2's rise with s(a2); D1 updates on p2's fall from the
+       held Y and changes no output.
+     - Logic bench (R12); every bench reads Y at 62.0 ns of the period,
+       after it is loaded.
+     - Logic changed; the logic bench is not built yet: open.
+   * - R14
+     - rst_n asserted mid-period with chop high clears chop at once, so held
+       readings are decoded with the wrong chop and t2 turns from +1 to 0 in
+       mid-p4.
+     - minor
+     - chop is cleared by rst_n only at p4's fall.
+     - Icarus reset test with reset asserted at random instants; startup
+       bench.
+     - Logic changed; the reset test is not built yet: open.
+   * - R15
+     - The held signs s(a1) and s(a2) have no reset, so in Icarus t1 and t2
+       stay unknown until p2 has risen and p4 has fallen once; a reset value
+       would bring R9 back.
+     - minor
+     - The reset test clocks both edges before it checks for unknown
+       outputs.
+     - Icarus reset test (row logic_unknowns).
+     - The reset test is not built yet: open.
    * - C1
      - At 250 kHz 32 clocks are half a sine period, so every decimated
        sample of one phase has the same magnitude. With the filter started

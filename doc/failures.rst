@@ -45,45 +45,43 @@ Fix
    16 reset clocks, and ``vcmref`` got a 1 pF MIM bypass so that the
    refresh charge does not move it. Both changes were kept.
 
-Lost shift decision near full scale (open)
-------------------------------------------
+Lost shift decision near full scale
+-----------------------------------
 
 Symptom
-   In the whole sign-off run the residue peaks at 243% of VR at tt, 206%
-   at ss_cold, 229% at ss_hot and 307% at ff_cold, and the match error is
-   2.36%, 4.65%, 1.60% and 56.4% of full scale. Every excursion starts at one clock where t1 is 0
-   although x and the held a1 have the same clear polarity (tt clock 207:
-   x = 0.53 V, a1 = 0.46 V; ss_cold clocks 28 and 272; ss_hot clock 47).
-   With x near full scale a shift takes only VR - x off a1 a clock, so one
-   lost shift leaves a1 above VR for about ten clocks and a2 integrates the
-   excess up to 2.4 VR.
+   In the first whole sign-off run the residue peaked at 243% of VR at tt,
+   206% at ss_cold, 229% at ss_hot and 307% at ff_cold, and the match error
+   was 2.36%, 4.65%, 1.60% and 56.4% of full scale. Every excursion started
+   at one clock where t1 stayed 0 although x and the held a1 had the same
+   clear polarity (tt clock 207: x = 0.53 V, a1 = 0.46 V). With x near full
+   scale a shift takes only VR - x off a1 a clock, so one lost shift left a1
+   above VR for about ten clocks and a2 integrated the excess up to 2.4 VR.
+   A tt rerun with the time step held short after each strobe was worse
+   (289% of VR, 46.6% of full scale), with t1p and t1n both high for 41
+   clocks, which no state of the logic gives.
 
 Cause
-   Not yet found. In the tt case the x comparator's output did not toggle
-   at the strobe after the chop bit changed, although its input was
-   0.53 V; t2 in the same clocks shows that the a1 comparator and the logic
-   were right. A rerun of the first 210 clocks with more nodes saved, which
-   changes ngspice's time steps, did not lose the decision at clock 207.
-   That points at the simulation rather than the circuit: ngspice can take
-   a long step across the start of regeneration and settle the latch in
-   the wrong state, which was also seen in the comparator bench and is why
-   that bench limits its step after each strobe. The rerun, though not the
-   sign-off run, also showed t1p and t1n both high between the p4 edge and
-   the next strobe in several clocks, which no state of the logic can give,
-   so the d_cosim outputs may also go stale when ngspice rejects a step
-   after a logic event.
+   d_cosim in ngspice 45 loses an output change when two input changes that
+   each change an output reach it within one analog time step: the second
+   update cancels the first, and the lost value stays until that output
+   changes again. The x and a2 comparators both strobe at s1 and resolve 20
+   to 90 ps apart, and the old logic fed ca2 straight into t2 and loaded Y
+   on p2's fall, close to the a1 decision. In the event dump recorded with
+   design review R12, cx and ca2 changed 22 ps apart and only the t2 change
+   was emitted. This run was not repeated here.
 
 Fix
-   Pending. A tt sine run with the time step held short for 1.5 ns after
-   each strobe (a bench-side guard node, not committed) made things worse:
-   289% of VR and a 46.6% match error. In that run t1p and t1n are
-   both high through every integrate phase from clock 262 for 41 clocks.
-   No state of the logic gives that, so the d_cosim outputs seen by the
-   circuit can part from the state of the Verilated model. The next step is a
-   logic-only deck that forces rejected time steps around the p4 edge and
-   the strobes, to find the case in which d_cosim loses an output change,
-   and then either a netlist form that avoids it or another way of running
-   the logic inside ngspice.
+   The logic registers s(a2) and Y on p2's rise, so the a2 reading changes
+   no output at s1, updates D1 on p2's fall from the held Y, and clears chop
+   only at p4's fall (R14). Every output-changing input now reaches the
+   logic at least 1.7 ns from any other. With this logic the tt sine bench
+   (``signoff sim signoff/ishvane.toml sine --corner tt``) gives a residue
+   peak of 93.6% of VR and a match error of 0.045% of full scale, and t1
+   and t2 agree with the signs of the comparators' inputs at all 317 checks
+   of that run where both inputs exceed 50 mV (a one-off reading of its
+   waveforms, not in the repository). The logic bench that proves
+   the rule with jittered decisions is not built yet and is listed in
+   ``signoff/pending``.
 
 Comparator SR latch gave a state-dependent offset
 -------------------------------------------------
@@ -132,8 +130,7 @@ Cause
 
 Fix
    The bench has a bench-side node that rings for 2.5 ns after each strobe,
-   which keeps the steps short there. The same mechanism is one suspect for
-   the lost shift decisions below.
+   which keeps the steps short there.
 
 Comparator bench failed on one mismatch sample
 ----------------------------------------------
@@ -166,6 +163,24 @@ Cause
 Fix
    The line is gone; the bench meets both rows at all four corners
    (``signoff sim`` at each corner).
+
+Output common mode off at ss_cold (open)
+----------------------------------------
+
+Symptom
+   The start-up bench at ss_cold never settles in its 64 clocks
+   (``signoff sim signoff/ishvane.toml startup --corner ss_cold``).
+   Integrator 1's output common mode holds 78 to 94 mV above VCM from
+   clock 40 to the end, and integrator 2's 30 to 51 mV, against the 50 mV
+   window. The residues stay within 53% of VR.
+
+Cause
+   A steady error of the switched-capacitor CMFB that grows at the slow,
+   cold corner. It is not slow settling: the offset is the same from clock
+   40 to clock 63. The mechanism is not analysed yet.
+
+Fix
+   Pending, with the corner work on the OTA.
 
 OTA1 gain low at the edge of the swing (open)
 ---------------------------------------------

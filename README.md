@@ -33,6 +33,10 @@ cascodes with a PMOS input pair and switched-capacitor common-mode feedback, the
 switches are transmission gates (NMOS alone on the top plates), the capacitors
 are MIM, and the three comparators are chopped StrongARM latches with NAND SR
 output latches. The logic runs in ngspice through d_cosim and Verilator.
+Because d_cosim loses an output change when two output-changing inputs arrive
+within one time step, the a2 reading and Y are registered on the rise of p2,
+so only the x decision changes an output at the s1 strobe (design review R12
+and R13).
 
 ## Results
 
@@ -67,11 +71,11 @@ model-to-transistor agreement, the logic bench and reset test, the flow's
 violations and slack), the drawn first integrator and the planted faults are
 listed, with their reasons, in `signoff/pending`.
 
-The plot below was drawn by `scripts/plot_sine.py` from the tt sine run of a
-local `signoff run signoff/ishvane.toml` on the same netlists and decks, whose tt
-figures equal those above (schematic). Over these twelve clocks both residues stay inside
-±VR, every shift of t1 or t2 moves the residue by one step, the output code Y
-follows, and the chop bit alternates every clock.
+The plot below was drawn by `make plots` from the tt sine run of `make sine`
+on this revision (schematic), which gave a residue peak of 93.6% of VR, a
+match error of 0.045% of full scale and 1.70 mW. Over these twelve clocks both
+residues stay inside ±VR, every shift of t1 or t2 moves the residue by one
+step, the output code Y follows, and the chop bit alternates every clock.
 
 ![Residues, shift decisions, output code and chop bit over twelve clocks of the sine bench](doc/sine_waveforms.png)
 
@@ -86,8 +90,8 @@ follows, and the chop bit alternates every clock.
 | ibias | in | 20 µA drawn out of the pin by the bias generator |
 | p1 p1e p2 p2e p3 p3e p4 p4e | in | non-overlapping phases and their early versions |
 | s1, s2 | in | comparator strobes |
-| rst_n | in | clears the codes and the chop state; decisions stay live |
-| y3 y2 y1 y0 | out | output Y = 2y, two's complement, MSB first |
+| rst_n | in | clears the codes at once and the chop state at the next fall of p4; decisions stay live |
+| y3 y2 y1 y0 | out | output Y = 2y, two's complement, MSB first, loaded at the rise of p2 and read at 62.0 ns by the benches |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 | Signal | High from (ns) | High to (ns) |
