@@ -63,7 +63,10 @@ was designed and is not in the repository.
      - serious
      - CI budget set from a measured 32-clock run at ss_hot.
      - CPU time of each bench and of the 32-clock run in the README.
-     - Measured: 144 CPU-seconds for 32 clocks at ss_hot. A whole CI run took 57.5 minutes on 8 cores, set by the ff_cold sine run, so the 30-minute aim is missed: open.
+     - Measured: 144 CPU-seconds for 32 clocks at ss_hot. With the logic
+       of R12 a whole CI run took 14.6 minutes on 8 cores and 66.5
+       CPU-minutes, within the 30-minute aim and the 200 CPU-minutes. Met
+       for the benches built so far; the agreement runs are not built yet.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.
@@ -91,7 +94,10 @@ was designed and is not in the repository.
      - minor
      - rst_n clears only the codes and the chop state; decisions stay live.
      - ``startup`` bench, row startup; Icarus reset test.
-     - Built. 5 clocks at tt and ss_hot, 4 at ff_cold; at ss_cold a residue is still over 110% of VR when the run ends, so the row is open. The reset test is not built.
+     - Built. 5 clocks at tt and ss_hot, 4 at ff_cold. At ss_cold the
+       run does not settle, because integrator 1's output common mode holds
+       78 to 94 mV above VCM (``signoff sim`` at ss_cold), so the row is
+       open. The reset test is not built.
    * - R10
      - In the loop-gain bench, summing and CMFB nodes reach DC only through
        capacitors, so the operating point is wrong, and a failed measure

@@ -44,27 +44,26 @@ All figures come from the schematic netlists (xschem leaf cells with junction
 areas and estimated wire loads, SPICE above them), simulated with ngspice 45 and
 the kit's models. No layout is drawn yet.
 
-The figures below come from `.ci/run` on a clean clone of this revision (its
-`signoff run signoff/ishvane.toml`), except the ota_loop figures, which come from
-`signoff sim signoff/ishvane.toml ota_loop --corner C` at each corner on the same
-netlists.
+The figures below come from one `.ci/run` on a clean clone of this revision
+(its `signoff run signoff/ishvane.toml`, 2026-12-23).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| residue (peak held residue, % of VR) | ≤ 110 | 242.8 | 205.7 | 229.5 | 307.2 | missed |
-| match (% of full scale) | ≤ 1.5 | 2.36 | 4.65 | 1.60 | 56.4 | missed |
-| power (mW) | ≤ 8 at tt | 1.70 | 1.56 | 1.59 | 1.81 | met |
-| dac_select_lead (ns) | ≥ 0 | 2.49 | 2.37 | 2.24 | 2.69 | met |
+| residue (peak held residue, % of VR) | ≤ 110 | 93.6 | 91.3 | 97.6 | 96.1 | met |
+| match (% of full scale) | ≤ 1.5 | 0.045 | 0.043 | 0.041 | 0.055 | met |
+| power (mW) | ≤ 8 at tt | 1.70 | 1.56 | 1.59 | 1.83 | met |
+| dac_select_lead (ns) | ≥ 0 | 2.49 | 2.37 | 2.24 | 2.68 | met |
 | startup (clocks) | ≤ 32 | 5 | not settled | 5 | 4 | missed at ss_cold |
 | ota_phase_margin (deg) | ≥ 60 | 69.3 | 68.6 | 70.8 | 67.9 | met |
 | cmfb_phase_margin (deg) | ≥ 45 | 79.6 | 85.3 | 79.2 | 79.1 | met |
 | comparator_offset (sigma, mV, 30 samples) | ≤ 8 | 7.16 | | | | met |
 
-Power is within the plan's 2.4 mW. The residue and match rows are missed because
-shift decisions are lost (about once in 300 clocks at tt, more often at
-ff_cold), after which the residues run off for tens of clocks; `doc/failures.rst` gives what is known
-of the cause. Between such events the residues stay inside the span and the
-technique works as planned.
+Power at tt is 1.70 mW against the plan's estimate of 2.4 mW; its split
+between the blocks has not been measured. At ss_cold the start-up bench never
+settles: in `signoff sim signoff/ishvane.toml startup --corner ss_cold` on
+this revision, integrator 1's output common mode holds 78 to 94 mV above VCM
+against the 50 mV window while every residue stays within 53% of VR
+(`doc/failures.rst`).
 
 The rows of the specification that have no bench yet (the model's SNDR, the
 model-to-transistor agreement, the logic bench and reset test, the flow's
@@ -150,22 +149,24 @@ tests in `tests/`.
 
 ## CPU time
 
-Measured once on this 8-core machine, single-threaded ngspice runs, CPU time
-from `/usr/bin/time` around `signoff sim`:
+Every ngspice run is single-threaded. The times below are the wall time of
+each run in the `.ci/run` above, on this 8-core machine with at most four runs
+sharing it, and they add up to the CPU time of the whole run. The 32-clock
+figure was measured once with `/usr/bin/time` around `signoff sim`, before the
+logic change.
 
-| Run | CPU time |
-|---|---|
-| sine bench cut to 32 clocks, ss_hot | 144 s |
-| sine bench, 336 clocks, ss_hot (scaled from the 32-clock run) | about 25 min |
-| sine bench, 336 clocks, ff_cold | about 57 min wall, the last run to end in `.ci/run` |
-| startup, 64 clocks, ss_hot | 401 s |
-| ota_loop, ff_cold | 95 s |
-| comparator, 30 samples at tt | 170 s in all |
-| whole `.ci/run` on a clean clone | 57.5 minutes wall |
+| Run | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sine, 336 clocks (s) | 820 | 793 | 735 | 860 |
+| startup, 64 clocks (s) | 143 | 142 | 126 | 146 |
+| ota_loop (s) | 27 | 29 | 27 | 27 |
+| comparator, 30 samples (s, in all) | 109 | | | |
+| sine cut to 32 clocks (s) | | | 144 | |
 
-The sine bench's limit is 100 minutes so that the ff_cold run can finish. A
-whole CI run takes 57.5 minutes, over the 30-minute aim, and this is listed in
-`signoff/pending`.
+The whole `.ci/run` took 14.6 minutes of wall time and 66.5 CPU-minutes, within
+the 30-minute aim and the 200 CPU-minutes that let it finish within 120
+minutes on a 2-core machine. The sine bench's time-out is 100 minutes, several
+times its run here, so that it is not cut short where fewer cores are shared.
 
 ## Files
 
