@@ -21,12 +21,14 @@ module ishvane_logic (
     logic signed [5:0] shift2;
     logic              sign_x;
     logic              sign_a1;
+    logic              sign_a2;
     logic              sign_a1_held;
     logic              sign_a2_held;
 
     // comparator outputs, chop removed
     assign sign_x  = cx ^ chop;
     assign sign_a1 = ca1 ^ chop;
+    assign sign_a2 = ca2 ^ chop;
 
     // decisions
     assign t1p = sign_x & sign_a1_held;
@@ -42,8 +44,8 @@ module ishvane_logic (
     // loses an output change when two output-changing inputs share a time step.
     // So s(a2) reaches t2 and Y only through this register, on p2's rise.
     always_ff @(posedge p2) begin
-        sign_a2_held <= ca2 ^ chop;
-        y_held       <= code2 + (ca2 ^ chop ? 6'sd1 : -6'sd1);
+        sign_a2_held <= sign_a2;
+        y_held       <= code2 + (sign_a2 ? 6'sd1 : -6'sd1);
     end
 
     // integrator 1 code, from the held output
