@@ -49,7 +49,7 @@ was designed and is not in the repository.
      - d_cosim and both bridges set to 0.1 ns; s1 to p2 widened to 3.5 ns.
      - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
        (at least 0 ns at every corner); the flow's max-delay constraint.
-     - Built. 2.49 ns at tt, 2.37 ns at ss_cold, 2.24 ns at ss_hot, 2.69 ns at ff_cold.
+     - Built. 2.49 ns at tt, 2.37 ns at ss_cold, 2.24 ns at ss_hot, 2.68 ns at ff_cold.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
        19 dB, because it enters unshaped.

@@ -150,8 +150,9 @@ tests in `tests/`.
 ## CPU time
 
 Every ngspice run is single-threaded. The times below are the wall time of
-each run in the `.ci/run` above, on this 8-core machine with at most four runs
-sharing it, and they add up to the CPU time of the whole run. The 32-clock
+each run in the `.ci/run` above, on this 8-core machine with several runs
+sharing it (the load average read once during the run was about 4), and they
+add up to within 10 s of the 3,990 CPU-seconds of the whole run. The 32-clock
 figure was measured once with `/usr/bin/time` around `signoff sim`, before the
 logic change.
 
