@@ -6,11 +6,11 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := build/logic/ishvane_cosim.so
 CONFIG := signoff/ishvane.toml
 
-.PHONY: all build deps sine startup ota_loop comparator test pytest plots clean
+.PHONY: all build deps sine startup ota_loop ota_gain comparator logic dc_mismatch crossings test pytest plots clean
 
 all: build
 
-build: $(NETLISTS) $(LOGIC)
+build: $(NETLISTS) $(LOGIC) layout
 
 deps: build/.deps
 
@@ -25,16 +25,40 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/cells $*.sch
 	test -s $@
 
+# integrator 1 drawn in Magic, one GDS per leaf cell
+.PHONY: layout layout_plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst %,build/layout/%.gds,caps1 switches ota bias integrator1_core)
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/integrator1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null > magic.log 2>&1
+	for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
+
+layout_plot: layout deps
+	$(PYTHON) scripts/plot_layout.py build/layout doc/integrator1_layout.png
+
 $(LOGIC): rtl/ishvane_logic.sv rtl/ishvane_cosim.v
 	rm -rf build/logic && mkdir -p build/logic
 	cd build/logic && ngspice vlnggen +systemverilogext+sv ../../rtl/ishvane_logic.sv ../../rtl/ishvane_cosim.v > vlnggen.log 2>&1
 	test -s $@ || (cat build/logic/vlnggen.log; exit 1)
 
-sine startup ota_loop comparator: build deps
+sine startup ota_loop ota_gain comparator logic: build deps
 	signoff sim $(CONFIG) $@ --corner tt
+
+# the whole modulator with mismatch at +0.01 FS DC, two fixed-seed samples and the nominal run
+dc_mismatch: build deps
+	signoff sim benches/dc_mismatch.toml sine --corner tt_dc -j 3 --out build/signoff/dc_mismatch
+
+# each block's shortest bench where the ranges cross outside the signed-off corners
+crossings: build deps
+	signoff sim benches/crossings.toml ota_loop ota_gain comparator startup --corner ss_cold_low_rc,ff_hot_low_vdd,ff_cold_high_rc -j 4 --out build/signoff/crossings
 
 test: build deps
 	signoff run $(CONFIG)
+	signoff run signoff/integrator1.toml
 	$(PYTHON) -m pytest -q tests
 
 pytest: deps

@@ -6,6 +6,7 @@ Ishvane sine bench: 16 clocks of reset, then 320 clocks of a -1 dBFS 250 kHz sin
 .param period=62.5n
 .param edge=0.1n
 .param amplitude={0.6*10**(-1/20)/2}
+.param dc=0
 
 * supply and references, each reference from 50 ohm
 vsupply vdd 0 {vdd}
@@ -20,8 +21,8 @@ rcmi vcmi_source vcmi 50
 ibias ibias 0 20u
 
 * input through the sense network
-vinp inp_source 0 sin({vdd/2} {amplitude} 250k)
-vinn inn_source 0 sin({vdd/2} {-amplitude} 250k)
+vinp inp_source 0 sin({vdd/2+dc/2} {amplitude} 250k)
+vinn inn_source 0 sin({vdd/2-dc/2} {-amplitude} 250k)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 

@@ -65,7 +65,7 @@ xmod inp inn refp refn vcm vcmi ibias p1 p1e p2 p2e p3 p3e p4 p4e s1 s2 rst_n y3
 .control
 set num_threads=1
 set filetype=binary
-save v(vdd) v(vcm) v(xmod.a1p) v(xmod.a1n) v(xmod.a2p) v(xmod.a2n)
+save v(vdd) v(vcm) v(inp) v(inn) v(xmod.a1p) v(xmod.a1n) v(xmod.a2p) v(xmod.a2n) v(xmod.t1p) v(xmod.t1n) v(xmod.t2p) v(xmod.t2n)
 run
 write startup.raw
 .endc

@@ -4,133 +4,133 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 220 -170 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=l4 lab=vss}
 T {input mirror, sink density} 230 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l5 lab=vbp}
 C {lab_pin.sym} 440 -200 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 480 -170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 480 -200 0 1 {name=l8 lab=vss}
 T {1x ibias to pmos diode} 490 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=M3 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -170 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 700 -200 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 740 -230 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 740 -200 0 1 {name=l12 lab=vdd}
-T {pmos reference, load density} 750 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -200 0 0 {name=M4 L=1 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pmos reference, low vdsat for load headroom} 750 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -200 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l13 lab=vbpc}
 C {lab_pin.sym} 960 -200 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1000 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1000 -200 0 1 {name=l16 lab=vss}
 T {half ibias} 1010 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=M5 L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -170 0 1 {name=l17 lab=vbpc}
 C {lab_pin.sym} 1220 -200 0 0 {name=l18 lab=vbpc}
 C {lab_pin.sym} 1260 -230 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1260 -200 0 1 {name=l20 lab=vdd}
 T {sets load vds near 0.3 v} 1270 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M6 L=1 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M6 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -170 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} 1480 -200 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 1520 -230 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 -200 0 1 {name=l24 lab=vdd}
 T {half ibias} 1530 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -200 0 0 {name=M7 L=2 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -200 0 0 {name=M7 L=2 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -230 0 1 {name=l25 lab=vbnc}
 C {lab_pin.sym} 1740 -200 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} 1780 -170 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1780 -200 0 1 {name=l28 lab=vss}
-T {sets sink vds near 0.27 v} 1790 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 -200 0 0 {name=M8 L=1 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {puts fold 0.1 v above sink vdsat} 1790 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -200 0 0 {name=M8 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -170 0 1 {name=l29 lab=vcmref}
 C {lab_pin.sym} 2000 -200 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 2040 -230 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2040 -200 0 1 {name=l32 lab=vdd}
 T {half ibias} 2050 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=M9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -450 0 1 {name=l33 lab=vcmref}
 C {lab_pin.sym} 180 -420 0 0 {name=l34 lab=vcmref}
 C {lab_pin.sym} 220 -390 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 220 -420 0 1 {name=l36 lab=vss}
 T {cmfb reference, sink density} 230 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -420 0 0 {name=M10 L=1 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -420 0 0 {name=M10 L=1 W=360 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -390 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 440 -420 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 480 -450 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 480 -420 0 1 {name=l40 lab=vdd}
 T {15x ibias} 490 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -420 0 0 {name=M11 L=0.5 W=70 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -420 0 0 {name=M11 L=0.6 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -390 0 1 {name=l41 lab=foldn}
 C {lab_pin.sym} 700 -420 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 740 -450 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 740 -420 0 1 {name=l44 lab=tail}
-T {gm/id 8 at ss_hot, 1.5 ns tau} 750 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=M12 L=0.5 W=70 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/id 9.4 at ss_hot, l 0.6 for fold resistance} 750 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=M12 L=0.6 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -390 0 1 {name=l45 lab=foldp}
 C {lab_pin.sym} 960 -420 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 1000 -450 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 1000 -420 0 1 {name=l48 lab=tail}
-T {gm/id 8 at ss_hot, 1.5 ns tau} 1010 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=M13 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gm/id 9.4 at ss_hot, l 0.6 for fold resistance} 1010 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=M13 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -450 0 1 {name=l49 lab=foldn}
 C {lab_pin.sym} 1220 -420 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 1260 -390 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1260 -420 0 1 {name=l52 lab=vss}
-T {fixed share of sink} 1270 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -420 0 0 {name=M14 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {7x ibias, low vdsat} 1270 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -420 0 0 {name=M14 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l53 lab=foldp}
 C {lab_pin.sym} 1480 -420 0 0 {name=l54 lab=ibias}
 C {lab_pin.sym} 1520 -390 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 -420 0 1 {name=l56 lab=vss}
-T {fixed share of sink} 1530 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -420 0 0 {name=M15 L=1 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {7x ibias, low vdsat} 1530 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -420 0 0 {name=M15 L=1 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -450 0 1 {name=l57 lab=foldn}
 C {lab_pin.sym} 1740 -420 0 0 {name=l58 lab=vctrl}
 C {lab_pin.sym} 1780 -390 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1780 -420 0 1 {name=l60 lab=vss}
-T {cmfb share of sink} 1790 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -420 0 0 {name=M16 L=1 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cmfb share, 6.5x at vctrl = vcmref} 1790 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -420 0 0 {name=M16 L=1 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -450 0 1 {name=l61 lab=foldp}
 C {lab_pin.sym} 2000 -420 0 0 {name=l62 lab=vctrl}
 C {lab_pin.sym} 2040 -390 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2040 -420 0 1 {name=l64 lab=vss}
-T {cmfb share of sink} 2050 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -640 0 0 {name=M17 L=0.8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cmfb share, 6.5x at vctrl = vcmref} 2050 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -640 0 0 {name=M17 L=0.8 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -670 0 1 {name=l65 lab=outn}
 C {lab_pin.sym} 180 -640 0 0 {name=l66 lab=vbnc}
 C {lab_pin.sym} 220 -610 0 1 {name=l67 lab=foldn}
 C {lab_pin.sym} 220 -640 0 1 {name=l68 lab=vss}
-T {l 0.8 for gain, fold pole above crossover} 230 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -640 0 0 {name=M18 L=0.8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low vdsat at the swing edge, fold pole above crossover} 230 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -640 0 0 {name=M18 L=0.8 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -670 0 1 {name=l69 lab=outp}
 C {lab_pin.sym} 440 -640 0 0 {name=l70 lab=vbnc}
 C {lab_pin.sym} 480 -610 0 1 {name=l71 lab=foldp}
 C {lab_pin.sym} 480 -640 0 1 {name=l72 lab=vss}
-T {l 0.8 for gain, fold pole above crossover} 490 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -640 0 0 {name=M19 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low vdsat at the swing edge, fold pole above crossover} 490 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -640 0 0 {name=M19 L=0.6 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -610 0 1 {name=l73 lab=outn}
 C {lab_pin.sym} 700 -640 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 740 -670 0 1 {name=l75 lab=srcn}
 C {lab_pin.sym} 740 -640 0 1 {name=l76 lab=vdd}
-T {cascode for gain} 750 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -640 0 0 {name=M20 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low vdsat at the swing edge} 750 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -640 0 0 {name=M20 L=0.6 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -610 0 1 {name=l77 lab=outp}
 C {lab_pin.sym} 960 -640 0 0 {name=l78 lab=vbpc}
 C {lab_pin.sym} 1000 -670 0 1 {name=l79 lab=srcp}
 C {lab_pin.sym} 1000 -640 0 1 {name=l80 lab=vdd}
-T {cascode for gain} 1010 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=M21 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low vdsat at the swing edge} 1010 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=M21 L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -610 0 1 {name=l81 lab=srcn}
 C {lab_pin.sym} 1220 -640 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1260 -670 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1260 -640 0 1 {name=l84 lab=vdd}
 T {5x ibias} 1270 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M22 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M22 L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -610 0 1 {name=l85 lab=srcp}
 C {lab_pin.sym} 1480 -640 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 1520 -670 0 1 {name=l87 lab=vdd}
@@ -152,74 +152,74 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -860 0 0 {name=C4 model=cap_mim_m3_1 W=7 L
 C {lab_pin.sym} 460 -890 0 1 {name=l95 lab=shn}
 C {lab_pin.sym} 460 -830 0 1 {name=l96 lab=shbn}
 T {refresh charge, equal to sense} 490 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -860 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -860 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -890 0 1 {name=l97 lab=shp}
 C {lab_pin.sym} 700 -860 0 0 {name=l98 lab=ph_cmb}
 C {lab_pin.sym} 740 -830 0 1 {name=l99 lab=outp}
 C {lab_pin.sym} 740 -860 0 1 {name=l100 lab=vss}
-T {transmission gate} 750 -940 0 0 0.2 0.2 {}
+T {transmission gate, lvt nmos conducts at mid-rail} 750 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -860 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -830 0 1 {name=l101 lab=shp}
 C {lab_pin.sym} 960 -860 0 0 {name=l102 lab=ph_cmb_b}
 C {lab_pin.sym} 1000 -890 0 1 {name=l103 lab=outp}
 C {lab_pin.sym} 1000 -860 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -860 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -860 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -890 0 1 {name=l105 lab=shn}
 C {lab_pin.sym} 1220 -860 0 0 {name=l106 lab=ph_cmb}
 C {lab_pin.sym} 1260 -830 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 1260 -860 0 1 {name=l108 lab=vss}
-T {transmission gate} 1270 -940 0 0 0.2 0.2 {}
+T {transmission gate, lvt nmos conducts at mid-rail} 1270 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -860 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -830 0 1 {name=l109 lab=shn}
 C {lab_pin.sym} 1480 -860 0 0 {name=l110 lab=ph_cmb_b}
 C {lab_pin.sym} 1520 -890 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 1520 -860 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -860 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -860 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -890 0 1 {name=l113 lab=shp}
 C {lab_pin.sym} 1740 -860 0 0 {name=l114 lab=ph_cm}
 C {lab_pin.sym} 1780 -830 0 1 {name=l115 lab=vcm}
 C {lab_pin.sym} 1780 -860 0 1 {name=l116 lab=vss}
-T {transmission gate} 1790 -940 0 0 0.2 0.2 {}
+T {transmission gate, lvt nmos conducts at mid-rail} 1790 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 -860 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -830 0 1 {name=l117 lab=shp}
 C {lab_pin.sym} 2000 -860 0 0 {name=l118 lab=ph_cm_b}
 C {lab_pin.sym} 2040 -890 0 1 {name=l119 lab=vcm}
 C {lab_pin.sym} 2040 -860 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1080 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1080 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -1110 0 1 {name=l121 lab=shn}
 C {lab_pin.sym} 180 -1080 0 0 {name=l122 lab=ph_cm}
 C {lab_pin.sym} 220 -1050 0 1 {name=l123 lab=vcm}
 C {lab_pin.sym} 220 -1080 0 1 {name=l124 lab=vss}
-T {transmission gate} 230 -1160 0 0 0.2 0.2 {}
+T {transmission gate, lvt nmos conducts at mid-rail} 230 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -1080 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -1050 0 1 {name=l125 lab=shn}
 C {lab_pin.sym} 440 -1080 0 0 {name=l126 lab=ph_cm_b}
 C {lab_pin.sym} 480 -1110 0 1 {name=l127 lab=vcm}
 C {lab_pin.sym} 480 -1080 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -1080 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1080 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -1110 0 1 {name=l129 lab=shbp}
 C {lab_pin.sym} 700 -1080 0 0 {name=l130 lab=ph_cmb}
 C {lab_pin.sym} 740 -1050 0 1 {name=l131 lab=vctrl}
 C {lab_pin.sym} 740 -1080 0 1 {name=l132 lab=vss}
-T {low-side switch} 750 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -1080 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low-side switch, lvt conducts at the vctrl level} 750 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -1080 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -1110 0 1 {name=l133 lab=shbn}
 C {lab_pin.sym} 960 -1080 0 0 {name=l134 lab=ph_cmb}
 C {lab_pin.sym} 1000 -1050 0 1 {name=l135 lab=vctrl}
 C {lab_pin.sym} 1000 -1080 0 1 {name=l136 lab=vss}
-T {low-side switch} 1010 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -1080 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low-side switch, lvt conducts at the vctrl level} 1010 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1080 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -1110 0 1 {name=l137 lab=shbp}
 C {lab_pin.sym} 1220 -1080 0 0 {name=l138 lab=ph_cm}
 C {lab_pin.sym} 1260 -1050 0 1 {name=l139 lab=vcmref}
 C {lab_pin.sym} 1260 -1080 0 1 {name=l140 lab=vss}
-T {low-side switch} 1270 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1080 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low-side switch, lvt conducts at the vctrl level} 1270 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -1080 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -1110 0 1 {name=l141 lab=shbn}
 C {lab_pin.sym} 1480 -1080 0 0 {name=l142 lab=ph_cm}
 C {lab_pin.sym} 1520 -1050 0 1 {name=l143 lab=vcmref}
 C {lab_pin.sym} 1520 -1080 0 1 {name=l144 lab=vss}
-T {low-side switch} 1530 -1160 0 0 0.2 0.2 {}
+T {low-side switch, lvt conducts at the vctrl level} 1530 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 -1080 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -1110 0 1 {name=l145 lab=ph_cm_b}
 C {lab_pin.sym} 1740 -1080 0 0 {name=l146 lab=ph_cm}
@@ -250,14 +250,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -1300 0 0 {name=C6 model=cap_mim_m3_1 W=6 
 C {lab_pin.sym} 980 -1330 0 1 {name=l163 lab=outn}
 C {lab_pin.sym} 980 -1270 0 1 {name=l164 lab=vss}
 T {fixed load for hold phase margin} 1010 -1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1300 0 0 {name=C7 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1240 -1330 0 1 {name=l165 lab=outp}
-C {lab_pin.sym} 1240 -1270 0 1 {name=l166 lab=vss}
-T {wire estimate} 1270 -1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -1300 0 0 {name=C8 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -1330 0 1 {name=l167 lab=outn}
-C {lab_pin.sym} 1500 -1270 0 1 {name=l168 lab=vss}
-T {wire estimate} 1530 -1380 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 -230 0 0 {name=p2 lab=inn}
 C {opin.sym} 0 -260 0 0 {name=p3 lab=outp}

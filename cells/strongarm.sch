@@ -13,54 +13,54 @@ C {opin.sym} -400 -450 0 0 {name=p6 lab=qb}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vss}
 T {input chopper} -400 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -200 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -200 0 0 {name=M11 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -380 -170 0 1 {name=l2 lab=gate_p}
 C {lab_pin.sym} -420 -200 0 0 {name=l3 lab=chop_b}
 C {lab_pin.sym} -380 -200 0 1 {name=l4 lab=vss}
-T {low r, gate kick recovers before the decision} -330 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=M12 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=M12 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l5 lab=gate_p}
 C {lab_pin.sym} -380 -70 0 1 {name=l6 lab=inp}
 C {lab_pin.sym} -420 -100 0 0 {name=l7 lab=chop}
 C {lab_pin.sym} -380 -100 0 1 {name=l8 lab=vdd}
-T {low r, gate kick recovers before the decision} -330 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M13 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l9 lab=inn}
 C {lab_pin.sym} -380 30 0 1 {name=l10 lab=gate_n}
 C {lab_pin.sym} -420 0 0 0 {name=l11 lab=chop_b}
 C {lab_pin.sym} -380 0 0 1 {name=l12 lab=vss}
-T {low r, gate kick recovers before the decision} -330 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 100 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 100 0 0 {name=M14 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 70 0 1 {name=l13 lab=gate_n}
 C {lab_pin.sym} -380 130 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} -420 100 0 0 {name=l15 lab=chop}
 C {lab_pin.sym} -380 100 0 1 {name=l16 lab=vdd}
-T {low r, gate kick recovers before the decision} -330 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M15 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M15 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l17 lab=inp}
 C {lab_pin.sym} -380 230 0 1 {name=l18 lab=gate_n}
 C {lab_pin.sym} -420 200 0 0 {name=l19 lab=chop}
 C {lab_pin.sym} -380 200 0 1 {name=l20 lab=vss}
-T {low r, gate kick recovers before the decision} -330 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=M16 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 270 0 1 {name=l21 lab=gate_n}
 C {lab_pin.sym} -380 330 0 1 {name=l22 lab=inp}
 C {lab_pin.sym} -420 300 0 0 {name=l23 lab=chop_b}
 C {lab_pin.sym} -380 300 0 1 {name=l24 lab=vdd}
-T {low r, gate kick recovers before the decision} -330 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M17 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 370 0 1 {name=l25 lab=inn}
 C {lab_pin.sym} -380 430 0 1 {name=l26 lab=gate_p}
 C {lab_pin.sym} -420 400 0 0 {name=l27 lab=chop}
 C {lab_pin.sym} -380 400 0 1 {name=l28 lab=vss}
-T {low r, gate kick recovers before the decision} -330 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 500 0 0 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide: the kick through ron mismatch is the main offset} -330 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 500 0 0 {name=M18 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 470 0 1 {name=l29 lab=gate_p}
 C {lab_pin.sym} -380 530 0 1 {name=l30 lab=inn}
 C {lab_pin.sym} -420 500 0 0 {name=l31 lab=chop_b}
 C {lab_pin.sym} -380 500 0 1 {name=l32 lab=vdd}
-T {low r, gate kick recovers before the decision} -330 480 0 0 0.2 0.2 {}
+T {wide: the kick through ron mismatch is the main offset} -330 480 0 0 0.2 0.2 {}
 T {chop complement} -400 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 700 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 670 0 1 {name=l33 lab=vdd}

@@ -3,17 +3,15 @@ Design review
 
 The plan was reviewed before design began by reviewers who had only the
 specification and the plan. A second reading of the plan added the cases
-C1 to C3, and the review of the logic change after the first transistor
-run added R12 to R15. Each finding below gives the failing case, its
+C1 to C3, the review of the logic change after the first transistor
+run added R12 to R15, and the review of the corner work added C4 to C7. Each finding below gives the failing case, its
 severity, the fix or the reason for none, what covers it, and its state in
 this revision.
-"Open" means the covering bench or model is not built yet, or the row is
-missed; every open item is listed in ``signoff/pending``. Every figure in the
-State column comes from the schematic netlists. The sine, start-up and
-comparator figures are from ``.ci/run`` on a clean clone, the loop-gain figures
-from ``signoff sim signoff/ishvane.toml ota_loop --corner C`` at each corner,
-and the OTA1 DC gain from a DC sweep deck of OTA1 that was run while the cell
-was designed and is not in the repository.
+"Open" means the covering bench or model is not built yet, or the row or
+budget is missed; every open item is listed in ``signoff/pending``. Unless a
+state says otherwise, its figures come from ``.ci/run`` on a clean clone,
+with the drawn cells (ota, switches, caps1, bias) extracted and the
+StrongARM and caps2 from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +39,9 @@ was designed and is not in the repository.
      - serious
      - pm_deg is the least over both OTAs in three configurations.
      - ``ota_loop`` bench, rows ota_phase_margin and cmfb_phase_margin.
-     - Built. Least margins on the schematic: 67.9 to 70.8 deg differential and 79 to 85 deg common mode over the four corners; the extracted layout is open.
+     - Built. Least margins on the extracted cells: 62.9 to 64.9 deg
+       differential and 79.5 to 86.6 deg common mode over the four corners,
+       also held by ``signoff/integrator1.toml``.
    * - R3
      - The DAC select arrived after its integrate phase had begun, because
        d_cosim's default 1 ns delay was not budgeted.
@@ -49,7 +49,7 @@ was designed and is not in the repository.
      - d_cosim and both bridges set to 0.1 ns; s1 to p2 widened to 3.5 ns.
      - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
        (at least 0 ns at every corner); the flow's max-delay constraint.
-     - Built. 2.49 ns at tt, 2.37 ns at ss_cold, 2.24 ns at ss_hot, 2.68 ns at ff_cold.
+     - Built. 2.41 ns at tt, 2.15 ns at ss_cold, 2.09 ns at ss_hot, 2.67 ns at ff_cold.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
        19 dB, because it enters unshaped.
@@ -63,24 +63,30 @@ was designed and is not in the repository.
      - serious
      - CI budget set from a measured 32-clock run at ss_hot.
      - CPU time of each bench and of the 32-clock run in the README.
-     - Measured: 144 CPU-seconds for 32 clocks at ss_hot. With the logic
-       of R12 a whole CI run took 14.6 minutes on 8 cores and 66.5
-       CPU-minutes, within the 30-minute aim and the 200 CPU-minutes. Met
-       for the benches built so far; the agreement runs are not built yet.
+     - Measured: 144 CPU-seconds for 32 clocks at ss_hot on the
+       schematic. With the extracted cells a whole CI run took 25.6 minutes
+       on 8 cores and 123.5 CPU-minutes, within the 30-minute aim and the
+       200 CPU-minutes (C7). Met for the benches built so far; the agreement
+       runs are not built yet.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.
      - serious
      - Chopping and a 5 mV sigma design target.
      - Model residue check (R1); row comparator_offset.
-     - Offset sigma 7.2 mV over 30 samples at tt, under the 8 mV row but over the 5 mV target. The model check is not built: open.
+     - Chopper switches widened to 4.5 um. Offset sigma 4.45 mV over
+       30 samples at tt, under the 5 mV target. The model check is not
+       built: open.
    * - R7
      - The settling window is p2 to p2e with two switches in series;
        tau(OTA) = 2 ns leaves 0.2% instead of 0.1%.
      - minor
      - tau(OTA) at most 1.7 ns with the switches; gm/ID at most 10.
      - OTA settling block bench for the model; rows match and sndr.
-     - The OTA1 integrate-configuration crossover (fc1a of the ota_loop bench) gives tau = 1/(2 pi fc) = 1.59 ns at ss_hot, an estimate; no settling transient or model yet: open.
+     - The OTA1 integrate-configuration crossover of the ota_loop bench
+       gives tau = 1/(2 pi fc) = 1.59 ns at ss_hot on the schematic and
+       2.00 ns on the extracted cells, over the budget. The match row holds
+       (0.61% of full scale at ss_hot). Open, listed as ota1_settling.
    * - R8
      - The power row leaves out the logic, which has no transistors in
        ngspice.
@@ -94,10 +100,8 @@ was designed and is not in the repository.
      - minor
      - rst_n clears only the codes and the chop state; decisions stay live.
      - ``startup`` bench, row startup; Icarus reset test.
-     - Built. 5 clocks at tt and ss_hot, 4 at ff_cold. At ss_cold the
-       run does not settle, because integrator 1's output common mode holds
-       78 to 94 mV above VCM (``signoff sim`` at ss_cold), so the row is
-       open. The reset test is not built.
+     - Built. 5 clocks at tt, 7 at ss_cold, 4 at ss_hot and 5 at
+       ff_cold on the extracted cells. The reset test is not built: open.
    * - R10
      - In the loop-gain bench, summing and CMFB nodes reach DC only through
        capacitors, so the operating point is wrong, and a failed measure
@@ -128,10 +132,10 @@ was designed and is not in the repository.
        output-changing inputs reach the logic within 1 ns of each other.
      - Logic bench through d_cosim with jittered decisions (row
        logic_failures); sine bench at every corner (rows residue and match).
-     - Logic changed. The sine bench meets residue and match at every
-       corner (Results in ``README.md``). The logic bench and a
-       wrong-decision figure of the sine and start-up benches are not built
-       yet: open.
+     - Built. The sine bench meets residue and match at every corner with
+       no wrong decision (Results in ``README.md``), and the logic bench
+       finds no failure in 2000 clocks; the first landing's logic fails it
+       with 34.
    * - R13
      - With Y loaded on p2's fall, the Y change and the a1 decision can share
        one step, and a lost Y leaves one output sample 1 LSB wrong (2.3% in
@@ -141,7 +145,8 @@ was designed and is not in the repository.
        held Y and changes no output.
      - Logic bench (R12); every bench reads Y at 62.0 ns of the period,
        after it is loaded.
-     - Logic changed; the logic bench is not built yet: open.
+     - Logic changed. The logic bench reads Y at 62.0 ns of every clock and
+       finds no failure in 2000 clocks.
    * - R14
      - rst_n asserted mid-period with chop high clears chop at once, so held
        readings are decoded with the wrong chop and t2 turns from +1 to 0 in
@@ -150,7 +155,9 @@ was designed and is not in the repository.
      - chop is cleared by rst_n only at p4's fall.
      - Icarus reset test with reset asserted at random instants; startup
        bench.
-     - Logic changed; the reset test is not built yet: open.
+     - Logic changed. The logic bench asserts rst_n once at a random
+       instant of a clock with chop high and finds no failure. The reset
+       test is not built yet: open.
    * - R15
      - The held signs s(a1) and s(a2) have no reset, so in Icarus t1 and t2
        stay unknown until p2 has risen and p4 has fallen once; a reset value
@@ -181,7 +188,10 @@ was designed and is not in the repository.
      - The model's FFT runs at bin 17 as well as bin 255 and reports the
        lower SNDR; the OTA1 gain target is 70 dB over its output swing.
      - Model sndr row (both tones).
-     - OTA1 gain is 61 dB at mid-swing and 58 dB at the swing edge at tt, 45 dB at the edge at ss_hot. The 70 dB target is missed and the model is not built: open.
+     - The least gain of either OTA over plus and minus VR is 62.2 dB at
+       ss_hot and 64 to 66 dB at the other corners on the extracted cells
+       (``ota_gain`` bench, row ota_gain). The 70 dB target is missed and the
+       model is not built: open.
    * - C3
      - No configuration holds the drawn first integrator to DRC, LVS and
        the extracted phase-margin row, so a swapped capacitor or wiring
@@ -190,5 +200,54 @@ was designed and is not in the repository.
      - A configuration of kind analog for integrator 1 with DRC, LVS and
        the phase-margin row on its extracted netlist, and the model's
        integrator 1 parameters from that netlist.
-     - The analog configuration, once drawn.
-     - The layout is not drawn yet: open, listed as integrator1_layout.
+     - ``signoff/integrator1.toml`` (kind analog) and its layout fault, a
+       CI unit wired to the other side.
+     - Built. DRC clean, LVS match, and the extracted phase-margin row met
+       at every corner; LVS catches the fault. The model is not built, so
+       its integrator 1 parameters are still open.
+   * - C4
+     - The ff_cold sine run of the first landing ran off after one lost
+       decision cascaded (match error 56.4% of full scale), a case of R12
+       that the typical run did not show.
+     - serious
+     - The logic of R12 to R14, and a figure that counts every wrong
+       decision of a whole-circuit run.
+     - Rows wrong_decisions and wrong_decisions_startup (0 at every
+       corner), the logic bench, and the residue and match rows at ff_cold.
+     - Built. No wrong decision in any sine or start-up run at any corner, and
+       at ff_cold a residue peak of 95.3% of VR and a match error of 0.18% of
+       full scale.
+   * - C5
+     - OTA1's gain falls to 45 dB at the swing's edge at ss_hot, against the
+       60 dB budget, so the integrator leak sets the stretch SNDR (66.4 dB
+       at 45 dB of gain, 70.2 dB at 60 dB in the difference equations).
+     - serious
+     - Wider low-overdrive devices in the folded branch and a longer input
+       pair, and a gain bench in the repository.
+     - ``ota_gain`` bench, row ota_gain (at least 60 dB at every corner),
+       and one planted fault (the PMOS cascode gates on the load bias).
+     - Built. 62.2 dB at ss_hot and 65.3 to 65.7 dB at the other corners,
+       62.0 dB at the fast, hot, 1.7 V crossing; the fault falls to 53.9 to
+       57.0 dB and is caught.
+   * - C6
+     - The loop-gain bench repeated one configuration eight times and
+       reached inside the OTA by net name, so it could not run on the
+       extracted OTA.
+     - minor
+     - One stage subcircuit instantiated for the eight cases. The
+       differential loop uses ports only; the common-mode loop reaches
+       foldp, foldn and vctrl, which the layout labels in its top cell.
+     - ``ota_loop`` bench in both configurations.
+     - Built. The extracted pm_deg is 62.9 to 64.9 deg in both configurations at
+       every corner.
+   * - C7
+     - A whole CI run took 57.5 minutes, and drawn cells simulated finger
+       by finger would slow every whole-circuit run further.
+     - serious
+     - Fewer, longer fingers in the drawn OTA; the CPU time of every bench
+       at every corner recorded with the extracted cells.
+     - CPU table and CI wall time in ``README.md``.
+     - Built. The extracted OTA held 277 transistors drawn finger by
+       finger; with fewer, longer fingers it holds 81. A whole CI run took
+       25.6 minutes and 123.5 CPU-minutes, and one extracted sine run 1261 to
+       1363 s.

@@ -76,12 +76,46 @@ Fix
    only at p4's fall (R14). Every output-changing input now reaches the
    logic at least 1.7 ns from any other. With this logic the tt sine bench
    (``signoff sim signoff/ishvane.toml sine --corner tt``) gives a residue
-   peak of 93.6% of VR and a match error of 0.045% of full scale, and t1
-   and t2 agree with the signs of the comparators' inputs at all 317 checks
-   of that run where both inputs exceed 50 mV (a one-off reading of its
-   waveforms, not in the repository). The logic bench that proves
-   the rule with jittered decisions is not built yet and is listed in
-   ``signoff/pending``.
+   peak of 93.6% of VR and a match error of 0.045% of full scale. The sine
+   and start-up benches now print wrong_decisions, and that tt run has none
+   in 503 judged decisions. The logic bench (``signoff sim
+   signoff/ishvane.toml logic``, seed 1) finds no failure in 2000 clocks
+   with this logic. The logic of the first landing fails the same bench
+   with 34 differing samples at seed 1 and 37 at seed 2 (a scratch copy
+   outside the repository). Of those, 12 and 13 come from lost output
+   changes and the rest from Y cleared in reset and chop cleared at once.
+
+Logic bench barely saw the d_cosim defect
+-----------------------------------------
+
+Symptom
+   With a uniform random input every clock, the first landing's logic lost
+   only 2 output changes in 2000 clocks of the logic bench.
+
+Cause
+   A change is lost only when the x and a2 decisions both change outputs
+   within about 25 ps, and cx changed in only half the clocks.
+
+Fix
+   The comparator streams come from the difference equations driven by a
+   slow sine of 0.9 VR peak, so s(x) holds and cx toggles with chop in 98%
+   of clocks. The old logic then loses 9 changes at seed 1 and 12 at
+   seed 2. Decision times are written to the PWL sources with 0.1 ps
+   resolution, because seven significant digits lose the spread of the
+   decisions after about 10 us.
+
+Logic bench passed without the logic
+------------------------------------
+
+Symptom
+   With build/logic missing, ngspice exited 0 with every output low.
+
+Cause
+   d_cosim only prints "failed to load simulation binary" and the run goes
+   on.
+
+Fix
+   The bench fails on that line.
 
 Comparator SR latch gave a state-dependent offset
 -------------------------------------------------
@@ -114,9 +148,16 @@ Cause
 
 Fix
    Larger chopper switches and a small MIM from each gate to the strobe that
-   cancels the kick. The sigma is now 7.16 mV over the 30 samples of
-   ``.ci/run`` at tt, under the 8 mV row but over the 5 mV design target, so
-   the target stays open in ``signoff/pending``.
+   cancels the kick. With 1.5 um switches the sigma was 7.16 mV over the 30
+   samples of ``.ci/run`` at tt, under the 8 mV row but over the 5 mV design
+   target. Three more attempts were run with ``signoff sim`` on the comparator
+   bench at tt, 30 samples each. A larger input pair (6/0.8 um, tail 6 um)
+   made it worse, 7.93 mV, because its larger gate capacitance takes a larger
+   kick. Larger latch pairs (4/0.5 um) gave 5.97 mV but slowed the 1 mV
+   decision from 1.10 to 1.83 ns at tt. Chopper switches of 3 um gave 4.70 mV
+   and of 4.5 um 4.45 mV, with the 1 mV decision unchanged (1.08 ns at tt,
+   1.50 ns at ss_hot, where the sigma is 4.63 mV). The 4.5 um switches are
+   kept.
 
 Comparator bench read a decision from a long time step
 ------------------------------------------------------
@@ -164,36 +205,231 @@ Fix
    The line is gone; the bench meets both rows at all four corners
    (``signoff sim`` at each corner).
 
-Output common mode off at ss_cold (open)
-----------------------------------------
+Output common mode off at ss_cold
+---------------------------------
 
 Symptom
-   The start-up bench at ss_cold never settles in its 64 clocks
+   The start-up bench at ss_cold never settled in its 64 clocks
    (``signoff sim signoff/ishvane.toml startup --corner ss_cold``).
-   Integrator 1's output common mode holds 78 to 94 mV above VCM from
+   Integrator 1's output common mode held 78 to 94 mV above VCM from
    clock 40 to the end, and integrator 2's 30 to 51 mV, against the 50 mV
-   window. The residues stay within 53% of VR.
+   window. The residues stayed within 53% of VR.
 
 Cause
-   A steady error of the switched-capacitor CMFB that grows at the slow,
-   cold corner. It is not slow settling: the offset is the same from clock
-   40 to clock 63. The mechanism is not analysed yet.
+   The mid-rail transmission gates of the CMFB (M23 to M30) are nearly off
+   at 1.7 V and -20 C. With body effect the NMOS threshold is about 0.84 V
+   against 0.85 V of gate drive and the PMOS threshold about 1.1 V, so the
+   refresh capacitors never reach vcm and the common mode drifts 40 to
+   150 mV after every output step. The replica that sets vcmref was ruled
+   out first: at ss_cold vctrl differs from vcmref by 1.3 mV in the
+   operating point.
 
 Fix
-   Pending, with the corner work on the OTA.
+   LVT NMOS in M23, M25, M27, M29 and M31 to M34. LVT in the low-side
+   switches alone left 41 to 82 mV. The CMFB sinks M15 and M16 were resized
+   to remove a 15 mV offset at tt. Start-up now settles in 7 clocks at
+   ss_cold (``signoff sim`` on the schematic).
 
-OTA1 gain low at the edge of the swing (open)
+OTA1 gain low at the edge of the swing
+--------------------------------------
+
+Symptom
+   OTA1's DC gain was 61 dB at mid-swing at tt but 58.6 dB at the swing's
+   edge, and 49.9 dB at the edge at ss_hot (a DC sweep with an ideal
+   common-mode servo, used while the cell was designed and not in the
+   repository; an earlier sweep had read 45 dB).
+
+Cause
+   Headroom, not the cascode bias itself. At the 0.55 V and 1.15 V output
+   extremes at ss_hot the sinks, cascodes and loads sat only 0.03 to 0.05 V
+   above saturation, and the short (L = 0.5 um) input pair dominated the
+   conductance of the fold nodes.
+
+Fix
+   Wider low-overdrive sinks, cascodes and loads and an input pair of
+   L = 0.6 um. The gain bench ``benches/ota_gain.sp`` now holds the least
+   gain of both OTAs over plus and minus VR; on the schematic it reads
+   62.1 dB at ss_hot and 63.5 to 64.5 dB at the other corners. A trial with
+   sinks of L = 2 um cut the phase margin to 57 deg at ff_cold (not
+   analysed) and was dropped.
+
+Gain bench clamped the summing nodes at reset
 ---------------------------------------------
 
 Symptom
-   OTA1's DC gain is 61 dB at mid-swing at tt but 58 dB at +-0.33 V per
-   side, and 45 dB at the swing edge at ss_hot (DC sweep deck of OTA1 in a
-   closed loop, run while the cell was designed and not in the repository).
+   OTA2 read a flat 50 dB at tt in the first cut of the gain bench.
 
 Cause
-   The NMOS cascode bias comes from one diode, so at high temperature the
-   fold node rises and the cascode nearly leaves saturation.
+   With the outputs forced to vcm, the output common-mode step at release
+   pulled OTA2's summing nodes to -0.29 V, where the junctions clamped.
 
 Fix
-   Pending: a tracking cascode bias and longer devices, and a gain bench in
-   the repository to hold the figure.
+   Each OTA is reset in unity gain at 0.5 V, and vcm is ramped up while the
+   sampling plates ramp down. Each OTA is also read at the modulator's own
+   read instant (OTA1 at the end of p3, OTA2 at s1), because a read 1.5 ns
+   before a step fell in OTA1's CMFB refresh recovery and gave erratic
+   segment gains at ss_cold.
+
+Layout generators drew distorted cells in microns
+-------------------------------------------------
+
+Symptom
+   In the first LVS of caps1 every top plate was a net of its own and the
+   dummies were not shorted. The extracted GDS showed every unit 0.725 um
+   right of where it was placed.
+
+Cause
+   The kit's device procedures draw in Magic's current units, so under
+   ``units microns`` they produced distorted cells.
+
+Fix
+   ``layout/integrator1.tcl`` calls the generators in Magic's default units
+   and draws everything else in microns.
+
+MIM bottom plates reached on metal3
+-----------------------------------
+
+Symptom
+   48 ``capm.2b_a`` errors in KLayout and 384 ``capm.11`` errors in Magic.
+
+Cause
+   Metal3 beside a plate counts as unrelated metal3, which must keep 1.2 um
+   (KLayout) or 1.34 um (Magic) from it.
+
+Fix
+   Every bottom plate is reached through the generator's metal4 strip, and
+   other metal3 keeps at least 1.2 um away.
+
+Guard-ring taps broken by a metal1 contact
+------------------------------------------
+
+Symptom
+   10 ``li.6`` errors, and 10 device bodies floating in LVS.
+
+Cause
+   A ``viali`` painted over the tap's diffusion contact broke the tap there.
+
+Fix
+   The contact sits on a local-interconnect tab beside the ring.
+
+Switch devices lost from the layout
+-----------------------------------
+
+Symptom
+   10 of the 102 devices of the switch array were missing.
+
+Cause
+   ``save devices/NAME`` moved the cell's file, and the next ``getcell``
+   placed nothing.
+
+Fix
+   Generated devices are saved in the working folder.
+
+Bias mirrors left undrawn
+-------------------------
+
+Symptom
+   The extracted phase-margin row failed with "bias has no layout yet".
+
+Cause
+   signoff holds a row on the layout only when every cell that its bench
+   uses is drawn, and the loop-gain bench feeds both OTAs from the bias cell.
+
+Fix
+   The bias cell is drawn too, with a substrate tap on vss so that its vss
+   port has a drawn shape (the cell has only PMOS devices).
+
+Extracted modulator three times slower
+--------------------------------------
+
+Symptom
+   With the OTA drawn finger by finger (72 fingers in the tail, 24 in the
+   input pair, 30 in each PMOS cascode), 32 clocks of the sine bench took
+   241 s at tt against 78 s on the schematic, and the loop-gain bench about
+   400 s a corner against 35 s.
+
+Cause
+   Every finger of a drawn transistor is a device of its own in the extracted
+   netlist, so the extracted OTA held 277 transistors against 47.
+
+Fix
+   The large devices have fewer, longer fingers (tail 12 of 30 um, input pair
+   6 of 24 um each, cascodes and loads 2 to 6), in the schematic and the
+   layout alike. The extracted OTA now holds 81 transistors, and the start-up
+   bench takes about 215 s at tt and ss_cold against 143 s on the schematic.
+
+Output common mode moved by clock feedthrough in the layout
+-----------------------------------------------------------
+
+Symptom
+   On the extracted OTA the gain bench stopped at its common-mode check:
+   45 mV of output common-mode error at tt, against 10.6 mV on the schematic
+   (``signoff sim signoff/ishvane.toml ota_gain --corner tt``).
+
+Cause
+   The OTA's metal4 tracks were in alphabetical order, so ph_cmb_b ran beside
+   shbn, the bottom plate of a CMFB refresh capacitor, over the whole row.
+   Its 5 fF and the smaller couplings of the other CMFB clocks fed charge into
+   the refresh capacitors at every switching edge. Deleting the extracted
+   couplings between the clocks and shbp and shbn alone, in a copy of the
+   run's netlist, brought the error back to 12.5 mV.
+
+Fix
+   The OTA's channel is ordered by hand: the clocks run beside vdd, and the
+   2 um vss track lies between them and the capacitor plates. The extracted
+   error is now 12.5 mV.
+
+Extracted OTA1 slower than its settling budget (open)
+-----------------------------------------------------
+
+Symptom
+   The integrate-configuration crossover of the loop-gain bench gives
+   tau = 2.00 ns for OTA1 at ss_hot on the extracted OTA, 1.59 ns on the
+   schematic with the same sizes, against the 1.7 ns budget.
+
+Cause
+   The row layout adds about 14 fF from each fold node to its input and
+   21 fF from inp to the tail, and 18 to 22 fF on each output.
+
+Fix
+   Not made, and listed as ota1_settling in ``signoff/pending``. The residue
+   and match rows still hold at every corner on the extracted cells
+   (``README.md``). A compact two-row placement of the OTA, or more tail
+   current in OTA1, would restore the budget.
+
+Match error grew on the extracted cells (open)
+----------------------------------------------
+
+Symptom
+   With the drawn cells extracted, the sine bench's match error is 0.198,
+   0.332, 0.612 and 0.179% of full scale at tt, ss_cold, ss_hot and ff_cold
+   (``.ci/run``), against 0.041 to 0.055% on the schematic. The mean
+   decimated error over the sine run is 0.11 to 0.15% of full scale against
+   -0.005%, and the residue peak at tt rose from 93.6 to 99.5% of VR.
+
+Cause
+   Not analysed. The largest error is at ss_hot, where the extracted OTA1
+   settles with tau = 2.00 ns against the 1.7 ns budget, so incomplete
+   settling is the first suspect. The mean error points at an offset or an
+   asymmetric charge from the layout as well.
+
+Fix
+   None yet. The rows hold with margin (1.5% of full scale); the model's
+   settling and the agreement bench will have to take these figures into
+   account.
+
+Loop-gain bench rewrite fed CI to the wrong summing node
+--------------------------------------------------------
+
+Symptom
+   The first cut of the shorter loop-gain bench, with one stage subcircuit
+   for the eight cases, stopped at its operating-point check with errors of
+   30 to 494 mV against the transient.
+
+Cause
+   CI was connected to the wrong summing node, so the stage had positive
+   feedback.
+
+Fix
+   CI connected as in ``spice/integrator.spice``. The bench's check against
+   the transient caught it before any figure was printed.

@@ -1,6 +1,7 @@
 import numpy as np
 
-from ishvane.timing import DECIMATION, PERIOD, VR
+from ishvane import difference
+from ishvane.timing import DECIMATION, DECISION_READ, PERIOD, STROBE, VR
 
 SINC3_SETTLE = 3 * (DECIMATION - 1)
 
@@ -16,20 +17,29 @@ def sinc3(samples, decimation=DECIMATION):
     return np.convolve(samples, kernel)[: len(samples)]
 
 
-def match_error_pct(y, x):
-    """Peak of |sinc3(y) - sinc3(x delayed one clock)| over settled outputs, % of FS.
-
-    y is the output in LSB (one reference step) and x the sampled input in
-    units of VR, one value a clock, both starting when the filter starts.
-    """
+def decimated_errors(y, x):
+    """sinc3(y) - sinc3(x delayed one clock) over the settled outputs."""
     y = np.asarray(y, dtype=float)
     x = np.asarray(x, dtype=float)
     if len(y) != len(x):
         raise MeasureError(f"{len(y)} output codes against {len(x)} input samples")
     if len(y) < SINC3_SETTLE + 2:
         raise MeasureError(f"{len(y)} clocks cannot settle sinc3 ({SINC3_SETTLE + 2} needed)")
-    error = sinc3(y)[SINC3_SETTLE + 1:] - sinc3(x)[SINC3_SETTLE:-1]
-    return 100.0 * float(np.max(np.abs(error)))
+    return sinc3(y)[SINC3_SETTLE + 1:] - sinc3(x)[SINC3_SETTLE:-1]
+
+
+def match_error_pct(y, x):
+    """Peak of |sinc3(y) - sinc3(x delayed one clock)| over settled outputs, % of FS.
+
+    y is the output in LSB (one reference step) and x the sampled input in
+    units of VR, one value a clock, both starting when the filter starts.
+    """
+    return 100.0 * float(np.max(np.abs(decimated_errors(y, x))))
+
+
+def mean_error_pct(y, x):
+    """Mean of the settled decimated error, % of FS, for DC inputs."""
+    return 100.0 * float(np.mean(decimated_errors(y, x)))
 
 
 def at(time, wave, instants):
@@ -103,3 +113,56 @@ def select_lead(time, selects, level, phase_starts, phase_length):
     if not leads:
         raise MeasureError("no DAC select changed inside any measured period")
     return float(min(leads))
+
+
+def decide(p, q):
+    """The decision rule of the difference equations, over arrays of inputs."""
+    polarity = lambda value: np.where(np.asarray(value) > 0, 1, -1)
+    return np.vectorize(difference.decide, otypes=[int])(polarity(p), polarity(q))
+
+
+def shifts(time, plus, minus, instants, vdd):
+    """Three-level shift from the two DAC selects; nan where both are high."""
+    high = []
+    for wave in (plus, minus):
+        level = at(time, wave, instants)
+        if np.any(np.abs(level - vdd / 2) < 0.25 * vdd):
+            raise MeasureError("a DAC select is between logic levels when read")
+        high.append(level > vdd / 2)
+    value = high[0].astype(float) - high[1].astype(float)
+    value[high[0] & high[1]] = np.nan
+    return value
+
+
+def wrong_decisions(x, a1_before, a1, a2, t1, t2, threshold=0.05):
+    """Clocks where t1 or t2 disagrees with the comparators' inputs.
+
+    Each decision is judged only where both of its inputs exceed the
+    threshold in volts; a shift with both selects high is always wrong.
+    Returns the wrong clocks and the decisions judged.
+    """
+    arrays = [np.asarray(value, dtype=float) for value in (x, a1_before, a1, a2, t1, t2)]
+    if len({len(value) for value in arrays}) != 1:
+        raise MeasureError("decision records of unequal length")
+    x, a1_before, a1, a2, t1, t2 = arrays
+    judged1 = (np.abs(x) > threshold) & (np.abs(a1_before) > threshold)
+    judged2 = (np.abs(a1) > threshold) & (np.abs(a2) > threshold)
+    wrong1 = np.isnan(t1) | (judged1 & (t1 != decide(x, a1_before)))
+    wrong2 = np.isnan(t2) | (judged2 & (t2 != decide(a1, a2)))
+    return int(np.count_nonzero(wrong1 | wrong2)), int(np.count_nonzero(judged1) + np.count_nonzero(judged2))
+
+
+def decision_record(time, node, first_clock, clocks, vdd):
+    """Comparator inputs and decoded shifts of clocks first_clock onwards."""
+    strobe = lambda clock, name: clock_instants(clock, clocks, STROBE[name])
+    read = lambda name: clock_instants(first_clock, clocks, DECISION_READ[name])
+    a1 = node("xmod.a1p") - node("xmod.a1n")
+    a2 = node("xmod.a2p") - node("xmod.a2n")
+    return (
+        at(time, node("inp") - node("inn"), strobe(first_clock, "s1")),
+        at(time, a1, strobe(first_clock - 1, "s2")),
+        at(time, a1, strobe(first_clock, "s2")),
+        at(time, a2, strobe(first_clock, "s1")),
+        shifts(time, node("xmod.t1p"), node("xmod.t1n"), read("t1"), vdd),
+        shifts(time, node("xmod.t2p"), node("xmod.t2n"), read("t2"), vdd),
+    )

@@ -28,6 +28,7 @@ def figures(waves):
     sampled = measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, SAMPLE_INSTANT)
     x = measure.at(time, node("inp") - node("inn"), sampled) / VR
     match = measure.match_error_pct(y, x)
+    mean_error = measure.mean_error_pct(y, x)
 
     # power over the sine run
     window = (RESET_CLOCKS * PERIOD, (RESET_CLOCKS + SINE_CLOCKS) * PERIOD)
@@ -44,14 +45,21 @@ def figures(waves):
         measure.clock_instants(RESET_CLOCKS, SINE_CLOCKS, PHASE_START["p4"]),
         PHASE_END["p4"] - PHASE_START["p4"])
 
+    # every decision of the run against the comparators' inputs
+    wrong, judged = measure.wrong_decisions(
+        *measure.decision_record(time, node, 1, RESET_CLOCKS + SINE_CLOCKS - 1, vdd))
+
     return {
         "residue_pct": max(residue1, residue2),
         "residue1_pct": residue1,
         "residue2_pct": residue2,
         "match_error_pct": match,
+        "mean_error_pct": mean_error,
         "power_mw": 1e3 * power,
         "dac_select_lead_ns": 1e9 * min(lead1, lead2),
         "code_peak": float(np.max(np.abs(2 * y))),
+        "wrong_decisions": wrong,
+        "decisions_judged": judged,
     }
 
 

@@ -40,6 +40,19 @@ def settle_clocks(time, supply, vcm, outputs, vdd):
     return int(np.ceil((settled - ready) / PERIOD))
 
 
+def decisions(time, supply, node):
+    """Wrong decisions from the first whole clock after the supply reaches 90%."""
+    above = np.flatnonzero(supply >= 0.9 * supply[-1])
+    if len(above) == 0:
+        raise measure.MeasureError("the supply never reached 90%")
+    first = int(np.ceil(time[above[0]] / PERIOD)) + 1
+    last = int(time[-1] // PERIOD) - 1
+    if last < first:
+        raise measure.MeasureError("the run ends too soon after the supply ramp")
+    return measure.wrong_decisions(
+        *measure.decision_record(time, node, first, last - first + 1, float(supply[-1])))
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.raw")
     try:
@@ -50,10 +63,13 @@ def main():
             rawfile.signal(waves, "time"), supply, node("vcm"),
             [(node("xmod.a1p"), node("xmod.a1n")), (node("xmod.a2p"), node("xmod.a2n"))],
             float(supply[-1]))
+        wrong, judged = decisions(rawfile.signal(waves, "time"), supply, node)
     except (rawfile.RawFileError, measure.MeasureError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"settle_clocks = {clocks}")
+    print(f"wrong_decisions = {wrong}")
+    print(f"decisions_judged = {judged}")
     return 0
 
 

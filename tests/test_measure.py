@@ -118,3 +118,13 @@ def test_select_lead_needs_a_change():
     time = np.linspace(0, PERIOD, 101)
     with pytest.raises(measure.MeasureError):
         measure.select_lead(time, [np.zeros(101)], 0.5, [15.8e-9], 14.7e-9)
+
+
+def test_mean_error_keeps_its_sign_and_size():
+    x = np.full(320, 0.01)
+    delayed = np.concatenate([[0.0], x[:-1]])
+    assert measure.mean_error_pct(delayed, x) == pytest.approx(0.0, abs=1e-9)
+    assert measure.mean_error_pct(delayed + 0.002, x) == pytest.approx(0.2, abs=1e-9)
+    assert measure.mean_error_pct(delayed - 0.004, x) == pytest.approx(-0.4, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_error_pct(delayed[:-1], x)

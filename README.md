@@ -40,43 +40,127 @@ and R13).
 
 ## Results
 
-All figures come from the schematic netlists (xschem leaf cells with junction
-areas and estimated wire loads, SPICE above them), simulated with ngspice 45 and
-the kit's models. No layout is drawn yet.
-
 The figures below come from one `.ci/run` on a clean clone of this revision
-(its `signoff run signoff/ishvane.toml`, 2026-12-23).
+(its `signoff run signoff/ishvane.toml` and `signoff run
+signoff/integrator1.toml`, 2026-12-23). Every whole-circuit run and every
+OTA bench simulates the extracted netlists of the drawn cells (ota,
+switches, caps1 and bias, capacitance only), with the StrongARM and caps2
+from their schematics; signoff labels such mixed runs "met on the
+schematic". The comparator offset comes from the StrongARM's schematic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| residue (peak held residue, % of VR) | ≤ 110 | 93.6 | 91.3 | 97.6 | 96.1 | met |
-| match (% of full scale) | ≤ 1.5 | 0.045 | 0.043 | 0.041 | 0.055 | met |
-| power (mW) | ≤ 8 at tt | 1.70 | 1.56 | 1.59 | 1.83 | met |
-| dac_select_lead (ns) | ≥ 0 | 2.49 | 2.37 | 2.24 | 2.68 | met |
-| startup (clocks) | ≤ 32 | 5 | not settled | 5 | 4 | missed at ss_cold |
-| ota_phase_margin (deg) | ≥ 60 | 69.3 | 68.6 | 70.8 | 67.9 | met |
-| cmfb_phase_margin (deg) | ≥ 45 | 79.6 | 85.3 | 79.2 | 79.1 | met |
-| comparator_offset (sigma, mV, 30 samples) | ≤ 8 | 7.16 | | | | met |
+| residue (peak held residue, % of VR) | ≤ 110 | 99.5 | 99.0 | 94.5 | 95.3 | met |
+| match (% of full scale) | ≤ 1.5 | 0.198 | 0.332 | 0.612 | 0.179 | met |
+| power (mW) | ≤ 8 at tt | 1.74 | 1.58 | 1.64 | 1.85 | met |
+| dac_select_lead (ns) | ≥ 0 | 2.41 | 2.15 | 2.09 | 2.67 | met |
+| wrong_decisions, sine (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
+| startup (clocks) | ≤ 32 | 5 | 7 | 4 | 5 | met |
+| wrong_decisions_startup (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
+| ota_phase_margin (deg) | ≥ 60 | 64.5 | 62.9 | 64.9 | 64.1 | met |
+| cmfb_phase_margin (deg) | ≥ 45 | 82.5 | 79.5 | 79.6 | 86.6 | met |
+| ota_gain (least of both OTAs over ±VR, dB) | ≥ 60 | 65.3 | 65.7 | 62.2 | 65.4 | met |
+| comparator_offset (sigma, mV, 30 samples) | ≤ 8 | 4.45 | | | | met |
+| logic_failures (differing output samples, 2000 clocks) | ≤ 0 | 0 | | | | met |
 
-Power at tt is 1.70 mW against the plan's estimate of 2.4 mW; its split
-between the blocks has not been measured. At ss_cold the start-up bench never
-settles: in `signoff sim signoff/ishvane.toml startup --corner ss_cold` on
-this revision, integrator 1's output common mode holds 78 to 94 mV above VCM
-against the 50 mV window while every residue stays within 53% of VR
-(`doc/failures.rst`).
+`signoff/integrator1.toml` gives SIGNOFF PASS in the same run: DRC clean,
+LVS match, its layout fault caught, and the extracted phase-margin row met
+at 62.9 to 64.9 deg. The circuit fault of `signoff/ishvane.toml` (the PMOS
+cascode gates on the load bias) is caught by the ota_gain row.
 
-The rows of the specification that have no bench yet (the model's SNDR, the
-model-to-transistor agreement, the logic bench and reset test, the flow's
-violations and slack), the drawn first integrator and the planted faults are
-listed, with their reasons, in `signoff/pending`.
+The match error is three to twelve times the schematic's (0.041 to
+0.055% of full scale before the layout), and the mean decimated error of
+the sine runs is 0.11 to 0.15% of full scale against -0.005% on the
+schematic. The extracted OTA1 settles more slowly than its budget
+(tau = 2.00 ns at ss_hot from the loop-gain bench, against 1.7 ns), which
+accounts for the largest error at ss_hot. Both are listed in
+`signoff/pending` as ota1_settling and described in `doc/failures.rst`.
+
+The logic bench has no corners. The rows of the specification that have no
+bench yet (the model's SNDR, the model-to-transistor agreement, the logic's
+reset test, the flow's violations and slack), the remaining planted faults and
+the datasheet are listed, with their reasons, in `signoff/pending`.
+
+### Crossings
+
+Each block's shortest bench was run once, outside CI, where the
+specification's ranges cross outside the signed-off corners (`make
+crossings`, extracted cells as above, 2026-12-23). Every row holds there.
+
+| Crossing | ota_phase_margin (deg) | cmfb_phase_margin (deg) | ota_gain (dB) | comparator_offset (sigma, mV) | startup (clocks) | wrong_decisions_startup |
+|---|---|---|---|---|---|---|
+| ss, 1.7 V, -20 C, passives low | 62.4 | 82.1 | 65.8 | 4.61 | 6 | 0 |
+| ff, 1.7 V, 110 C, passives low | 66.3 | 85.9 | 62.0 | 4.50 | 4 | 0 |
+| ff, 1.9 V, -20 C, passives high | 64.7 | 83.1 | 65.3 | 4.41 | 5 | 0 |
+
+At the slow, cold crossing the comparator resolves 1 mV in 1.67 to 1.86 ns,
+over the 1.5 ns that the clock budget allows at ss_hot, and OTA1's
+integrate tau is 1.96 ns at the fast, hot crossing. Neither is a row, and
+the start-up and phase-margin rows hold there.
+
+### Mismatch at +0.01 FS DC
+
+`make dc_mismatch` runs the whole modulator at tt with +0.01 of full scale
+(6 mV differential) at its input, 16 clocks of reset and 320 clocks, once
+without mismatch and on two fixed-seed mismatch samples of every
+transistor (seeds 1 and 2), with the extracted cells as above
+(2026-12-23).
+
+| Run | Residue peak (% of VR) | Mean decimated error (% of full scale) | Wrong decisions |
+|---|---|---|---|
+| no mismatch | 99.1 | +0.149 | 0 |
+| mismatch, seed 1 | 99.7 | +0.066 | 0 |
+| mismatch, seed 2 | 98.8 | +0.578 | 0 |
+
+The residues stay inside the span with mismatch, so the chopped comparators
+keep a small DC input from integrating without limit (design review R1). The
+mean error of seed 2 lies 0.43% of full scale (2.6 mV at the input) from the
+run without mismatch. That is an input-referred offset of the integrators,
+which are not chopped; its source has not been analysed.
 
 The plot below was drawn by `make plots` from the tt sine run of `make sine`
-on this revision (schematic), which gave a residue peak of 93.6% of VR, a
-match error of 0.045% of full scale and 1.70 mW. Over these twelve clocks both
-residues stay inside ±VR, every shift of t1 or t2 moves the residue by one
-step, the output code Y follows, and the chop bit alternates every clock.
+on the schematic netlists before the layout (residue peak 93.6% of VR, match
+error 0.045% of full scale, 1.70 mW). Over these twelve clocks both residues
+stay inside ±VR, every shift of t1 or t2 moves the residue by one step, the
+output code Y follows, and the chop bit alternates every clock.
 
 ![Residues, shift decisions, output code and chop bit over twelve clocks of the sine bench](doc/sine_waveforms.png)
+
+## Layout
+
+Integrator 1's leaf cells and the bias mirrors are drawn in Magic by one script,
+`layout/integrator1.tcl`, from the kit's own device generators. `ota` and
+`switches` serve integrator 2 as well; `caps2` stays schematic. Each cell is a
+row of devices under a channel of metal4 tracks, one track per net, and every
+terminal rises to its track on metal3 from a slot of its own. `caps1` keeps the
+schematic's common-centroid matrix of 7.76 um units inside a ring of shorted
+dummies, and each of CS, CD and CI has one unit in every row. The OTA's input
+pair is split into single fingers in ABBA order. The OTA's tracks are ordered
+by hand so that the CMFB clocks run beside vdd, with the wide vss track between
+them and the refresh capacitors' plates. Every port is labelled on metal, and
+so are the OTA's nets `foldp`, `foldn` and `vctrl`. The large OTA devices have
+few, long fingers (up to 32 um), because every drawn finger is a device of
+its own in the extracted netlist.
+`signoff/integrator1.toml` holds these cells to DRC (KLayout and Magic), LVS
+and the extracted phase-margin row, and plants one layout fault (a CI unit
+wired to the wrong side), which LVS catches. `signoff/ishvane.toml` gives the
+same cells their layouts, extracted with capacitance only.
+
+| Cell | Area (um²) | Wiring (fF) | DRC | LVS |
+|---|---|---|---|---|
+| caps1 | 12,740 | 611 | clean | match |
+| switches | 55,393 | 2,103 | clean | match |
+| ota | 33,711 | 1,654 | clean | match |
+| bias | 741 | 49 | clean | match |
+
+These are the figures of the `.ci/run` above. `integrator1_core` places caps1,
+the switches and the OTA and draws the wires between them. It is drawn for the
+plot and the area only, and is not checked by signoff; its bounding box is
+1,018 x 169 um.
+
+![Layout of integrator 1 with caps1 and the bias mirrors](doc/integrator1_layout.png)
+
+The plot is drawn by `make layout_plot` from the GDS files of `make layout`.
 
 ## Interface
 
@@ -107,10 +191,11 @@ The period is 62.5 ns. Every phase comes from a 50 Ω source with 0.1 ns edges.
 ## Tools
 
 The project needs the SKY130 kit (sky130A under `$PDK_ROOT`), ngspice 45 with
-XSPICE and d_cosim, Verilator, xschem, GNU make, Python 3 with numpy, scipy and
-pytest, and the sign-off command `signoff`. `signoff run signoff/ishvane.toml`
-judges every row of the specification at every corner; only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+XSPICE and d_cosim, Verilator, xschem, Magic, Netgen, KLayout's Python module,
+GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
+command `signoff`. `signoff run signoff/ishvane.toml` judges every row of the
+specification at every corner, and `signoff run signoff/integrator1.toml` the
+drawn first integrator; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
 ## Use
@@ -120,22 +205,32 @@ included:
 
 ```
 make sine    # builds the netlists and the logic, runs the sine bench at tt and prints its figures
-make test    # builds, runs signoff run signoff/ishvane.toml, then the Python tests
+make test    # builds, runs signoff run on both configurations, then the Python tests
 ```
 
-`make startup`, `make ota_loop` and `make comparator` run the other benches at
-tt, and `make plots` redraws `doc/sine_waveforms.png` from the last `make sine`.
+`make startup`, `make ota_loop`, `make ota_gain`, `make comparator` and
+`make logic` run the other benches at tt, and `make plots` redraws
+`doc/sine_waveforms.png` from the last `make sine`.
 `.ci/run` installs what it uses and calls `make test`, then prints
 `signoff/pending`.
+
+`make layout` writes the GDS files into `build/layout/` (`make build` does it
+first), and `make layout_plot` redraws `doc/integrator1_layout.png`.
+`make crossings` and `make dc_mismatch` run the records of the Results section
+that CI does not (`benches/crossings.toml` and `benches/dc_mismatch.toml` add
+their corners to the main configuration); the mismatch run takes about
+25 minutes on 3 cores.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `benches/sine.sp` | modulator, 16 clocks of reset, then 320 clocks of a −1 dBFS 250 kHz sine | residue_pct, match_error_pct, power_mw, dac_select_lead_ns |
-| `benches/startup.sp` | modulator from a 1 µs supply ramp with every node at 0 V, 64 clocks | settle_clocks |
+| `benches/sine.sp` | modulator, 16 clocks of reset, then 320 clocks of a −1 dBFS 250 kHz sine (parameters amplitude and dc) | residue_pct, match_error_pct, mean_error_pct, power_mw, dac_select_lead_ns, wrong_decisions |
+| `benches/startup.sp` | modulator from a 1 µs supply ramp with every node at 0 V, 64 clocks | settle_clocks, wrong_decisions |
 | `benches/ota_loop.sp` | loop gain of both OTAs with the bias cell, in integrate, hold with the next stage and hold with the lightest load, differential and common mode | pm_deg, cm_pm_deg |
+| `benches/ota_gain.sp` | DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.1 V steps of a ±0.6 V differential output | ota1_gain_db, ota2_gain_db, gain_db |
 | `benches/comparator.sp` | one mismatch sample of the StrongARM, coarse and fine input ramps | offset_mv |
+| `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks |
 
 The residue is the differential OTA output at the end of every phase of the
 sine run, in percent of VR. The match error is the peak of
@@ -144,40 +239,78 @@ filters evaluated at every clock after they settle, so all 32 decimation phases
 are compared. Power is the mean over the sine run of the power delivered by
 VDD, the references, VCM and VCMI; the bias current is drawn from VDD. The DAC
 select lead is the least time from the last change of any DAC select to the
-start of its integrate phase. The measurement code is `ishvane/`, with its
-tests in `tests/`.
+start of its integrate phase. A wrong decision is a clock in which t1 or t2
+differs from dec() of its comparators' analog inputs (x at s1 and a1 at the
+previous s2 for t1, a1 at s2 and a2 at s1 for t2), judged only where both
+inputs exceed 50 mV; t1 is read at 20 ns and t2 at 50 ns of the period, and
+both selects high always counts. The mean error is the mean of the same
+decimated difference as the match error, for DC inputs. The measurement code
+is `ishvane/`, with its tests in `tests/`.
+
+The logic bench drives the logic subcircuit of `spice/logic.spice`, with the
+same bridges, d_cosim model and 0.1 ns delays as the modulator, from seeded
+comparator streams (seed 1). The streams come from a closed-loop run of the
+difference equations with a slow sine of 0.9 VR peak as input and 0.02 VR of
+noise on every reading, so cx toggles with chop in most clocks. Every decision falls 0.3 to 1.5 ns after its strobe, and in half the clocks the
+a2 decision lies within 0.1 ns of the x decision, as the two comparators on s1
+do in the modulator. rst_n is low for the first four clocks, from one period
+start to another at 35% of the run, and from a random instant of a clock with
+chop high at 60 to 80% of the run, each time released at a period start. A
+free-running ring of five kit inverters with MIM loads, sharpened by two more,
+keeps the time steps short and forces rejected steps (about 245,000 rejected
+of 900,000 tried in one `signoff sim signoff/ishvane.toml logic` at seed 1). Every output is read at a settled instant of every clock
+and compared with a reference that follows the difference equations and
+decision rules of the plan.
+
+| Output | Read at (ns into the period) |
+|---|---|
+| t1p, t1n | 15.5 |
+| t2p, t2n, chop | 46.0 |
+| y3, y2, y1, y0 | 62.0 |
+
+The first two clocks are not compared, because chop and the held a1 reading
+stay unknown until p4 has fallen once in reset (design review R15). The bench
+prints failures, the count of differing samples, and clocks, the count of
+clocks compared.
 
 ## CPU time
 
 Every ngspice run is single-threaded. The times below are the wall time of
-each run in the `.ci/run` above, on this 8-core machine with several runs
-sharing it (the load average read once during the run was about 4), and they
-add up to within 10 s of the 3,990 CPU-seconds of the whole run. The 32-clock
-figure was measured once with `/usr/bin/time` around `signoff sim`, before the
-logic change.
+each run in the `.ci/run` above (from its run folders), on this 8-core machine
+with up to eight runs sharing it, all on the extracted cells. They add up to
+within 1% of the 7,413 CPU-seconds that `/usr/bin/time` gave for the whole
+run.
 
 | Run | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sine, 336 clocks (s) | 820 | 793 | 735 | 860 |
-| startup, 64 clocks (s) | 143 | 142 | 126 | 146 |
-| ota_loop (s) | 27 | 29 | 27 | 27 |
-| comparator, 30 samples (s, in all) | 109 | | | |
-| sine cut to 32 clocks (s) | | | 144 | |
+| sine, 336 clocks (s) | 1317 | 1329 | 1261 | 1363 |
+| startup, 64 clocks (s) | 212 | 213 | 211 | 220 |
+| ota_loop, `signoff/ishvane.toml` (s) | 90 | 88 | 87 | 86 |
+| ota_loop, `signoff/integrator1.toml` (s) | 81 | 75 | 74 | 73 |
+| ota_gain (s) | 46 | 46 | 46 | 49 |
+| comparator, 30 samples (s, in all) | 108 | | | |
+| logic, 2002 clocks (s, no corners) | 83 | | | |
 
-The whole `.ci/run` took 14.6 minutes of wall time and 66.5 CPU-minutes, within
-the 30-minute aim and the 200 CPU-minutes that let it finish within 120
-minutes on a 2-core machine. The sine bench's time-out is 100 minutes, several
-times its run here, so that it is not cut short where fewer cores are shared.
+The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
+the layout fault reruns LVS (8 s). The whole `.ci/run` took 25.6 minutes of
+wall time and 123.5 CPU-minutes, within the 30-minute aim and the
+200 CPU-minutes that let it finish within 120 minutes on a 2-core machine. On
+the schematic netlists, before the layout, a sine run took 735 to 860 s; the
+extracted cells cost about 1.6 times that. The sine bench's time-out is
+100 minutes, so that it is not cut short where fewer cores are shared.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `ota`, `bias`, `strongarm`, `switches`, `caps1`, `caps2` |
-| `spice/` | `integrator.spice` (both stages) and `modulator.spice` |
+| `spice/` | `integrator.spice` (both stages), `modulator.spice` and `logic.spice` (d_cosim and its bridges) |
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
-| `benches/` | ngspice benches |
-| `ishvane/` | difference equations, raw-file reader and measurements |
+| `benches/` | ngspice benches, and the configurations of `make crossings` and `make dc_mismatch` |
+| `ishvane/` | difference equations, raw-file reader, measurements, and the logic bench with its reference |
+| `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `scripts/plot_layout.py` | draws `doc/integrator1_layout.png` from the GDS files |
+| `signoff/` | sign-off configurations (`ishvane.toml`, `integrator1.toml`), the locked limits and the pending list |
+| `tests/faults/` | planted faults, applied by signoff to a copy |
 | `doc/` | design review table, design failures, plots |
