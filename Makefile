@@ -69,3 +69,17 @@ plots: build deps
 
 clean:
 	rm -rf build
+
+# model records outside CI; BLOCKS=path/blocks.json gives model_sweep and model_review a corner's blocks
+.PHONY: model_sweep model_spectra model_review
+MODEL_RUN := build/signoff/model
+
+model_sweep: deps
+	$(PYTHON) scripts/model_sweeps.py level $(if $(BLOCKS),--blocks $(BLOCKS)) doc/sndr_vs_level.png
+
+model_spectra: build deps
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(MODEL_RUN)
+	$(PYTHON) scripts/model_sweeps.py spectra $(MODEL_RUN)/spec/model doc/model_spectrum.png
+
+model_review: deps
+	$(PYTHON) scripts/model_sweeps.py review $(if $(BLOCKS),--blocks $(BLOCKS))
