@@ -69,3 +69,12 @@ plots: build deps
 
 clean:
 	rm -rf build
+
+# the logic's reset test in Icarus, and the logic through the stock OpenROAD flow
+.PHONY: reset_test flow
+
+reset_test:
+	$(PYTHON) -m ishvane.reset_test
+
+flow: build deps
+	signoff sim $(CONFIG) flow --out build/signoff/sim_flow

@@ -77,9 +77,50 @@ accounts for the largest error at ss_hot. Both are listed in
 `signoff/pending` as ota1_settling and described in `doc/failures.rst`.
 
 The logic bench has no corners. The rows of the specification that have no
-bench yet (the model's SNDR, the model-to-transistor agreement, the logic's
-reset test, the flow's violations and slack), the remaining planted faults and
-the datasheet are listed, with their reasons, in `signoff/pending`.
+bench yet (the model's SNDR and the model-to-transistor agreement), the
+unmet setup slack of the logic's flow, the planted circuit fault that moves a
+model figure and the datasheet are listed, with their reasons, in
+`signoff/pending`.
+
+### Logic reset test and flow
+
+These figures come from one `signoff sim signoff/ishvane.toml logic` and one
+`signoff sim signoff/ishvane.toml flow` of this revision, not from the
+`.ci/run` above.
+
+| Row | Limit | Figure | State |
+|---|---|---|---|
+| logic_failures (differing output samples, 2000 clocks) | ≤ 0 | 0 | met |
+| logic_unknowns (X or Z output bits, 1584 checks) | ≤ 0 | 0 | met |
+| flow_violations (routing DRC, antenna nets, KLayout DRC, slew, capacitance and fanout) | ≤ 0 | 0 | met |
+| setup_slack (ns, worst of slow and fast) | ≥ 0 | −0.42 | missed |
+| hold_slack (ns, worst of slow and fast) | ≥ 0 | 0.30 | met |
+
+The setup slack is missed only on the four comparator-to-DAC-select paths,
+which the constraints bound to 0.6 ns. At the flow's slow corner
+(ss, 1.60 V, 100 C, with the 5% derate) they take 0.82 to 1.02 ns, an XOR
+with the chop bit followed by an AND or NOR, driven by an inverter the size
+of the StrongARM's output stage. At the fast corner (ff, 1.95 V, −40 C) they
+take 0.29 to 0.37 ns. Every other path meets at both corners; the tightest,
+the a2 reading into Y's register on the rise of p2, has 0.23 ns of slack at
+the slow corner. The same routed netlist times at 0.44 to 0.54 ns on the
+kit's typical library (tt, 1.80 V, 25 C) and at 0.69 to 0.90 ns on its slow
+library at 1.76 V and −40 C, so the 0.6 ns of the clock budget holds at
+typical only.
+
+The logic's power at the sine run's activity is 71.6 µW at the slow corner
+and 101.7 µW at the fast corner (1.95 V, −40 C), from the flow's power report
+of the routed netlist with parasitics. The comparator outputs toggle 0.97
+(cx), 0.45 (ca1) and 0.40 (ca2) times per period in a run of the difference
+equations on the sine bench's input (336 clocks of the −1 dBFS 250 kHz sine,
+with its reset clocks run as normal ones), p2 and p4 toggle twice per period
+and rst_n stays high. The bench
+prints the higher figure as power_uw, which no row judges.
+
+The planted logic fault (the terms of t1p and t1n exchanged) was run with
+`signoff sim signoff/ishvane.toml logic` on a patched copy after `make build`,
+and the logic bench read 4401 differing samples there, so the row
+logic_failures catches it. The reset test read no unknown output in that copy.
 
 ### Crossings
 
@@ -191,7 +232,9 @@ The period is 62.5 ns. Every phase comes from a 50 Ω source with 0.1 ns edges.
 ## Tools
 
 The project needs the SKY130 kit (sky130A under `$PDK_ROOT`), ngspice 45 with
-XSPICE and d_cosim, Verilator, xschem, Magic, Netgen, KLayout's Python module,
+XSPICE and d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts under
+`$FLOW_HOME` with Yosys (slang built in) and OpenROAD, xschem, Magic, Netgen,
+KLayout and its Python module,
 GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
 command `signoff`. `signoff run signoff/ishvane.toml` judges every row of the
 specification at every corner, and `signoff run signoff/integrator1.toml` the
@@ -209,7 +252,8 @@ make test    # builds, runs signoff run on both configurations, then the Python 
 ```
 
 `make startup`, `make ota_loop`, `make ota_gain`, `make comparator` and
-`make logic` run the other benches at tt, and `make plots` redraws
+`make logic` run the other benches at tt, `make reset_test` runs the reset
+test alone, `make flow` runs the flow bench, and `make plots` redraws
 `doc/sine_waveforms.png` from the last `make sine`.
 `.ci/run` installs what it uses and calls `make test`, then prints
 `signoff/pending`.
@@ -231,6 +275,8 @@ their corners to the main configuration); the mismatch run takes about
 | `benches/ota_gain.sp` | DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.1 V steps of a ±0.6 V differential output | ota1_gain_db, ota2_gain_db, gain_db |
 | `benches/comparator.sp` | one mismatch sample of the StrongARM, coarse and fine input ramps | offset_mv |
 | `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks |
+| `benches/logic_reset.sv`, `ishvane/reset_test.py` | the logic in Icarus for 400 clocks of random comparator bits, with rst_n low at the start and in 12 pulses asserted at random instants | unknown_outputs, reset_checks |
+| `ishvane/flow_bench.py` | Verilator lint, then the stock OpenROAD flow on sky130hd from `flow/config.mk` and `flow/constraint.sdc`, and KLayout DRC of the final GDS | violations, route_drc, antenna_nets, klayout_drc, electrical, setup_slack_ns, hold_slack_ns, power_uw |
 
 The residue is the differential OTA output at the end of every phase of the
 sine run, in percent of VR. The match error is the peak of
@@ -273,6 +319,48 @@ stay unknown until p4 has fallen once in reset (design review R15). The bench
 prints failures, the count of differing samples, and clocks, the count of
 clocks compared.
 
+The reset test compiles the logic and `benches/logic_reset.sv` with Icarus
+(`iverilog -g2012`, seed 1). Every comparator bit changes at a random instant
+0.6 to 1.8 ns after its strobe. rst_n is low from the start to the start of
+clock 4, and then in 12 pulses, each asserted at a random instant and
+released at a period start one to three clocks later. The held signs of a1
+and a2 have no reset (design review R9 and R15), so the checks start once
+rst_n has been released and p2 has risen and p4 has fallen at least once.
+From then on every output bit (t1p, t1n, t2p, t2n, chop, y3 to y0) is read at
+15.5, 30.0, 46.0 and 62.0 ns of every clock, through the later reset pulses
+too, and every X or Z is counted. The runner fails when Icarus is missing,
+when either tool exits with an error, when the testbench's end line or a
+figure is missing, or when its log holds a line it does not know. The logic
+bench's command runs it after the d_cosim bench, so both figures come from
+one bench.
+
+The flow runs OpenROAD-flow-scripts from `$FLOW_HOME` in the bench's own run
+folder (`build/flow` when it runs outside signoff) with `flow/config.mk`,
+reading the RTL through Yosys's slang front end. The SDC is written from the
+clock table. p2 and p4 are clocks on their ports, and p1, s1 and s2 are
+virtual clocks. The s1 and s2 clocks are shifted to the latest comparator
+decision (1.8 ns after the strobe), so that the comparator-to-DAC-select
+paths can be bounded by `set_max_delay 0.6` alone. Both corners
+(`sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95`) are
+repaired, the SDC sets 5% early and late derates on cells and nets, and it is
+read again before timing repair once the clock tree is built. Port buffers
+are left out, because the comparators' latches drive the logic and the logic
+drives the switch drivers directly. Before the flow, Verilator lints the RTL
+with `-Wall`. Its one warning, SYNCASYNCNET on rst_n, is waived in
+`flow/lint.vlt` for that signal in that file only, because rst_n clears the
+codes at once and chop only at the fall of p4 (design review R14).
+
+The bench reads the detailed router's DRC report (`5_route_drc.rpt`, checked
+against the router's last count in its log), the last antenna check after
+routing (`drt_antennas.log` and its count in the routing log), KLayout's DRC
+database of the final GDS (`6_drc.lyrdb`, from the flow's `drc` target) and
+`ishvane_final.rpt`, which `flow/final_report.tcl` writes at the end of the
+flow with the worst setup and hold slack of each corner over every path
+group, the slew, capacitance and fanout violation counts and the power report
+of each corner. violations is the sum of the routing DRC, antenna nets,
+KLayout DRC and electrical counts. A missing report, a line the parser does
+not know or a missing corner fails the bench.
+
 ## CPU time
 
 Every ngspice run is single-threaded. The times below are the wall time of
@@ -292,7 +380,10 @@ run.
 | logic, 2002 clocks (s, no corners) | 83 | | | |
 
 The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
-the layout fault reruns LVS (8 s). The whole `.ci/run` took 25.6 minutes of
+the layout fault reruns LVS (8 s). Outside that run, the logic bench with the
+reset test took 82 s of wall time, of which the reset test takes under 1 s,
+and the flow bench took 97 s of wall time and 116 CPU-seconds of its child
+processes on two cores. The logic fault reruns the logic bench once. The whole `.ci/run` took 25.6 minutes of
 wall time and 123.5 CPU-minutes, within the 30-minute aim and the
 200 CPU-minutes that let it finish within 120 minutes on a 2-core machine. On
 the schematic netlists, before the layout, a sine run took 735 to 860 s; the
@@ -306,8 +397,9 @@ extracted cells cost about 1.6 times that. The sine bench's time-out is
 | `cells/` | xschem leaf cells: `ota`, `bias`, `strongarm`, `switches`, `caps1`, `caps2` |
 | `spice/` | `integrator.spice` (both stages), `modulator.spice` and `logic.spice` (d_cosim and its bridges) |
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
-| `benches/` | ngspice benches, and the configurations of `make crossings` and `make dc_mismatch` |
-| `ishvane/` | difference equations, raw-file reader, measurements, and the logic bench with its reference |
+| `flow/` | the OpenROAD flow's configuration, SDC, post-tree and final-report scripts, and the Verilator lint waiver |
+| `benches/` | ngspice benches, the logic's reset testbench, and the configurations of `make crossings` and `make dc_mismatch` |
+| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner and the flow bench |
 | `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
 | `scripts/plot_layout.py` | draws `doc/integrator1_layout.png` from the GDS files |
