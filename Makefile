@@ -83,3 +83,12 @@ model_spectra: build deps
 
 model_review: deps
 	$(PYTHON) scripts/model_sweeps.py review $(if $(BLOCKS),--blocks $(BLOCKS))
+
+# the logic's reset test in Icarus, and the logic through the stock OpenROAD flow
+.PHONY: reset_test flow
+
+reset_test:
+	$(PYTHON) -m ishvane.reset_test
+
+flow: build deps
+	signoff sim $(CONFIG) flow --out build/signoff/sim_flow
