@@ -50,6 +50,8 @@ StrongARM and caps2 from their schematics.
      - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
        (at least 0 ns at every corner); the flow's max-delay constraint.
      - Built. 2.41 ns at tt, 2.15 ns at ss_cold, 2.09 ns at ss_hot, 2.67 ns at ff_cold.
+       The flow times the comparator-to-DAC-select paths at 0.54 to 0.55 ns
+       at its slow corner, within the 0.6 ns bound.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
        19 dB, because it enters unshaped.

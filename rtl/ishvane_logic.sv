@@ -19,22 +19,45 @@ module ishvane_logic (
     logic signed [5:0] y_held;
     logic signed [5:0] shift1;
     logic signed [5:0] shift2;
-    logic              sign_x;
     logic              sign_a1;
     logic              sign_a2;
-    logic              sign_a1_held;
     logic              sign_a2_held;
+    logic              chop_next;
+    logic              cx_n;
+    logic              ca1_n;
+
+    // select terms for either level of the deciding comparator
+    logic              t1p_if_cx;
+    logic              t1p_if_not_cx;
+    logic              t1n_if_cx;
+    logic              t1n_if_not_cx;
+    logic              t2p_if_ca1;
+    logic              t2p_if_not_ca1;
+    logic              t2n_if_ca1;
+    logic              t2n_if_not_ca1;
 
     // comparator outputs, chop removed
-    assign sign_x  = cx ^ chop;
-    assign sign_a1 = ca1 ^ chop;
+    assign sign_a1 = ~ca1_n ^ chop;
     assign sign_a2 = ca2 ^ chop;
 
-    // decisions
-    assign t1p = sign_x & sign_a1_held;
-    assign t1n = ~sign_x & ~sign_a1_held;
-    assign t2p = sign_a1 & sign_a2_held;
-    assign t2n = ~sign_a1 & ~sign_a2_held;
+    // The chop XOR and the AND with the held sign are folded into terms that
+    // settle long before the strobe, so a decision reaches its select through
+    // one NAND-NAND mux and meets the 0.6 ns from comparator to DAC select.
+    // s(a1) is read behind the select's inverter, so its registers add no
+    // load to ca1.
+    ishvane_inverter invert_cx  (.a(cx),  .y(cx_n));
+    ishvane_inverter invert_ca1 (.a(ca1), .y(ca1_n));
+
+    ishvane_select select_t1p (.select(cx),  .select_n(cx_n),  .high(t1p_if_cx),  .low(t1p_if_not_cx),  .chosen(t1p));
+    ishvane_select select_t1n (.select(cx),  .select_n(cx_n),  .high(t1n_if_cx),  .low(t1n_if_not_cx),  .chosen(t1n));
+    ishvane_select select_t2p (.select(ca1), .select_n(ca1_n), .high(t2p_if_ca1), .low(t2p_if_not_ca1), .chosen(t2p));
+    ishvane_select select_t2n (.select(ca1), .select_n(ca1_n), .high(t2n_if_ca1), .low(t2n_if_not_ca1), .chosen(t2n));
+
+    // t2 terms, from the held a2 reading and chop
+    assign t2p_if_ca1     = ~chop & sign_a2_held;
+    assign t2p_if_not_ca1 = chop & sign_a2_held;
+    assign t2n_if_ca1     = chop & ~sign_a2_held;
+    assign t2n_if_not_ca1 = ~chop & ~sign_a2_held;
 
     assign shift1 = t1p ? 6'sd2 : (t1n ? -6'sd2 : 6'sd0);
     assign shift2 = t2p ? 6'sd2 : (t2n ? -6'sd2 : 6'sd0);
@@ -65,10 +88,56 @@ module ishvane_logic (
     end
 
     // Chop is cleared only at this edge, so a reset asserted mid-period never
-    // decodes a held reading with the wrong chop.
+    // decodes a held reading with the wrong chop. The t1 terms take the chop
+    // and s(a1) of the next period.
+    assign chop_next = rst_n ? ~chop : 1'b0;
+
     always_ff @(negedge p4) begin
-        chop         <= rst_n ? ~chop : 1'b0;
-        sign_a1_held <= sign_a1;
+        chop          <= chop_next;
+        t1p_if_cx     <= ~chop_next & sign_a1;
+        t1p_if_not_cx <= chop_next & sign_a1;
+        t1n_if_cx     <= chop_next & ~sign_a1;
+        t1n_if_not_cx <= ~chop_next & ~sign_a1;
     end
+
+endmodule
+
+module ishvane_select (
+    input  logic select,
+    input  logic select_n,
+    input  logic high,
+    input  logic low,
+    output logic chosen
+);
+
+    logic high_n;
+    logic low_n;
+
+    ishvane_nand pick_high (.a(select),   .b(high),  .y(high_n));
+    ishvane_nand pick_low  (.a(select_n), .b(low),   .y(low_n));
+    ishvane_nand merge     (.a(high_n),   .b(low_n), .y(chosen));
+
+endmodule
+
+// Synthesis keeps these boundaries, so the mux is not merged back into an XOR
+// behind the comparator, nor into a kit mux, whose select input is slower.
+(* keep_hierarchy *)
+module ishvane_inverter (
+    input  logic a,
+    output logic y
+);
+
+    assign y = ~a;
+
+endmodule
+
+(* keep_hierarchy *)
+module ishvane_nand (
+    input  logic a,
+    input  logic b,
+    output logic y
+);
+
+    assign y = ~(a & b);
 
 endmodule

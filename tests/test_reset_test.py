@@ -38,7 +38,7 @@ def test_no_checks_fails():
 def test_unknown_output_is_counted(tmp_path):
     # a logic whose chop is never cleared stays unknown after reset
     source = reset_test.SOURCES[0].read_text()
-    faulty = source.replace("chop         <= rst_n ? ~chop : 1'b0;", "chop         <= ~chop;")
+    faulty = source.replace("chop          <= chop_next;", "chop          <= ~chop;")
     assert faulty != source
     (tmp_path / "ishvane_logic.sv").write_text(faulty)
     program = tmp_path / "test.vvp"

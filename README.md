@@ -78,38 +78,54 @@ accounts for the largest error at ss_hot. Both are listed in
 
 The logic bench has no corners. The rows of the specification that have no
 bench yet (the model's SNDR and the model-to-transistor agreement), the
-unmet setup slack of the logic's flow, the planted circuit fault that moves a
-model figure and the datasheet are listed, with their reasons, in
-`signoff/pending`.
+planted circuit fault that moves a model figure and the datasheet are listed,
+with their reasons, in `signoff/pending`.
 
 ### Logic reset test and flow
 
 These figures come from one `signoff sim signoff/ishvane.toml logic` and one
 `signoff sim signoff/ishvane.toml flow` of this revision, not from the
-`.ci/run` above.
+`.ci/run` above. The transistor benches have not been run since the selects
+were rebuilt as described below. The logic's outputs are the same functions
+of its inputs and registers as before, and they change at the same instants.
 
 | Row | Limit | Figure | State |
 |---|---|---|---|
 | logic_failures (differing output samples, 2000 clocks) | ≤ 0 | 0 | met |
 | logic_unknowns (X or Z output bits, 1584 checks) | ≤ 0 | 0 | met |
 | flow_violations (routing DRC, antenna nets, KLayout DRC, slew, capacitance and fanout) | ≤ 0 | 0 | met |
-| setup_slack (ns, worst of slow and fast) | ≥ 0 | −0.42 | missed |
-| hold_slack (ns, worst of slow and fast) | ≥ 0 | 0.30 | met |
+| setup_slack (ns, worst of slow and fast) | ≥ 0 | 0.05 | met |
+| hold_slack (ns, worst of slow and fast) | ≥ 0 | 0.34 | met |
 
-The setup slack is missed only on the four comparator-to-DAC-select paths,
-which the constraints bound to 0.6 ns. At the flow's slow corner
-(ss, 1.60 V, 100 C, with the 5% derate) they take 0.82 to 1.02 ns, an XOR
-with the chop bit followed by an AND or NOR, driven by an inverter the size
-of the StrongARM's output stage. At the fast corner (ff, 1.95 V, −40 C) they
-take 0.29 to 0.37 ns. Every other path meets at both corners; the tightest,
-the a2 reading into Y's register on the rise of p2, has 0.23 ns of slack at
-the slow corner. The same routed netlist times at 0.44 to 0.54 ns on the
-kit's typical library (tt, 1.80 V, 25 C) and at 0.69 to 0.90 ns on its slow
-library at 1.76 V and −40 C, so the 0.6 ns of the clock budget holds at
-typical only.
+The setup slack is set by the four comparator-to-DAC-select paths, which the
+constraints bound to 0.6 ns. Each select is a NAND-NAND mux whose select
+input is the comparator output. Its data inputs are the decision for either
+comparator level, with the chop bit and the held sign already folded in, so
+they settle long before the strobe. The t1 terms are registered on the fall
+of p4 with the chop and s(a1) of the next period, and the t2 terms are
+decoded from the chop and held a2 registers. At the flow's slow corner
+(ss, 1.60 V, 100 C, with the 5% derate) the four paths take 0.54 to 0.55 ns,
+a nand2_1 and a nand2_4 behind the inv_1 that stands for the comparator's
+SR latch. At the fast corner (ff, 1.95 V, −40 C) they take 0.20 ns. The same
+routed netlist times at 0.29 to 0.30 ns on the kit's typical library
+(tt, 1.80 V, 25 C) and at 0.44 ns on its slow library at 1.76 V and −40 C.
+Every other path meets at both corners, and the tightest of them, the a2
+reading into Y's register on the rise of p2, has 0.31 ns of slack at the
+slow corner.
 
-The logic's power at the sine run's activity is 71.6 µW at the slow corner
-and 101.7 µW at the fast corner (1.95 V, −40 C), from the flow's power report
+Synthesis builds an XOR with the chop bit and then an AND or NOR from the
+plain decision equations, and those paths took 0.82 to 1.02 ns at the slow
+corner. A kit mux for each select, sized up to mux2_4 by the repair, took
+0.85 to 1.00 ns, because its select input is slow. The select's NAND gates
+and inverter are therefore modules marked keep_hierarchy, so that synthesis
+cannot merge them back, and s(a1) is read behind the select's own inverter
+so that the t1 term registers add no load to ca1. Note that the margin is
+small. The SR latch's output stage is a NAND of 0.84 µm devices, and with
+nand2_1 instead of inv_1 as the driving cell the same routed netlist misses
+the bound by 0.02 ns.
+
+The logic's power at the sine run's activity is 68.3 µW at the slow corner
+and 97.2 µW at the fast corner (1.95 V, −40 C), from the flow's power report
 of the routed netlist with parasitics. The comparator outputs toggle 0.97
 (cx), 0.45 (ca1) and 0.40 (ca2) times per period in a run of the difference
 equations on the sine bench's input (336 clocks of the −1 dBFS 250 kHz sine,
@@ -346,9 +362,11 @@ repaired, the SDC sets 5% early and late derates on cells and nets, and it is
 read again before timing repair once the clock tree is built. Port buffers
 are left out, because the comparators' latches drive the logic and the logic
 drives the switch drivers directly. Before the flow, Verilator lints the RTL
-with `-Wall`. Its one warning, SYNCASYNCNET on rst_n, is waived in
-`flow/lint.vlt` for that signal in that file only, because rst_n clears the
-codes at once and chop only at the fall of p4 (design review R14).
+with `-Wall`. Two warnings are waived in `flow/lint.vlt`, each for the named
+signal or modules in that file only. SYNCASYNCNET on rst_n is waived because
+rst_n clears the codes at once and chop only at the fall of p4 (design
+review R14), and DECLFILENAME is waived for the select's modules, which share
+the logic's file.
 
 The bench reads the detailed router's DRC report (`5_route_drc.rpt`, checked
 against the router's last count in its log), the last antenna check after
@@ -381,8 +399,8 @@ run.
 
 The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
 the layout fault reruns LVS (8 s). Outside that run, the logic bench with the
-reset test took 82 s of wall time, of which the reset test takes under 1 s,
-and the flow bench took 97 s of wall time and 116 CPU-seconds of its child
+reset test took 91 s of wall time, of which the reset test takes under 1 s,
+and the flow bench took 105 s of wall time and 126 CPU-seconds of its child
 processes on two cores. The logic fault reruns the logic bench once. The whole `.ci/run` took 25.6 minutes of
 wall time and 123.5 CPU-minutes, within the 30-minute aim and the
 200 CPU-minutes that let it finish within 120 minutes on a 2-core machine. On
