@@ -30,8 +30,8 @@ set_input_delay -clock s2_valid -min -1.5 [get_ports ca1]
 set_input_delay -clock p1 -max 1.0 [get_ports rst_n]
 set_input_delay -clock p1 -min 0.0 [get_ports rst_n]
 
-# the StrongARM's output inverter is about the size of inv_1
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports {cx ca1 ca2}]
+# each comparator output comes from a NAND of its SR latch, sized like nand2_2
+set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_2 -pin Y -from_pin A [get_ports {cx ca1 ca2}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n p2 p4}]
 set_load 0.02 [all_outputs]
 
