@@ -21,13 +21,14 @@ class ModelError(Exception):
 @dataclass(frozen=True)
 class Integrator:
     gain: float = math.inf  # OTA DC gain, least over the output swing
-    feedback: float = 1 / 3  # while integrating
+    sampled: float = 2.0  # (CS + CD) / CI, the charge reset every clock
     tau: float = 0.0  # closed-loop settling time constant of the integrate phase, s
     slew: float = math.inf  # differential output slew rate, V/s
     window: float = 14.4e-9  # integrate phase, s
     dac_plus: float = 1.0  # settled residue change for a shift of +1, VR
     dac_minus: float = 1.0  # the same for -1, as a positive number
     input_gain: float = 1.0  # settled charge-transfer gain of the input
+    drift: float = 0.0  # residue change a clock with no input and no shift, VR
     noise: float = 0.0  # input-referred rms a sample, VR (kT/C and the .noise estimate of the OTA)
     swing: float = math.inf  # OTA output limit, VR
 
@@ -35,19 +36,26 @@ class Integrator:
         for name, value in dataclasses.asdict(self).items():
             if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
                 raise ModelError(f"integrator {name} is not a number: {value!r}")
-        positive = ("gain", "feedback", "slew", "window", "dac_plus", "dac_minus", "input_gain", "swing")
+        positive = ("gain", "sampled", "slew", "window", "dac_plus", "dac_minus", "input_gain", "swing")
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"integrator {name} must be positive, not {getattr(self, name)}")
         for name in ("tau", "noise"):
             if getattr(self, name) < 0 or math.isinf(getattr(self, name)):
                 raise ModelError(f"integrator {name} must be finite and not negative")
-        if self.feedback > 1:
-            raise ModelError(f"feedback factor {self.feedback} is above 1")
 
     @property
     def leak(self):
-        return 1.0 / (self.gain * self.feedback)
+        """Share of the held residue lost a clock.
+
+        The summing node ends each transfer at -a/A, and CS and CD are reset in
+        the next sampling phase with that error still on them, so a charge of
+        (CS + CD) a/A leaves the island every clock while CI and the parasitic
+        capacitance keep theirs. The 1/(A beta) of the feedback factor is the
+        gain error of the transfer instead, which input_gain and the DAC steps
+        carry as measured.
+        """
+        return self.sampled / self.gain
 
     def shortfall(self, step):
         """Part of a step (in VR) still missing from the OTA output at the end of the window.
@@ -81,7 +89,7 @@ class Integrator:
     def integrate(self, residue, value, shift, noise, limit):
         # the leak acts on what the OTA held; the code behind it keeps its value
         held = residue * (1.0 - self.leak)
-        charge = self.input_gain * (value + noise)
+        charge = self.input_gain * (value + noise) + self.drift
         step = charge - self.dac(shift)
 
         # summed in the order of the difference equations, so that ideal blocks

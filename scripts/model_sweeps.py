@@ -129,7 +129,7 @@ def review(arguments):
         result = model.worst_sndr(Blocks(first, blocks.second, blocks.offsets))
         print(f"{asymmetry:10.2%} {result.low_tone:8.1f} {result.band_edge:8.1f} {result.sndr:8.1f}")
 
-    print("\nSNDR (dB) at -1 dBFS with both OTAs at DC gain A (leak 1/(A feedback))")
+    print("\nSNDR (dB) at -1 dBFS with both OTAs at DC gain A (leak (CS + CD)/(CI A))")
     print(f"{'A (dB)':>8} {'bin 17':>8} {'bin 255':>8} {'sndr':>8}")
     for gain_db in (80, 70, 66, 62.2, 60, 45, 40):
         stages = [Integrator(**{**vars(stage), "gain": 10 ** (gain_db / 20)}) for stage in (blocks.first, blocks.second)]

@@ -117,7 +117,7 @@ def test_sndr_rejects_bad_records_and_bins():
 
 def test_worst_sndr_picks_the_lower_in_either_order():
     # the leak's harmonics pull bin 17 down; a common DAC step error costs more at bin 255
-    leaky = model.worst_sndr(Blocks(first=Integrator(gain=10 ** (60 / 20))))
+    leaky = model.worst_sndr(Blocks(first=Integrator(gain=10 ** (60 / 20), sampled=3.0)))
     assert leaky.low_tone < leaky.band_edge - 5
     assert leaky.sndr == leaky.low_tone
     common = model.worst_sndr(Blocks(first=Integrator(dac_plus=1.01, dac_minus=1.01)))
@@ -210,12 +210,12 @@ def test_common_step_error_is_shaped():
 @pytest.mark.parametrize("gain_db, expected", [(60, 70.2), (45, 66.4), (40, 60.0)])
 def test_leak_at_band_edge(gain_db, expected):
     # 3/A on both residues; at the band edge every harmonic falls out of band
-    stage = Integrator(gain=10 ** (gain_db / 20))
+    stage = Integrator(gain=10 ** (gain_db / 20), sampled=3.0)
     assert model.worst_sndr(Blocks(stage, stage)).band_edge == pytest.approx(expected, abs=1.5)
 
 
 def test_leak_harmonics_fall_in_band_at_the_low_tone():
-    stage = Integrator(gain=10 ** (60 / 20))
+    stage = Integrator(gain=10 ** (60 / 20), sampled=3.0)
     result = model.worst_sndr(Blocks(stage, stage))
     assert result.low_tone < result.band_edge - 5
 
@@ -267,7 +267,7 @@ def test_swing_clips_the_residue():
 def test_blocks_round_trip():
     blocks = Blocks(
         Integrator(gain=1800.0, tau=1.6e-9, slew=120e6, dac_plus=1.0003, dac_minus=0.9998, noise=2e-4, swing=1.15),
-        Integrator(gain=2500.0, feedback=0.4),
+        Integrator(gain=2500.0, sampled=2.05, drift=-4e-4),
         (0.004, -0.002, 0.001),
     )
     text = model.to_json(blocks, about={"corner": "tt"})
@@ -293,3 +293,20 @@ def test_blocks_file_rejects_missing_or_garbled_values():
     ):
         with pytest.raises(ModelError):
             model.from_json(broken)
+
+
+def test_leak_follows_the_reset_charge_and_drift_adds_each_clock():
+    leaky = Integrator(gain=1000.0, sampled=2.0)
+    assert leaky.integrate(0.5, 0.0, 0, 0.0, math.inf) == pytest.approx(0.5 * (1 - 0.002))
+    assert leaky.integrate(-0.5, 0.0, 0, 0.0, math.inf) == pytest.approx(-0.5 * (1 - 0.002))
+    drifting = Integrator(drift=1e-3)
+    assert drifting.integrate(0.2, 0.0, 0, 0.0, math.inf) == pytest.approx(0.201)
+    assert drifting.integrate(0.2, 0.0, 1, 0.0, math.inf) == pytest.approx(0.201 - 1.0)
+
+
+def test_first_drift_shows_as_an_input_offset():
+    from ishvane import measure
+    x = np.full(400, 0.1)
+    shifted = model.simulate(x, Blocks(first=Integrator(drift=0.002))).y
+    assert measure.mean_decimated(shifted) == pytest.approx(0.102, abs=5e-4)
+    assert measure.mean_decimated(model.simulate(-x, Blocks(first=Integrator(drift=-0.002))).y) == pytest.approx(-0.102, abs=5e-4)
