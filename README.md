@@ -77,9 +77,44 @@ accounts for the largest error at ss_hot. Both are listed in
 `signoff/pending` as ota1_settling and described in `doc/failures.rst`.
 
 The logic bench has no corners. The rows of the specification that have no
-bench yet (the model's SNDR, the model-to-transistor agreement, the logic's
-reset test, the flow's violations and slack), the remaining planted faults and
-the datasheet are listed, with their reasons, in `signoff/pending`.
+bench yet (the model-to-transistor agreement, the logic's reset test, the
+flow's violations and slack), the remaining planted faults and the datasheet
+are listed, with their reasons, in `signoff/pending`.
+
+### Model
+
+The model bench (`ishvane/model_bench.py`) measures the blocks at its corner on
+the same netlists as the rows above and runs the model with them. It was run
+once at tt and once at ss_hot with `signoff sim signoff/ishvane.toml model`
+(2026-12-23), not yet at ss_cold and ff_cold. The model code it ran was a
+working copy that is not part of this revision. The sndr row is missed at both
+corners, so it stays in `signoff/pending`.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| sndr_db (model, lower of bins 17 and 255) | 61.1 | 58.9 |
+| sndr_bin17_db (model) | 61.1 | 58.9 |
+| sndr_bin255_db (model) | 67.6 | 65.3 |
+| residue_pct (model, peak of either integrator) | 98.7 | 96.6 |
+| gain1_db, gain2_db (extracted OTA, least over ±VR) | 65.7, 65.3 | 62.2, 64.1 |
+| tau1_ns, tau2_ns (extracted integrators, effective) | 3.38, 3.46 | 4.97, 4.99 |
+| dac1_asymmetry_ppm, dac2_asymmetry_ppm (extracted integrators) | −479, −79 | −799, −425 |
+| offset_mv (StrongARM schematic, no mismatch) | −0.25 | −0.25 |
+| noise_estimate_dbfs (integrator 1, in band, kT/C plus the OTA estimate) | −72.6 | −72.3 |
+
+The loss comes from the OTA gain. The model applies the least gain over the
+swing as a residue leak of 1/(Aβ) a clock (2.2e-3 at tt, 3.2e-3 at ss_hot),
+and that leak enters integrator 1 unshaped. With the OTA gain made ideal and
+every other block as measured, the model gives 66.6 dB at tt and 65.1 dB at
+ss_hot. The transients themselves show a smaller leak (7.5e-4 a clock at tt,
+1.0e-3 at ss_hot), because the OTA gain is higher near the middle of the
+swing than at its edge. The in-band noise estimate is above the −74 dBFS
+budget, because the OTA noise estimate (519 µV rms at the output of OTA1 at
+tt) exceeds the kT/C term (244 µV).
+
+The circuit fault `tests/faults/nmos_cascode_minimum_length.patch` (the OTA's
+NMOS cascodes at minimum length) lowered the least OTA1 gain to 48.9 dB at tt
+and 50.3 dB at ss_hot, and the model SNDR to 46.0 and 47.8 dB.
 
 ### Crossings
 
@@ -231,6 +266,7 @@ their corners to the main configuration); the mismatch run takes about
 | `benches/ota_gain.sp` | DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.1 V steps of a ±0.6 V differential output | ota1_gain_db, ota2_gain_db, gain_db |
 | `benches/comparator.sp` | one mismatch sample of the StrongARM, coarse and fine input ramps | offset_mv |
 | `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks |
+| `ishvane/model_bench.py` | the ota_gain and comparator decks, a 22-clock transient of both integrators, an AC and `.noise` run of both in their integrate configuration, then the model at −1 dBFS on bins 17 and 255 | sndr_db, sndr_bin17_db, sndr_bin255_db, residue_pct, gain1_db, gain2_db, tau1_ns, tau2_ns, dac1_asymmetry_ppm, dac2_asymmetry_ppm, offset_mv, noise_estimate_dbfs |
 
 The residue is the differential OTA output at the end of every phase of the
 sine run, in percent of VR. The match error is the peak of
@@ -273,6 +309,56 @@ stay unknown until p4 has fallen once in reset (design review R15). The bench
 prints failures, the count of differing samples, and clocks, the count of
 clocks compared.
 
+### Model parameters
+
+The model bench writes its decks into the run folder, runs each with a plain
+`ngspice -b` on one thread, and writes the parameters it found to
+`blocks.json` there. Every deck includes `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so the extracted ota, switches, caps1 and bias and the
+schematic StrongARM and caps2 are those of the rows. A deck that exits with
+an error, prints an ngspice error, or leaves a figure unprinted or printed
+twice stops the bench with a non-zero exit.
+
+| Parameter | Source |
+|---|---|
+| gain | least gain over ±VR from the body of `benches/ota_gain.sp` |
+| feedback | CI over the whole summing-node capacitance, from the AC ratio of summing node to output at 10 MHz with the integrator in its integrate configuration |
+| tau, slew | integrate phases of the integrator transient (below) |
+| dac_plus, dac_minus, input_gain | the same transient, clock to clock |
+| noise | 8kT/C a sample from CS (measured by AC in a spare capacitor array at the corner's temperature), plus the estimate of the OTA's own noise |
+| swing | 1.1 VR, the budget's linear swing; the gain bench covers only ±VR |
+| offsets | offset of one StrongARM by `benches/comparator.sp`'s ramps, the same for all three comparators |
+
+The integrator transient runs both integrators as in the modulator, with the
+bias cell, the three StrongARMs as loads and the phases, references and DAC
+selects from 50 Ω with 0.1 ns edges. The input steps through 1 kΩ per side.
+After seven quiet clocks, in which the output common modes settle from the
+operating point, fourteen clocks of input steps of ±0.25 and ±0.5 VR and
+shifts of +1, 0 and −1 keep both residues within ±0.75 VR. The second seven
+clocks mirror the first seven, so that settling, which is odd in the step,
+cannot pass for a difference between the DAC steps.
+
+In each integrate phase the output's exponential tail gives the settled
+level. slew is the fastest output rate seen in any phase, and tau is then
+fitted so that the model's settling law (slewing, then exponential) gives
+each phase's shortfall at the end of its window. Because the DAC charge
+arrives later than the input charge, no single law fits every phase, so tau
+is an effective time constant (3.38 ns for integrator 1 at tt, where the
+tail alone settles with 2.47 ns). The DAC levels and input gain come from a
+least-squares fit of the residue change from one integrate phase's start to
+the next, with the model's own shortfall added back so that it is not
+counted twice. The change therefore includes what the residue picks up
+while it is held. A leak term is fitted with them and printed, but the model
+takes its leak from gain and feedback.
+
+The OTA noise is an estimate. ngspice has no periodic noise analysis, so
+`.noise` runs with the integrator held in its integrate phase (static
+phases, summing nodes biased through kit resistors, the CMFB control node
+held by a 1 nS servo). The output noise densities of the OTA's own devices
+are summed and integrated from 100 kHz to 10 GHz, with the density held flat
+below 3 MHz, where the bias resistors raise the noise gain. The result is
+referred to the input through the measured input gain.
+
 ## CPU time
 
 Every ngspice run is single-threaded. The times below are the wall time of
@@ -291,6 +377,12 @@ run.
 | comparator, 30 samples (s, in all) | 108 | | | |
 | logic, 2002 clocks (s, no corners) | 83 | | | |
 
+The model bench took 188 s of CPU at tt and 178 s at ss_hot in one `signoff
+sim` each, of which the integrator transient took 130 s and the gain
+deck 47 s at tt. Its circuit fault reruns it at every corner (185 s at tt and
+178 s at ss_hot in one `signoff sim` each on a patched copy). Neither is in
+the `.ci/run` figures above.
+
 The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
 the layout fault reruns LVS (8 s). The whole `.ci/run` took 25.6 minutes of
 wall time and 123.5 CPU-minutes, within the 30-minute aim and the
@@ -307,7 +399,7 @@ extracted cells cost about 1.6 times that. The sine bench's time-out is
 | `spice/` | `integrator.spice` (both stages), `modulator.spice` and `logic.spice` (d_cosim and its bridges) |
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
 | `benches/` | ngspice benches, and the configurations of `make crossings` and `make dc_mismatch` |
-| `ishvane/` | difference equations, raw-file reader, measurements, and the logic bench with its reference |
+| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, and the model's block benches (`blocks.py`, `model_bench.py`) |
 | `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
 | `scripts/plot_layout.py` | draws `doc/integrator1_layout.png` from the GDS files |
