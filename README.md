@@ -85,36 +85,52 @@ are listed, with their reasons, in `signoff/pending`.
 
 The model bench (`ishvane/model_bench.py`) measures the blocks at its corner on
 the same netlists as the rows above and runs the model with them. It was run
-once at tt and once at ss_hot with `signoff sim signoff/ishvane.toml model`
-(2026-12-23), not yet at ss_cold and ff_cold. The model code it ran was a
-working copy that is not part of this revision. The sndr row is missed at both
-corners, so it stays in `signoff/pending`.
+once at each corner with `signoff sim signoff/ishvane.toml model`
+(2026-12-23), not in a `.ci/run`. The model code it ran was a working copy
+that is not part of this revision. The sndr row is met only at ff_cold, so it
+stays in `signoff/pending`.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| sndr_db (model, lower of bins 17 and 255) | 61.1 | 58.9 |
-| sndr_bin17_db (model) | 61.1 | 58.9 |
-| sndr_bin255_db (model) | 67.6 | 65.3 |
-| residue_pct (model, peak of either integrator) | 98.7 | 96.6 |
-| gain1_db, gain2_db (extracted OTA, least over ±VR) | 65.7, 65.3 | 62.2, 64.1 |
-| tau1_ns, tau2_ns (extracted integrators, effective) | 3.38, 3.46 | 4.97, 4.99 |
-| dac1_asymmetry_ppm, dac2_asymmetry_ppm (extracted integrators) | −479, −79 | −799, −425 |
-| offset_mv (StrongARM schematic, no mismatch) | −0.25 | −0.25 |
-| noise_estimate_dbfs (integrator 1, in band, kT/C plus the OTA estimate) | −72.6 | −72.3 |
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sndr_db (model, lower of bins 17 and 255) | 61.1 | 61.8 | 58.9 | 62.0 |
+| sndr_bin17_db (model) | 61.1 | 61.8 | 58.9 | 62.0 |
+| sndr_bin255_db (model) | 67.6 | 67.0 | 65.3 | 68.2 |
+| residue_pct (model, peak of either integrator) | 98.7 | 98.5 | 96.6 | 99.3 |
+| gain1_db (extracted OTA1, least over ±VR) | 65.7 | 65.9 | 62.2 | 66.4 |
+| gain2_db (extracted OTA2, least over ±VR) | 65.3 | 65.7 | 64.1 | 65.4 |
+| tau1_ns (extracted integrator 1, effective) | 3.38 | 3.83 | 4.97 | 2.55 |
+| tau2_ns (integrator 2, effective) | 3.46 | 3.78 | 4.99 | 2.62 |
+| dac1_asymmetry_ppm (extracted integrator 1) | −479 | −1107 | −799 | −631 |
+| dac2_asymmetry_ppm (integrator 2) | −79 | 137 | −425 | 38 |
+| offset_mv (StrongARM schematic, no mismatch) | −0.25 | 0.25 | −0.25 | −0.25 |
+| noise_estimate_dbfs (integrator 1, in band, kT/C plus the OTA estimate) | −72.6 | −74.3 | −72.3 | −72.7 |
 
 The loss comes from the OTA gain. The model applies the least gain over the
-swing as a residue leak of 1/(Aβ) a clock (2.2e-3 at tt, 3.2e-3 at ss_hot),
-and that leak enters integrator 1 unshaped. With the OTA gain made ideal and
-every other block as measured, the model gives 66.6 dB at tt and 65.1 dB at
-ss_hot. The transients themselves show a smaller leak (7.5e-4 a clock at tt,
-1.0e-3 at ss_hot), because the OTA gain is higher near the middle of the
-swing than at its edge. The in-band noise estimate is above the −74 dBFS
-budget, because the OTA noise estimate (519 µV rms at the output of OTA1 at
-tt) exceeds the kT/C term (244 µV).
+swing as a residue leak of 1/(Aβ) a clock (2.1e-3 to 3.2e-3 for integrator
+1), and that leak enters integrator 1 unshaped. With the OTA gain made ideal
+and every other block as measured, the model gives 66.6, 66.2, 65.1 and
+66.9 dB at tt, ss_cold, ss_hot and ff_cold. The transients themselves show
+a smaller leak for integrator 1 (6.3e-4 to 1.0e-3 a clock), because the OTA
+gain is higher near the middle of the swing than at its edge. The in-band
+noise estimate is above the −74 dBFS budget except at ss_cold, because the
+OTA noise estimate (519 µV rms at the output of OTA1 at tt) exceeds the
+kT/C term (244 µV).
+
+The DAC asymmetry is not resolved to the budget's 300 ppm. The largest
+residual of the clock-to-clock fit is 1,350 to 2,000 ppm of VR for integrator
+1, so the figure is uncertain by about 1,000 ppm. Taking both measured DAC
+levels at their mean raises the model's SNDR by 0.2 to 0.7 dB.
+
+At the start of each sampling phase the residue of integrator 1 moves by
+1.56% of VR (1.39% at ss_hot) in the direction of the shift of the clock
+before, so the shift is that much smaller once the residue is sampled again.
+The clock-to-clock fit counts it in the DAC levels.
 
 The circuit fault `tests/faults/nmos_cascode_minimum_length.patch` (the OTA's
-NMOS cascodes at minimum length) lowered the least OTA1 gain to 48.9 dB at tt
-and 50.3 dB at ss_hot, and the model SNDR to 46.0 and 47.8 dB.
+NMOS cascodes at minimum length) lowered the least OTA1 gain to 48.9, 50.7,
+50.3 and 48.9 dB at tt, ss_cold, ss_hot and ff_cold, and the model SNDR to
+46.0, 48.3, 47.8 and 45.8 dB, so it fails the sndr row at ff_cold too, where
+the design meets it.
 
 ### Crossings
 
@@ -377,11 +393,11 @@ run.
 | comparator, 30 samples (s, in all) | 108 | | | |
 | logic, 2002 clocks (s, no corners) | 83 | | | |
 
-The model bench took 188 s of CPU at tt and 178 s at ss_hot in one `signoff
-sim` each, of which the integrator transient took 130 s and the gain
-deck 47 s at tt. Its circuit fault reruns it at every corner (185 s at tt and
-178 s at ss_hot in one `signoff sim` each on a patched copy). Neither is in
-the `.ci/run` figures above.
+The model bench took 188, 187, 178 and 194 s of CPU at tt, ss_cold, ss_hot
+and ff_cold in one `signoff sim` each, of which the integrator transient took
+130 s and the gain deck 47 s at tt. Its circuit fault reruns it at every
+corner (185, 188, 178 and 200 s at tt, ss_cold, ss_hot and ff_cold on a patched copy).
+Neither is in the `.ci/run` figures above.
 
 The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
 the layout fault reruns LVS (8 s). The whole `.ci/run` took 25.6 minutes of
