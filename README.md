@@ -138,6 +138,61 @@ The planted logic fault (the terms of t1p and t1n exchanged) was run with
 and the logic bench read 4401 differing samples there, so the row
 logic_failures catches it. The reset test read no unknown output in that copy.
 
+bench yet (the model-to-transistor agreement, the logic's reset test, the
+flow's violations and slack), the remaining planted faults and the datasheet
+are listed, with their reasons, in `signoff/pending`.
+
+### Model
+
+The model bench (`ishvane/model_bench.py`) measures the blocks at its corner on
+the same netlists as the rows above and runs the model with them. It was run
+once at each corner with `signoff sim signoff/ishvane.toml model`
+(2026-12-23), not in a `.ci/run`. The model code it ran was a working copy
+that is not part of this revision. The sndr row is met only at ff_cold, so it
+stays in `signoff/pending`.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sndr_db (model, lower of bins 17 and 255) | 61.1 | 61.8 | 58.9 | 62.0 |
+| sndr_bin17_db (model) | 61.1 | 61.8 | 58.9 | 62.0 |
+| sndr_bin255_db (model) | 67.6 | 67.0 | 65.3 | 68.2 |
+| residue_pct (model, peak of either integrator) | 98.7 | 98.5 | 96.6 | 99.3 |
+| gain1_db (extracted OTA1, least over ±VR) | 65.7 | 65.9 | 62.2 | 66.4 |
+| gain2_db (extracted OTA2, least over ±VR) | 65.3 | 65.7 | 64.1 | 65.4 |
+| tau1_ns (extracted integrator 1, effective) | 3.38 | 3.83 | 4.97 | 2.55 |
+| tau2_ns (integrator 2, effective) | 3.46 | 3.78 | 4.99 | 2.62 |
+| dac1_asymmetry_ppm (extracted integrator 1) | −479 | −1107 | −799 | −631 |
+| dac2_asymmetry_ppm (integrator 2) | −79 | 137 | −425 | 38 |
+| offset_mv (StrongARM schematic, no mismatch) | −0.25 | 0.25 | −0.25 | −0.25 |
+| noise_estimate_dbfs (integrator 1, in band, kT/C plus the OTA estimate) | −72.6 | −74.3 | −72.3 | −72.7 |
+
+The loss comes from the OTA gain. The model applies the least gain over the
+swing as a residue leak of 1/(Aβ) a clock (2.1e-3 to 3.2e-3 for integrator
+1), and that leak enters integrator 1 unshaped. With the OTA gain made ideal
+and every other block as measured, the model gives 66.6, 66.2, 65.1 and
+66.9 dB at tt, ss_cold, ss_hot and ff_cold. The transients themselves show
+a smaller leak for integrator 1 (6.3e-4 to 1.0e-3 a clock), because the OTA
+gain is higher near the middle of the swing than at its edge. The in-band
+noise estimate is above the −74 dBFS budget except at ss_cold, because the
+OTA noise estimate (519 µV rms at the output of OTA1 at tt) exceeds the
+kT/C term (244 µV).
+
+The DAC asymmetry is not resolved to the budget's 300 ppm. The largest
+residual of the clock-to-clock fit is 1,350 to 2,000 ppm of VR for integrator
+1, so the figure is uncertain by about 1,000 ppm. Taking both measured DAC
+levels at their mean raises the model's SNDR by 0.2 to 0.7 dB.
+
+At the start of each sampling phase the residue of integrator 1 moves by
+1.56% of VR (1.39% at ss_hot) in the direction of the shift of the clock
+before, so the shift is that much smaller once the residue is sampled again.
+The clock-to-clock fit counts it in the DAC levels.
+
+The circuit fault `tests/faults/nmos_cascode_minimum_length.patch` (the OTA's
+NMOS cascodes at minimum length) lowered the least OTA1 gain to 48.9, 50.7,
+50.3 and 48.9 dB at tt, ss_cold, ss_hot and ff_cold, and the model SNDR to
+46.0, 48.3, 47.8 and 45.8 dB, so it fails the sndr row at ff_cold too, where
+the design meets it.
+
 ### Crossings
 
 Each block's shortest bench was run once, outside CI, where the
@@ -294,6 +349,8 @@ their corners to the main configuration); the mismatch run takes about
 | `benches/logic_reset.sv`, `ishvane/reset_test.py` | the logic in Icarus for 400 clocks of random comparator bits, with rst_n low at the start and in 12 pulses asserted at random instants | unknown_outputs, reset_checks |
 | `ishvane/flow_bench.py` | Verilator lint, then the stock OpenROAD flow on sky130hd from `flow/config.mk` and `flow/constraint.sdc`, and KLayout DRC of the final GDS | violations, route_drc, antenna_nets, klayout_drc, electrical, setup_slack_ns, hold_slack_ns, power_uw |
 
+| `ishvane/model_bench.py` | the ota_gain and comparator decks, a 22-clock transient of both integrators, an AC and `.noise` run of both in their integrate configuration, then the model at −1 dBFS on bins 17 and 255 | sndr_db, sndr_bin17_db, sndr_bin255_db, residue_pct, gain1_db, gain2_db, tau1_ns, tau2_ns, dac1_asymmetry_ppm, dac2_asymmetry_ppm, offset_mv, noise_estimate_dbfs |
+
 The residue is the differential OTA output at the end of every phase of the
 sine run, in percent of VR. The match error is the peak of
 |sinc3(Y/2) − sinc3(x delayed one clock)| in percent of full scale, with both
@@ -379,6 +436,56 @@ of each corner. violations is the sum of the routing DRC, antenna nets,
 KLayout DRC and electrical counts. A missing report, a line the parser does
 not know or a missing corner fails the bench.
 
+### Model parameters
+
+The model bench writes its decks into the run folder, runs each with a plain
+`ngspice -b` on one thread, and writes the parameters it found to
+`blocks.json` there. Every deck includes `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so the extracted ota, switches, caps1 and bias and the
+schematic StrongARM and caps2 are those of the rows. A deck that exits with
+an error, prints an ngspice error, or leaves a figure unprinted or printed
+twice stops the bench with a non-zero exit.
+
+| Parameter | Source |
+|---|---|
+| gain | least gain over ±VR from the body of `benches/ota_gain.sp` |
+| feedback | CI over the whole summing-node capacitance, from the AC ratio of summing node to output at 10 MHz with the integrator in its integrate configuration |
+| tau, slew | integrate phases of the integrator transient (below) |
+| dac_plus, dac_minus, input_gain | the same transient, clock to clock |
+| noise | 8kT/C a sample from CS (measured by AC in a spare capacitor array at the corner's temperature), plus the estimate of the OTA's own noise |
+| swing | 1.1 VR, the budget's linear swing; the gain bench covers only ±VR |
+| offsets | offset of one StrongARM by `benches/comparator.sp`'s ramps, the same for all three comparators |
+
+The integrator transient runs both integrators as in the modulator, with the
+bias cell, the three StrongARMs as loads and the phases, references and DAC
+selects from 50 Ω with 0.1 ns edges. The input steps through 1 kΩ per side.
+After seven quiet clocks, in which the output common modes settle from the
+operating point, fourteen clocks of input steps of ±0.25 and ±0.5 VR and
+shifts of +1, 0 and −1 keep both residues within ±0.75 VR. The second seven
+clocks mirror the first seven, so that settling, which is odd in the step,
+cannot pass for a difference between the DAC steps.
+
+In each integrate phase the output's exponential tail gives the settled
+level. slew is the fastest output rate seen in any phase, and tau is then
+fitted so that the model's settling law (slewing, then exponential) gives
+each phase's shortfall at the end of its window. Because the DAC charge
+arrives later than the input charge, no single law fits every phase, so tau
+is an effective time constant (3.38 ns for integrator 1 at tt, where the
+tail alone settles with 2.47 ns). The DAC levels and input gain come from a
+least-squares fit of the residue change from one integrate phase's start to
+the next, with the model's own shortfall added back so that it is not
+counted twice. The change therefore includes what the residue picks up
+while it is held. A leak term is fitted with them and printed, but the model
+takes its leak from gain and feedback.
+
+The OTA noise is an estimate. ngspice has no periodic noise analysis, so
+`.noise` runs with the integrator held in its integrate phase (static
+phases, summing nodes biased through kit resistors, the CMFB control node
+held by a 1 nS servo). The output noise densities of the OTA's own devices
+are summed and integrated from 100 kHz to 10 GHz, with the density held flat
+below 3 MHz, where the bias resistors raise the noise gain. The result is
+referred to the input through the measured input gain.
+
 ## CPU time
 
 Every ngspice run is single-threaded. The times below are the wall time of
@@ -396,6 +503,12 @@ run.
 | ota_gain (s) | 46 | 46 | 46 | 49 |
 | comparator, 30 samples (s, in all) | 108 | | | |
 | logic, 2002 clocks (s, no corners) | 83 | | | |
+
+The model bench took 188, 187, 178 and 194 s of CPU at tt, ss_cold, ss_hot
+and ff_cold in one `signoff sim` each, of which the integrator transient took
+130 s and the gain deck 47 s at tt. Its circuit fault reruns it at every
+corner (185, 188, 178 and 200 s at tt, ss_cold, ss_hot and ff_cold on a patched copy).
+Neither is in the `.ci/run` figures above.
 
 The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
 the layout fault reruns LVS (8 s). Outside that run, the logic bench with the
@@ -418,6 +531,9 @@ extracted cells cost about 1.6 times that. The sine bench's time-out is
 | `flow/` | the OpenROAD flow's configuration, SDC, post-tree and final-report scripts, and the Verilator lint waiver |
 | `benches/` | ngspice benches, the logic's reset testbench, and the configurations of `make crossings` and `make dc_mismatch` |
 | `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner and the flow bench |
+
+| `benches/` | ngspice benches, and the configurations of `make crossings` and `make dc_mismatch` |
+| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, and the model's block benches (`blocks.py`, `model_bench.py`) |
 | `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
 | `scripts/plot_layout.py` | draws `doc/integrator1_layout.png` from the GDS files |
