@@ -6,6 +6,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := build/logic/ishvane_cosim.so
 CONFIG := signoff/ishvane.toml
 
+
+.PHONY: transistor_spectrum agreement model
 .PHONY: all build deps sine startup ota_loop ota_gain comparator logic dc_mismatch crossings test pytest plots clean
 
 all: build
@@ -64,8 +66,17 @@ test: build deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+SINE_RAW ?= build/signoff/ishvane.sim.sine/spec/sine/tt/sine.raw
+
 plots: build deps
-	$(PYTHON) scripts/plot_sine.py build/signoff/ishvane.sim.sine/spec/sine/tt/sine.raw doc/sine_waveforms.png
+	$(PYTHON) scripts/plot_sine.py $(SINE_RAW) doc/sine_waveforms.png "sine bench at tt, extracted integrator 1"
+
+# the transistors' output spectrum of the tt sine run
+transistor_spectrum: sine
+	$(PYTHON) scripts/plot_transistor_spectrum.py $(SINE_RAW) doc/transistor_spectrum.png "sine bench at tt, extracted integrator 1"
+
+agreement model: build deps
+	signoff sim $(CONFIG) $@ --corner tt
 
 clean:
 	rm -rf build

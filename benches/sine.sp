@@ -7,6 +7,8 @@ Ishvane sine bench: 16 clocks of reset, then 320 clocks of a -1 dBFS 250 kHz sin
 .param edge=0.1n
 .param amplitude={0.6*10**(-1/20)/2}
 .param dc=0
+.param reset_clocks=16
+.param clocks=336
 
 * supply and references, each reference from 50 ohm
 vsupply vdd 0 {vdd}
@@ -37,7 +39,7 @@ vp3 p3_source 0 pulse(0 {vdd} 31.5n {edge} {edge} {13.0n-edge} {period})
 vp3e p3e_source 0 pulse(0 {vdd} 31.5n {edge} {edge} {12.7n-edge} {period})
 vp4 p4_source 0 pulse(0 {vdd} 46.5n {edge} {edge} {15.0n-edge} {period})
 vp4e p4e_source 0 pulse(0 {vdd} 46.5n {edge} {edge} {14.7n-edge} {period})
-vrst rst_source 0 pwl(0 0 {16*period} 0 {16*period+edge} {vdd})
+vrst rst_source 0 pwl(0 0 {reset_clocks*period} 0 {reset_clocks*period+edge} {vdd})
 rp1 p1_source p1 50
 rp1e p1e_source p1e 50
 rs1 s1_source s1 50
@@ -52,7 +54,9 @@ rrst rst_source rst_n 50
 
 xmod inp inn refp refn vcm vcmi ibias p1 p1e p2 p2e p3 p3e p4 p4e s1 s2 rst_n y3 y2 y1 y0 vdd 0 modulator
 
-.tran 1n {336*period}
+* KLU: the same codes and residues within 20 uV in three quarters of the default solver's CPU time
+.options klu
+.tran 1n {clocks*period}
 
 .control
 set num_threads=1

@@ -60,6 +60,8 @@ rrst rst_source rst_n 50
 
 xmod inp inn refp refn vcm vcmi ibias p1 p1e p2 p2e p3 p3e p4 p4e s1 s2 rst_n y3 y2 y1 y0 vdd 0 modulator
 
+* KLU: see the sine bench
+.options klu
 .tran 1n {64*period} uic
 
 .control

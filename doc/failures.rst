@@ -433,3 +433,150 @@ Cause
 Fix
    CI connected as in ``spice/integrator.spice``. The bench's check against
    the transient caught it before any figure was printed.
+
+Chopping does not bound the residue for every offset sign (open)
+----------------------------------------------------------------
+
+Symptom
+   In the model with ideal blocks, the residue check at 3 sigma of the
+   specification's offset limit (24 mV, 0.04 VR) holds within 1.10 VR when
+   the x and a1 comparator offsets have the same sign (1.067 VR at bin 3,
+   1.060 VR at +-0.01 FS DC). With the two offsets of opposite sign it does
+   not. At 0.00003 FS DC integrator 2 reaches 27.7 VR, at bin 3 1.169 VR.
+   With the measured sigma of 4.45 mV the same case reaches 9.3 VR at
+   3 sigma, and 2.16 VR at 5 mV (``make model_review``, runs of 65,536
+   clocks). The difference equations of ``ishvane/difference.py`` show the
+   same, 1.86 VR at 0.001 FS within 4,000 clocks.
+
+Cause
+   t1 combines s(x(n)) with s(a1(n-1)), and s(a1(n-1)) was read in the
+   opposite chop state. When both inputs lie inside their offsets and the
+   offsets have opposite signs, the two readings agree in every clock, so
+   t1 shifts in every clock. a1 then swings between about 0 and one VR in
+   step with chop, the a1 comparator misreads the small half each time,
+   and integrator 2 integrates it. The 1.08 VR of design review R1 holds
+   for offsets of equal sign only.
+
+Fix
+   None yet. Toggling the a1 comparator's chop every second clock was tried
+   in the model only and gives 1.137 VR at 3 sigma (1.075 VR at 13.4 mV,
+   1.045 VR at 8 mV), still over 1.10 VR; a pseudo-random chop on every
+   comparator gave 2.3 VR. A change of the chopping scheme is a change of
+   the architecture and needs its own review. The residue test with offsets
+   of any sign stays in ``tests/test_model.py`` as an expected failure, and
+   the case is listed in ``signoff/pending``.
+
+Integrator 1 leak limits the low-tone SNDR
+------------------------------------------
+
+Symptom
+   With ideal blocks and only a finite gain in both OTAs, the model's SNDR at
+   -1 dBFS at bin 17 roughly equals the gain in dB: 59.6 dB at 60 dB and
+   61.3 dB at 62.2 dB, the least gain over the swing of the extracted OTA1
+   at ss_hot. At bin 255 the same gains give 69.3 and 70.5 dB
+   (``make model_review``).
+
+Cause
+   The leak acts on the residue, which is a sawtooth of the input, so the
+   leak error of integrator 1 enters the output unshaped and its harmonics
+   fall in band for a low tone. Integrator 2's leak costs under 1 dB.
+
+Fix
+   OTA1 needs at least about 66 dB for the 62 dB row with margin and about
+   72 dB for the 66 dB stretch row. The least gain over the swing is a
+   pessimistic leak, because the residue spends most clocks well inside
+   the swing.
+
+Comparator-to-DAC-select paths over their 0.6 ns bound
+------------------------------------------------------
+
+Symptom
+   In the first flow run the four paths from cx, ca1 and ca2 to the DAC
+   selects took 0.82 to 1.02 ns at the flow's slow corner (ss, 1.60 V,
+   100 C, 5% derate) against their 0.6 ns bound, a setup slack of
+   -0.42 ns. A kit mux for each select, sized up to mux2_4 by the repair,
+   took 0.85 to 1.00 ns.
+
+Cause
+   Synthesis built an XOR with the chop bit followed by an AND or NOR, and a
+   kit mux's select input is slow. The comparator's SR latch was modelled as
+   an inv_1, while its NAND devices were 0.84 um, weaker than nand2_1.
+
+Fix
+   Each select is a NAND-NAND mux in kept modules, with the comparator output
+   as the select and the chop bit and held sign folded into registered data
+   terms, which gave +0.05 ns with the inv_1 driver and -0.02 ns with
+   nand2_1. The SR latch NANDs were then sized to 1.68 um, like nand2_2, and
+   the constraints drive the comparator inputs from nand2_2. The flow bench
+   gives +0.097 ns (``signoff sim signoff/ishvane.toml flow``), and the
+   comparator's offset sigma stays 4.45 mV over 30 samples at tt.
+
+Model leak taken from the feedback factor
+-----------------------------------------
+
+Symptom
+   The first model bench gave 61.1, 61.8, 58.9 and 62.0 dB at tt, ss_cold,
+   ss_hot and ff_cold (bin 17), under the 62 dB row at three corners. It
+   applied a leak of 1/(A beta) with beta measured at 0.23, 2.2e-3 a clock
+   at tt, while the integrator transient of the same bench showed 7.5e-4.
+
+Cause
+   1/(A beta) is the gain error of each transfer. The leak is the charge
+   that CS and CD carry away when they are reset with the summing-node error
+   a/A still on them, (CS + CD)/(CI A), which is 2/A here. The transient's
+   smaller figure also reflects the higher gain in the middle of the swing.
+
+Fix
+   The model's leak is (CS + CD)/(CI A), with A the least gain over the swing
+   from the OTA gain bench and the capacitors from the corner's netlist. The
+   measured gain error is carried by the input gain and the DAC levels, and
+   the constant part of each clock's residue change by a drift term.
+
+Integrator noise estimate over its budget (open)
+------------------------------------------------
+
+Symptom
+   The model bench's noise estimate is -72.3 to -72.7 dBFS in band at tt,
+   ss_hot and ff_cold (-74.3 dBFS at ss_cold), against the -74 dBFS budget.
+
+Cause
+   OTA1's output noise estimate from ``.noise`` is 519 uV rms at tt, twice
+   the 244 uV of kT/C on CS.
+
+Fix
+   None yet. More input-pair gm or quieter folding current sources would
+   lower it. The figure is an estimate, because ngspice has no periodic noise
+   analysis.
+
+Integrate-phase settling slower than the budget (open)
+------------------------------------------------------
+
+Symptom
+   The model bench's integrator transient fits an effective tau of 3.4 ns at
+   tt and 5.0 ns at ss_hot for integrator 1 (2.5 ns for the exponential tail
+   alone at tt), against the 2.3 ns that the OTA and two switches may take.
+
+Cause
+   The DAC charge reaches the summing node later than the input charge, so
+   one time constant does not describe the phase. This adds to the
+   extracted OTA's own 2.00 ns at ss_hot.
+
+Fix
+   None yet; listed with ota1_settling in ``signoff/pending``.
+
+Residue kick at the start of each sampling phase (open)
+-------------------------------------------------------
+
+Symptom
+   In the model bench's integrator transient, integrator 1's residue moves
+   by 1.56% of VR (1.39% at ss_hot) times the previous clock's shift when
+   its sampling phase begins, over the 1% budget for a DAC error common to
+   both steps. The fit's residuals are about 1e-4 VR.
+
+Cause
+   Not confirmed. The DAC capacitor's top plate is likely left floating from
+   p2e until p1e resets it, and couples into the summing node.
+
+Fix
+   None yet. Holding the DAC bottom plate until the top plate is reset is
+   the first candidate.

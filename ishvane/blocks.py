@@ -400,6 +400,7 @@ class Transfer:
     dac_plus: float
     dac_minus: float
     leak: float
+    drift: float
     tail_tau: float
     misfit: float
     transfer_misfit: float
@@ -435,8 +436,8 @@ def transfers(path):
         window = WINDOWS[k][1] - WINDOWS[k][0]
         settling = shortfall(stage.steps, stage.tau, stage.slew / VR, window)
         change = (np.diff(stage.starts) + settling[:-1])[measured]
-        gain, plus, minus, leak, _, misfit = regress(change, inputs[measured], shifts[measured], stage.starts[measured])
-        results.append(Transfer(stage.tau, stage.slew, gain, plus, minus, leak, stage.tail_tau, stage.misfit, misfit))
+        gain, plus, minus, leak, drift, misfit = regress(change, inputs[measured], shifts[measured], stage.starts[measured])
+        results.append(Transfer(stage.tau, stage.slew, gain, plus, minus, leak, drift, stage.tail_tau, stage.misfit, misfit))
     return tuple(results)
 
 
@@ -597,13 +598,14 @@ def characterize(folder, header, netlist, corner):
                            network[k].ota_noise / transfer.input_gain)
         stages.append(Integrator(
             gain=10 ** (gains[f"ota{k}_gain_db"] / 20),
-            feedback=network[k].feedback,
+            sampled=(network[k].capacitors["cs"] + network[k].capacitors["cd"]) / network[k].capacitors["ci"],
             tau=transfer.tau,
             slew=transfer.slew,
             window=WINDOWS[k][1] - WINDOWS[k][0],
             dac_plus=transfer.dac_plus,
             dac_minus=transfer.dac_minus,
             input_gain=transfer.input_gain,
+            drift=transfer.drift,
             noise=noise / VR,
             swing=SWING,
         ))

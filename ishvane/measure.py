@@ -42,6 +42,14 @@ def mean_error_pct(y, x):
     return 100.0 * float(np.mean(decimated_errors(y, x)))
 
 
+def mean_decimated(y):
+    """Mean of the settled sinc3 outputs, every clock, in the units of y."""
+    y = np.asarray(y, dtype=float)
+    if len(y) < SINC3_SETTLE + 1:
+        raise MeasureError(f"{len(y)} clocks cannot settle sinc3 ({SINC3_SETTLE + 1} needed)")
+    return float(np.mean(sinc3(y)[SINC3_SETTLE:]))
+
+
 def at(time, wave, instants):
     instants = np.asarray(instants, dtype=float)
     if instants.min() < time[0] or instants.max() > time[-1]:

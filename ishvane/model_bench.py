@@ -38,7 +38,7 @@ def describe(corner, blocks, details):
             f"DAC +1 {transfer.dac_plus:.5f} VR, -1 {transfer.dac_minus:.5f} VR, largest residual of the clock-to-clock "
             f"fit {transfer.transfer_misfit * 1e6:.0f} ppm of VR",
             f"model: integrator {k}: residue leak {-transfer.leak:.2e} a clock from the transient, "
-            f"{1 / (stage.gain * stage.feedback):.2e} from the gain and feedback factor that the model uses",
+            f"{stage.leak:.2e} from the gain and (CS + CD)/CI that the model uses, drift {stage.drift * 1e6:.0f} ppm of VR a clock",
             f"model: integrator {k}: OTA output noise estimate {network.ota_noise * 1e6:.0f} uV rms from .noise",
         ]
     lines.append(f"model: swing {SWING} VR, the budget's linear swing; the OTA gain bench covers plus and minus VR only")

@@ -14,7 +14,7 @@ FIRST_CLOCK = RESET_CLOCKS + 4
 CLOCKS = 12
 
 
-def main(raw_path, png_path):
+def main(raw_path, png_path, title):
     waves = rawfile.read(raw_path)
     time = waves["time"]
     node = lambda name: waves[f"v({name})"]
@@ -49,10 +49,10 @@ def main(raw_path, png_path):
     axes[3].set_ylabel("chop")
     axes[3].set_xlabel(f"clock after clock {FIRST_CLOCK}")
 
-    figure.suptitle("sine bench at tt, schematic netlists", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path, dpi=80)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -128,3 +128,19 @@ def test_mean_error_keeps_its_sign_and_size():
     assert measure.mean_error_pct(delayed - 0.004, x) == pytest.approx(-0.4, abs=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.mean_error_pct(delayed[:-1], x)
+
+
+def test_mean_decimated_of_a_dc_modulator_run():
+    x = np.full(125, 0.4)
+    y, _, _ = difference.run(x)
+    assert measure.mean_decimated(y) == pytest.approx(0.4, abs=2e-3)
+    assert measure.mean_decimated(-y) == pytest.approx(-0.4, abs=2e-3)
+    assert measure.mean_decimated(2 * y) == pytest.approx(0.8, abs=4e-3)
+
+
+def test_mean_decimated_skips_the_unsettled_outputs():
+    assert measure.mean_decimated(np.ones(measure.SINC3_SETTLE + 1)) == pytest.approx(1.0)
+    alternating = 0.3 + np.where(np.arange(125) % 2, 1.0, -1.0)
+    assert measure.mean_decimated(alternating) == pytest.approx(0.3, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_decimated(np.ones(measure.SINC3_SETTLE))
