@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design began by reviewers who had only the
 specification and the plan. A second reading of the plan added the cases
 C1 to C3, the review of the logic change after the first transistor
-run added R12 to R15, and the review of the corner work added C4 to C7. Each finding below gives the failing case, its
+run added R12 to R15, the review of the corner work added C4 to C7, and the
+model's own runs added C8 and C9. Each finding below gives the failing case, its
 severity, the fix or the reason for none, what covers it, and its state in
 this revision.
 "Open" means the covering bench or model is not built yet, or the row or
@@ -31,8 +32,11 @@ StrongARM and caps2 from their schematics.
      - Every comparator is chopped by the logic's chop bit.
      - Model residue check with 3-sigma offsets at a low tone and at
        +-0.01 FS DC; transistor agreement point at +0.01 FS.
-     - Chopping built in the logic and the comparators. The model and the
-       agreement bench are not built yet: open.
+     - Reopened as C8. With ideal blocks and 24 mV on all three
+       comparators the model holds 1.067 VR at bin 3 and 1.060 VR at
+       +-0.01 FS when the x and a1 offsets have the same sign, but not when
+       they have opposite signs (27.7 VR at 0.00003 FS). The agreement point
+       at +0.01 FS and the mismatch run of the README hold: open.
    * - R2
      - OTA1 phase margin taken with the next stage as load hides the
        lighter hold load of p4 and p1 (23 to 34 deg where 60 was planned).
@@ -58,7 +62,11 @@ StrongARM and caps2 from their schematics.
      - serious
      - One CD per side, switched from vcm to refp or refn.
      - Model block bench that measures both steps; row sndr.
-     - One CD per side is built. The model is not built yet: open.
+     - Built. The model bench measures both steps of each integrator at
+       every corner (integrator 1: -480 to -1,110 ppm, resolved to about
+       1,000 ppm) and applies them. In the model at the tt blocks 0.1% of
+       asymmetry costs 0.9 dB and 1% costs 12 dB at bin 17; the sndr row is
+       met at every corner (63.2 to 65.6 dB).
    * - R5
      - One 336-clock sine run was estimated at 17.5 CPU-minutes, which
        would break the CI budget.
@@ -68,8 +76,8 @@ StrongARM and caps2 from their schematics.
      - Measured: 144 CPU-seconds for 32 clocks at ss_hot on the
        schematic. With the extracted cells a whole CI run took 25.6 minutes
        on 8 cores and 123.5 CPU-minutes, within the 30-minute aim and the
-       200 CPU-minutes (C7). Met for the benches built so far; the agreement
-       runs are not built yet.
+       200 CPU-minutes (C7). The agreement runs and the model bench are
+       added in this revision; see the README's CPU table.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.
@@ -77,8 +85,8 @@ StrongARM and caps2 from their schematics.
      - Chopping and a 5 mV sigma design target.
      - Model residue check (R1); row comparator_offset.
      - Chopper switches widened to 4.5 um. Offset sigma 4.45 mV over
-       30 samples at tt, under the 5 mV target. The model check is not
-       built: open.
+       30 samples at tt, under the 5 mV target. The model check holds for
+       offsets of equal sign only (C8): open.
    * - R7
      - The settling window is p2 to p2e with two switches in series;
        tau(OTA) = 2 ns leaves 0.2% instead of 0.1%.
@@ -95,7 +103,8 @@ StrongARM and caps2 from their schematics.
      - minor
      - The datasheet adds the logic's power from the flow report.
      - Datasheet power table.
-     - The flow is not built yet: open.
+     - Built. 68 uW at the flow's slow corner and 96 uW at its fast corner
+       at the sine run's activity, in the datasheet.
    * - R9
      - At power-up, forcing the latches to one state during reset makes
        every decision -1 and pumps a1 by VR a clock.
@@ -103,7 +112,8 @@ StrongARM and caps2 from their schematics.
      - rst_n clears only the codes and the chop state; decisions stay live.
      - ``startup`` bench, row startup; Icarus reset test.
      - Built. 5 clocks at tt, 7 at ss_cold, 4 at ss_hot and 5 at
-       ff_cold on the extracted cells. The reset test is not built: open.
+       ff_cold on the extracted cells. The Icarus reset test reads no
+       unknown output in 1584 checks (row logic_unknowns). Closed.
    * - R10
      - In the loop-gain bench, summing and CMFB nodes reach DC only through
        capacitors, so the operating point is wrong, and a failed measure
@@ -158,8 +168,9 @@ StrongARM and caps2 from their schematics.
      - Icarus reset test with reset asserted at random instants; startup
        bench.
      - Logic changed. The logic bench asserts rst_n once at a random
-       instant of a clock with chop high and finds no failure. The reset
-       test is not built yet: open.
+       instant of a clock with chop high and finds no failure, and the
+       Icarus reset test asserts rst_n at 12 random instants and reads no
+       unknown output. Closed.
    * - R15
      - The held signs s(a1) and s(a2) have no reset, so in Icarus t1 and t2
        stay unknown until p2 has risen and p4 has fallen once; a reset value
@@ -168,7 +179,8 @@ StrongARM and caps2 from their schematics.
      - The reset test clocks both edges before it checks for unknown
        outputs.
      - Icarus reset test (row logic_unknowns).
-     - The reset test is not built yet: open.
+     - Built. The test checks only after p2 has risen and p4 has fallen
+       once after reset, and reads no unknown output. Closed.
    * - C1
      - At 250 kHz 32 clocks are half a sine period, so every decimated
        sample of one phase has the same magnitude. With the filter started
@@ -192,8 +204,11 @@ StrongARM and caps2 from their schematics.
      - Model sndr row (both tones).
      - The least gain of either OTA over plus and minus VR is 62.2 dB at
        ss_hot and 64 to 66 dB at the other corners on the extracted cells
-       (``ota_gain`` bench, row ota_gain). The 70 dB target is missed and the
-       model is not built: open.
+       (``ota_gain`` bench, row ota_gain), and the 70 dB target is missed.
+       The model reports the lower of both tones. Bin 17 is the lower at
+       every corner (65.6, 65.3, 63.2 and 65.3 dB at tt, ss_cold, ss_hot
+       and ff_cold, against 67.1 to 67.8 dB at bin 255), so the sndr row is
+       met and the 66 dB stretch row is not. Open for the stretch row.
    * - C3
      - No configuration holds the drawn first integrator to DRC, LVS and
        the extracted phase-margin row, so a swapped capacitor or wiring
@@ -205,8 +220,8 @@ StrongARM and caps2 from their schematics.
      - ``signoff/integrator1.toml`` (kind analog) and its layout fault, a
        CI unit wired to the other side.
      - Built. DRC clean, LVS match, and the extracted phase-margin row met
-       at every corner; LVS catches the fault. The model is not built, so
-       its integrator 1 parameters are still open.
+       at every corner; LVS catches the fault. The model bench takes its
+       integrator 1 parameters from the extracted netlists. Closed.
    * - C4
      - The ff_cold sine run of the first landing ran off after one lost
        decision cascaded (match error 56.4% of full scale), a case of R12
@@ -253,3 +268,25 @@ StrongARM and caps2 from their schematics.
        finger; with fewer, longer fingers it holds 81. A whole CI run took
        25.6 minutes and 123.5 CPU-minutes, and one extracted sine run 1261 to
        1363 s.
+   * - C8
+     - The chopped loop with x and a1 comparator offsets of opposite sign
+       and an input inside both offsets: t1 pairs s(x(n)) with s(a1(n-1)),
+       read in the opposite chop state, so the two readings agree in every
+       clock, t1 shifts in every clock, and integrator 2 integrates the
+       misread small half of a1. 27.7 VR at 0.00003 FS DC with 24 mV
+       offsets, 2.16 VR at 5 mV (model, ideal blocks).
+     - serious
+     - None yet. The a1 comparator chopped every second clock gives 1.137 VR
+       at 24 mV and 1.075 VR at 13.4 mV in the model. A change of the
+       chopping scheme changes the architecture and needs its own review.
+     - ``tests/test_model.py`` (expected failure), ``make model_review``.
+     - Open, listed as model_residue_offsets.
+   * - C9
+     - The model's first leak was 1/(A beta) a clock, the gain error of a
+       transfer, which put the sndr row under 62 dB at three corners.
+     - serious
+     - The leak is (CS + CD)/(CI A), the charge that CS and CD take away
+       when they are reset with the summing-node error on them.
+     - ``tests/test_model.py``; the model bench.
+     - Closed. The model bench at ss_hot gives 58.9 dB with the old leak and
+       63.2 dB with the new one.

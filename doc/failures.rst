@@ -580,3 +580,25 @@ Cause
 Fix
    None yet. Holding the DAC bottom plate until the top plate is reset is
    the first candidate.
+
+Model gain above the transistors' at DC (open)
+----------------------------------------------
+
+Symptom
+   In the clean-clone ``.ci/run`` the agreement bench gives 0.562% of full
+   scale at tt and 0.672% at ff_cold, over the 0.5% row, and 0.395% and
+   0.267% at ss_cold and ss_hot. The error is proportional to the input
+   (at tt +0.52% at -0.8 FS, -0.006% at +0.01 FS, -0.56% at +0.8 FS).
+
+Cause
+   The model's mean output is its input gain over its DAC step, 1.0161 over
+   1.0058 VR at tt (1.0103), while the transistors give 1.0030. Both values
+   come from the least-squares fit of the block bench's integrator transient,
+   whose input steps and shifts are correlated over its fourteen clocks.
+   The offset, which the model takes from the fit's drift term, agrees
+   within 0.02% of full scale, so the split between input gain and DAC steps
+   is the suspect. Not confirmed.
+
+Fix
+   None yet. A longer transient with uncorrelated input and shift sequences,
+   or a DC transfer measured on the integrator alone, are the next attempts.

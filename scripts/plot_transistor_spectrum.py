@@ -31,7 +31,7 @@ def main(raw_path, png_path, title):
     # sinc3 output at every clock after it settles, before the division by 32
     filtered_frequency, filtered = spectrum(measure.sinc3(y)[measure.SINC3_SETTLE:])
 
-    tone = np.argmax(level[frequency <= BAND])
+    tone = np.argmax(level[frequency <= 1.001 * BAND])
     print(f"{len(y)} codes, bin spacing {frequency[1] / 1e3:.1f} kHz, "
           f"tone {level[tone]:.2f} dBFS at {frequency[tone] / 1e3:.0f} kHz")
 

@@ -38,6 +38,9 @@ within one time step, the a2 reading and Y are registered on the rise of p2,
 so only the x decision changes an output at the s1 strobe (design review R12
 and R13).
 
+The datasheet, `doc/datasheet.rst`, gives the interface, the operating
+conditions, every figure with its source and the main curves.
+
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of this revision
@@ -50,10 +53,10 @@ schematic". The comparator offset comes from the StrongARM's schematic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| residue (peak held residue, % of VR) | ≤ 110 | 99.5 | 99.0 | 94.5 | 95.3 | met |
-| match (% of full scale) | ≤ 1.5 | 0.198 | 0.332 | 0.612 | 0.179 | met |
+| residue (peak held residue, % of VR) | ≤ 110 | 99.5 | 99.1 | 94.5 | 95.7 | met |
+| match (% of full scale) | ≤ 1.5 | 0.198 | 0.332 | 0.612 | 0.167 | met |
 | power (mW) | ≤ 8 at tt | 1.74 | 1.58 | 1.64 | 1.85 | met |
-| dac_select_lead (ns) | ≥ 0 | 2.41 | 2.15 | 2.09 | 2.67 | met |
+| dac_select_lead (ns) | ≥ 0 | 2.45 | 2.22 | 2.15 | 2.69 | met |
 | wrong_decisions, sine (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
 | startup (clocks) | ≤ 32 | 5 | 7 | 4 | 5 | met |
 | wrong_decisions_startup (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
@@ -62,11 +65,20 @@ schematic". The comparator offset comes from the StrongARM's schematic.
 | ota_gain (least of both OTAs over ±VR, dB) | ≥ 60 | 65.3 | 65.7 | 62.2 | 65.4 | met |
 | comparator_offset (sigma, mV, 30 samples) | ≤ 8 | 4.45 | | | | met |
 | logic_failures (differing output samples, 2000 clocks) | ≤ 0 | 0 | | | | met |
+| logic_unknowns (X or Z output bits, 1584 checks) | ≤ 0 | 0 | | | | met |
+| flow_violations | ≤ 0 | 0 | | | | met |
+| setup_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.097 | | | | met |
+| hold_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.354 | | | | met |
+| sndr (model, dB) | ≥ 62 | 65.6 | 65.3 | 63.2 | 65.3 | met |
+| agreement (% of full scale) | ≤ 0.5 | 0.562 | 0.395 | 0.267 | 0.672 | missed at tt and ff_cold |
 
 `signoff/integrator1.toml` gives SIGNOFF PASS in the same run: DRC clean,
 LVS match, its layout fault caught, and the extracted phase-margin row met
-at 62.9 to 64.9 deg. The circuit fault of `signoff/ishvane.toml` (the PMOS
-cascode gates on the load bias) is caught by the ota_gain row.
+at 62.9 to 64.9 deg. `signoff/ishvane.toml` gives SIGNOFF OPEN, its only
+failure the agreement row, which is in `signoff/pending`. Its three planted
+faults are caught in the same run: the PMOS cascode gates on the load bias
+by the ota_gain row, the NMOS cascodes at minimum length by the sndr row,
+and t1p and t1n exchanged in the logic by the logic_failures row.
 
 The match error is three to twelve times the schematic's (0.041 to
 0.055% of full scale before the layout), and the mean decimated error of
@@ -76,26 +88,18 @@ schematic. The extracted OTA1 settles more slowly than its budget
 accounts for the largest error at ss_hot. Both are listed in
 `signoff/pending` as ota1_settling and described in `doc/failures.rst`.
 
-The logic bench has no corners. The rows of the specification that have no
-bench yet (the model's SNDR and the model-to-transistor agreement), the
-planted circuit fault that moves a model figure and the datasheet are listed,
-with their reasons, in `signoff/pending`.
+The logic, reset-test and flow rows have no corners. The agreement row and
+the open budgets are listed, with their reasons and best figures, in
+`signoff/pending`. The long decks (sine, start-up and the agreement runs)
+use ngspice's KLU solver, which gave the same codes and residues within
+20 µV as the default solver in a 30-clock DC run at tt, in 83 s instead of
+110 s.
 
 ### Logic reset test and flow
 
-These figures come from one `signoff sim signoff/ishvane.toml logic` and one
-`signoff sim signoff/ishvane.toml flow` of this revision, not from the
-`.ci/run` above. The transistor benches have not been run since the selects
-were rebuilt as described below. The logic's outputs are the same functions
-of its inputs and registers as before, and they change at the same instants.
-
-| Row | Limit | Figure | State |
-|---|---|---|---|
-| logic_failures (differing output samples, 2000 clocks) | ≤ 0 | 0 | met |
-| logic_unknowns (X or Z output bits, 1584 checks) | ≤ 0 | 0 | met |
-| flow_violations (routing DRC, antenna nets, KLayout DRC, slew, capacitance and fanout) | ≤ 0 | 0 | met |
-| setup_slack (ns, worst of slow and fast) | ≥ 0 | 0.05 | met |
-| hold_slack (ns, worst of slow and fast) | ≥ 0 | 0.34 | met |
+The figures of this section come from the `.ci/run` above unless a
+sentence names another run. violations counts routing DRC, antenna nets,
+KLayout DRC, and slew, capacitance and fanout violations.
 
 The setup slack is set by the four comparator-to-DAC-select paths, which the
 constraints bound to 0.6 ns. Each select is a NAND-NAND mux whose select
@@ -104,14 +108,9 @@ comparator level, with the chop bit and the held sign already folded in, so
 they settle long before the strobe. The t1 terms are registered on the fall
 of p4 with the chop and s(a1) of the next period, and the t2 terms are
 decoded from the chop and held a2 registers. At the flow's slow corner
-(ss, 1.60 V, 100 C, with the 5% derate) the four paths take 0.54 to 0.55 ns,
-a nand2_1 and a nand2_4 behind the inv_1 that stands for the comparator's
-SR latch. At the fast corner (ff, 1.95 V, −40 C) they take 0.20 ns. The same
-routed netlist times at 0.29 to 0.30 ns on the kit's typical library
-(tt, 1.80 V, 25 C) and at 0.44 ns on its slow library at 1.76 V and −40 C.
-Every other path meets at both corners, and the tightest of them, the a2
-reading into Y's register on the rise of p2, has 0.31 ns of slack at the
-slow corner.
+(ss, 1.60 V, 100 C, with the 5% derate) the worst of the four paths leaves
+0.097 ns of the 0.6 ns, driven by the nand2_2 that stands for the
+comparator's SR latch. Every other path meets at both corners.
 
 Synthesis builds an XOR with the chop bit and then an AND or NOR from the
 plain decision equations, and those paths took 0.82 to 1.02 ns at the slow
@@ -119,13 +118,14 @@ corner. A kit mux for each select, sized up to mux2_4 by the repair, took
 0.85 to 1.00 ns, because its select input is slow. The select's NAND gates
 and inverter are therefore modules marked keep_hierarchy, so that synthesis
 cannot merge them back, and s(a1) is read behind the select's own inverter
-so that the t1 term registers add no load to ca1. Note that the margin is
-small. The SR latch's output stage is a NAND of 0.84 µm devices, and with
-nand2_1 instead of inv_1 as the driving cell the same routed netlist misses
-the bound by 0.02 ns.
+so that the t1 term registers add no load to ca1. With the SR latch's
+0.84 µm NANDs, timed as nand2_1, the same routed netlist missed the bound by
+0.02 ns in a `signoff sim` of the flow bench, so the latch's NANDs are now
+1.68 µm and the constraints drive the comparator inputs from a nand2_2. The
+comparator's offset sigma stayed 4.45 mV over 30 samples at tt.
 
-The logic's power at the sine run's activity is 68.3 µW at the slow corner
-and 97.2 µW at the fast corner (1.95 V, −40 C), from the flow's power report
+The logic's power at the sine run's activity is 67.7 µW at the slow corner
+and 96.4 µW at the fast corner (1.95 V, −40 C), from the flow's power report
 of the routed netlist with parasitics. The comparator outputs toggle 0.97
 (cx), 0.45 (ca1) and 0.40 (ca2) times per period in a run of the difference
 equations on the sine bench's input (336 clocks of the −1 dBFS 250 kHz sine,
@@ -138,60 +138,41 @@ The planted logic fault (the terms of t1p and t1n exchanged) was run with
 and the logic bench read 4401 differing samples there, so the row
 logic_failures catches it. The reset test read no unknown output in that copy.
 
-bench yet (the model-to-transistor agreement, the logic's reset test, the
-flow's violations and slack), the remaining planted faults and the datasheet
-are listed, with their reasons, in `signoff/pending`.
+### Model and agreement
 
-### Model
-
-The model bench (`ishvane/model_bench.py`) measures the blocks at its corner on
-the same netlists as the rows above and runs the model with them. It was run
-once at each corner with `signoff sim signoff/ishvane.toml model`
-(2026-12-23), not in a `.ci/run`. The model code it ran was a working copy
-that is not part of this revision. The sndr row is met only at ff_cold, so it
-stays in `signoff/pending`.
+The model bench (`ishvane/model_bench.py`) measures the blocks at its corner
+on the same netlists as the rows above, writes them to `blocks.json` in its
+run folder and runs the model (`ishvane/model.py`) with them. The agreement
+bench runs the sine bench at five DC inputs on the transistors and the model
+with its own block benches at the same inputs. The figures come from the
+same `.ci/run` as the table above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sndr_db (model, lower of bins 17 and 255) | 61.1 | 61.8 | 58.9 | 62.0 |
-| sndr_bin17_db (model) | 61.1 | 61.8 | 58.9 | 62.0 |
-| sndr_bin255_db (model) | 67.6 | 67.0 | 65.3 | 68.2 |
-| residue_pct (model, peak of either integrator) | 98.7 | 98.5 | 96.6 | 99.3 |
+| sndr (model, lower of bins 17 and 255, dB; row ≥ 62) | 65.6 | 65.3 | 63.2 | 65.3 |
+| sndr_bin255_db (model) | 67.4 | 67.8 | 67.1 | 67.2 |
+| sndr_stretch (≥ 66, printed only) | missed | missed | missed | missed |
+| residue_pct (model) | 98.6 | 98.6 | 96.9 | 99.1 |
 | gain1_db (extracted OTA1, least over ±VR) | 65.7 | 65.9 | 62.2 | 66.4 |
-| gain2_db (extracted OTA2, least over ±VR) | 65.3 | 65.7 | 64.1 | 65.4 |
-| tau1_ns (extracted integrator 1, effective) | 3.38 | 3.83 | 4.97 | 2.55 |
-| tau2_ns (integrator 2, effective) | 3.46 | 3.78 | 4.99 | 2.62 |
-| dac1_asymmetry_ppm (extracted integrator 1) | −479 | −1107 | −799 | −631 |
-| dac2_asymmetry_ppm (integrator 2) | −79 | 137 | −425 | 38 |
-| offset_mv (StrongARM schematic, no mismatch) | −0.25 | 0.25 | −0.25 | −0.25 |
-| noise_estimate_dbfs (integrator 1, in band, kT/C plus the OTA estimate) | −72.6 | −74.3 | −72.3 | −72.7 |
+| tau1_ns (integrator 1, effective, from its transient) | 3.38 | 3.83 | 4.97 | 2.55 |
+| noise_estimate_dbfs (in band, kT/C plus the OTA estimate) | −72.6 | −74.3 | −72.3 | −72.7 |
+| agreement (% of full scale; row ≤ 0.5) | 0.562 | 0.395 | 0.267 | 0.672 |
 
-The loss comes from the OTA gain. The model applies the least gain over the
-swing as a residue leak of 1/(Aβ) a clock (2.1e-3 to 3.2e-3 for integrator
-1), and that leak enters integrator 1 unshaped. With the OTA gain made ideal
-and every other block as measured, the model gives 66.6, 66.2, 65.1 and
-66.9 dB at tt, ss_cold, ss_hot and ff_cold. The transients themselves show
-a smaller leak for integrator 1 (6.3e-4 to 1.0e-3 a clock), because the OTA
-gain is higher near the middle of the swing than at its edge. The in-band
-noise estimate is above the −74 dBFS budget except at ss_cold, because the
-OTA noise estimate (519 µV rms at the output of OTA1 at tt) exceeds the
-kT/C term (244 µV).
+The sndr row is met at every corner. Bin 17 is the lower at every corner,
+because the residue leak of integrator 1, (CS + CD)/(CI A), enters unshaped
+and its harmonics fall in band for a low tone. The agreement row is missed
+at tt and ff_cold. Its error grows in proportion to the input (at tt +0.52%
+at −0.8 FS, −0.006% at +0.01 FS and −0.56% at +0.8 FS), so the model's gain
+is about 0.7% higher than the transistors', while the offset, which the
+model takes from the drift term, agrees within 0.02% of full scale. The
+model's gain is its input gain over its DAC step, 1.0161 over 1.0058 VR at
+tt, both from the clock-to-clock fit of the integrator transient, and that
+fit is the suspect. The row is listed in `signoff/pending`.
 
-The DAC asymmetry is not resolved to the budget's 300 ppm. The largest
-residual of the clock-to-clock fit is 1,350 to 2,000 ppm of VR for integrator
-1, so the figure is uncertain by about 1,000 ppm. Taking both measured DAC
-levels at their mean raises the model's SNDR by 0.2 to 0.7 dB.
-
-At the start of each sampling phase the residue of integrator 1 moves by
-1.56% of VR (1.39% at ss_hot) in the direction of the shift of the clock
-before, so the shift is that much smaller once the residue is sampled again.
-The clock-to-clock fit counts it in the DAC levels.
-
-The circuit fault `tests/faults/nmos_cascode_minimum_length.patch` (the OTA's
-NMOS cascodes at minimum length) lowered the least OTA1 gain to 48.9, 50.7,
-50.3 and 48.9 dB at tt, ss_cold, ss_hot and ff_cold, and the model SNDR to
-46.0, 48.3, 47.8 and 45.8 dB, so it fails the sndr row at ff_cold too, where
-the design meets it.
+The planted circuit fault `tests/faults/nmos_cascode_minimum_length.patch`
+(the OTA's NMOS cascodes at minimum length) lowers the least OTA1 gain to
+about 49 to 51 dB and fails the sndr row. The datasheet
+(`doc/datasheet.rst`) gives the curves and every figure with its source.
 
 ### Crossings
 
@@ -324,8 +305,16 @@ make test    # builds, runs signoff run on both configurations, then the Python 
 
 `make startup`, `make ota_loop`, `make ota_gain`, `make comparator` and
 `make logic` run the other benches at tt, `make reset_test` runs the reset
-test alone, `make flow` runs the flow bench, and `make plots` redraws
-`doc/sine_waveforms.png` from the last `make sine`.
+test alone, `make flow` runs the flow bench, `make model` and `make
+agreement` run those benches at tt, and `make plots` and `make
+transistor_spectrum` redraw `doc/sine_waveforms.png` and
+`doc/transistor_spectrum.png` from the last `make sine` (or from
+`SINE_RAW=path`). `make model_spectra` runs the model bench at the four
+corners and draws `doc/model_spectrum.png`, `make model_sweep` draws
+`doc/sndr_vs_level.png` (with `BLOCKS=path/blocks.json` for a corner's
+blocks, ideal blocks otherwise), and `make model_review` prints the model's
+residue peaks at 3-sigma offsets, its SNDR with DAC step asymmetry and its
+SNDR against OTA gain.
 `.ci/run` installs what it uses and calls `make test`, then prints
 `signoff/pending`.
 
@@ -348,7 +337,6 @@ their corners to the main configuration); the mismatch run takes about
 | `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks |
 | `benches/logic_reset.sv`, `ishvane/reset_test.py` | the logic in Icarus for 400 clocks of random comparator bits, with rst_n low at the start and in 12 pulses asserted at random instants | unknown_outputs, reset_checks |
 | `ishvane/flow_bench.py` | Verilator lint, then the stock OpenROAD flow on sky130hd from `flow/config.mk` and `flow/constraint.sdc`, and KLayout DRC of the final GDS | violations, route_drc, antenna_nets, klayout_drc, electrical, setup_slack_ns, hold_slack_ns, power_uw |
-
 | `ishvane/model_bench.py` | the ota_gain and comparator decks, a 22-clock transient of both integrators, an AC and `.noise` run of both in their integrate configuration, then the model at −1 dBFS on bins 17 and 255 | sndr_db, sndr_bin17_db, sndr_bin255_db, residue_pct, gain1_db, gain2_db, tau1_ns, tau2_ns, dac1_asymmetry_ppm, dac2_asymmetry_ppm, offset_mv, noise_estimate_dbfs |
 
 The residue is the differential OTA output at the end of every phase of the
@@ -449,7 +437,8 @@ twice stops the bench with a non-zero exit.
 | Parameter | Source |
 |---|---|
 | gain | least gain over ±VR from the body of `benches/ota_gain.sp` |
-| feedback | CI over the whole summing-node capacitance, from the AC ratio of summing node to output at 10 MHz with the integrator in its integrate configuration |
+| sampled | (CS + CD)/CI, from the capacitors measured by AC at the corner; the leak is sampled/gain |
+| drift | the constant term of the same clock-to-clock fit as the DAC levels |
 | tau, slew | integrate phases of the integrator transient (below) |
 | dac_plus, dac_minus, input_gain | the same transient, clock to clock |
 | noise | 8kT/C a sample from CS (measured by AC in a spare capacitor array at the corner's temperature), plus the estimate of the OTA's own noise |
@@ -476,7 +465,9 @@ least-squares fit of the residue change from one integrate phase's start to
 the next, with the model's own shortfall added back so that it is not
 counted twice. The change therefore includes what the residue picks up
 while it is held. A leak term is fitted with them and printed, but the model
-takes its leak from gain and feedback.
+takes its leak from the gain bench and (CS + CD)/CI. The feedback factor,
+CI over the whole summing-node capacitance from an AC ratio at 10 MHz, is
+printed too.
 
 The OTA noise is an estimate. ngspice has no periodic noise analysis, so
 `.noise` runs with the integrator held in its integrate phase (static
@@ -488,38 +479,38 @@ referred to the input through the measured input gain.
 
 ## CPU time
 
-Every ngspice run is single-threaded. The times below are the wall time of
-each run in the `.ci/run` above (from its run folders), on this 8-core machine
-with up to eight runs sharing it, all on the extracted cells. They add up to
-within 1% of the 7,413 CPU-seconds that `/usr/bin/time` gave for the whole
-run.
+Every ngspice run is single-threaded. The clean-clone `.ci/run` of this
+revision took 52.1 minutes of wall time and 354 CPU-minutes on this 8-core
+machine (`/usr/bin/time`: 21,158 s user, 89 s system), over the 30-minute
+aim and over the 200 CPU-minutes that would let it finish within
+120 minutes on a 2-core machine. The miss is listed in `signoff/pending`.
+The run did not record the CPU time of each bench. The figures below come
+from single runs outside it, each named.
 
-| Run | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| sine, 336 clocks (s) | 1317 | 1329 | 1261 | 1363 |
-| startup, 64 clocks (s) | 212 | 213 | 211 | 220 |
-| ota_loop, `signoff/ishvane.toml` (s) | 90 | 88 | 87 | 86 |
-| ota_loop, `signoff/integrator1.toml` (s) | 81 | 75 | 74 | 73 |
-| ota_gain (s) | 46 | 46 | 46 | 49 |
-| comparator, 30 samples (s, in all) | 108 | | | |
-| logic, 2002 clocks (s, no corners) | 83 | | | |
+| Run | CPU time | Source |
+|---|---|---|
+| sine, 336 clocks, one corner | 1,261 to 1,363 s | wall time of each run in the previous `.ci/run`, default solver |
+| agreement run, one DC input, 117 clocks at tt | about 300 s | a 133-clock DC run alone with KLU took 313 s |
+| 30-clock DC run at tt, default solver and KLU | 110 s and 83 s | the same deck with and without `.options klu` |
+| model bench, one corner | 178 to 197 s | its own report in the `.ci/run` and in `signoff sim` runs |
+| circuit fault of the model, one corner | 178 to 200 s | `signoff sim` on a patched copy |
+| startup, 64 clocks, one corner | 211 to 220 s | previous `.ci/run`, default solver |
+| ota_loop, `signoff/ishvane.toml`, one corner | 86 to 90 s | previous `.ci/run` |
+| ota_loop, `signoff/integrator1.toml`, one corner | 73 to 81 s | previous `.ci/run` |
+| ota_gain, one corner | 46 to 49 s | previous `.ci/run` |
+| comparator, 30 samples | 108 s in all | previous `.ci/run` |
+| logic bench with the reset test | 91 s | `signoff sim` |
+| flow | about 126 s on two cores | `signoff sim` |
 
-The model bench took 188, 187, 178 and 194 s of CPU at tt, ss_cold, ss_hot
-and ff_cold in one `signoff sim` each, of which the integrator transient took
-130 s and the gain deck 47 s at tt. Its circuit fault reruns it at every
-corner (185, 188, 178 and 200 s at tt, ss_cold, ss_hot and ff_cold on a patched copy).
-Neither is in the `.ci/run` figures above.
-
-The circuit fault reruns ota_gain at the four corners (59 s of wall time) and
-the layout fault reruns LVS (8 s). Outside that run, the logic bench with the
-reset test took 91 s of wall time, of which the reset test takes under 1 s,
-and the flow bench took 105 s of wall time and 126 CPU-seconds of its child
-processes on two cores. The logic fault reruns the logic bench once. The whole `.ci/run` took 25.6 minutes of
-wall time and 123.5 CPU-minutes, within the 30-minute aim and the
-200 CPU-minutes that let it finish within 120 minutes on a 2-core machine. On
-the schematic netlists, before the layout, a sine run took 735 to 860 s; the
-extracted cells cost about 1.6 times that. The sine bench's time-out is
-100 minutes, so that it is not cut short where fewer cores are shared.
+The previous `.ci/run`, without the model and agreement benches, took
+123.5 CPU-minutes. The agreement bench adds five runs at each corner, and
+its command starts them together with the block benches, so that during
+this `.ci/run` up to 24 ngspice runs shared the eight cores. Sharing cores
+that far raised the CPU time that the user time of the whole run shows, so
+the sum of the single-run figures above (about 260 CPU-minutes) is below
+the 354 measured. The sine bench's time-out is 100 minutes and the
+agreement bench's 60, so that neither is cut short where fewer cores are
+shared.
 
 ## Files
 
@@ -530,13 +521,12 @@ extracted cells cost about 1.6 times that. The sine bench's time-out is
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
 | `flow/` | the OpenROAD flow's configuration, SDC, post-tree and final-report scripts, and the Verilator lint waiver |
 | `benches/` | ngspice benches, the logic's reset testbench, and the configurations of `make crossings` and `make dc_mismatch` |
-| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner and the flow bench |
-
-| `benches/` | ngspice benches, and the configurations of `make crossings` and `make dc_mismatch` |
-| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, and the model's block benches (`blocks.py`, `model_bench.py`) |
+| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner, the flow bench, the model (`model.py`), its block benches (`blocks.py`, `model_bench.py`) and the agreement bench |
 | `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
+| `scripts/plot_transistor_spectrum.py` | draws `doc/transistor_spectrum.png` from a sine run |
+| `scripts/model_sweeps.py` | the model's level sweep, corner spectra and review figures (`doc/sndr_vs_level.png`, `doc/model_spectrum.png`) |
 | `scripts/plot_layout.py` | draws `doc/integrator1_layout.png` from the GDS files |
 | `signoff/` | sign-off configurations (`ishvane.toml`, `integrator1.toml`), the locked limits and the pending list |
 | `tests/faults/` | planted faults, applied by signoff to a copy |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | datasheet, design review table, design failures, plots |
