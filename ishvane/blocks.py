@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import curve_fit, minimize_scalar
 
 from ishvane import rawfile
+from ishvane.deck import ns, pwl
 from ishvane.model import Blocks, Integrator
 from ishvane.timing import PERIOD, VR
 
@@ -139,17 +140,20 @@ def comparator_offset(folder, header, netlist):
     return figures(log, ("offset_mv",))["offset_mv"]
 
 
+def references(vdd):
+    """Supply, references and common modes, each reference from SOURCE_OHMS."""
+    return f"""vsupply vdd 0 {vdd}
+vrefp refp_source 0 {vdd / 2 + VR / 2}
+vrefn refn_source 0 {vdd / 2 - VR / 2}
+vcm vcm_source 0 {vdd / 2}
+vcmi vcmi_source 0 {VCMI}
+rrefp refp_source refp {SOURCE_OHMS}
+rrefn refn_source refn {SOURCE_OHMS}
+rcm vcm_source vcm {SOURCE_OHMS}
+rcmi vcmi_source vcmi {SOURCE_OHMS}"""
+
+
 # integrator transient
-
-def ns(time):
-    return f"{time * 1e9:.4f}n"
-
-
-def pwl(points):
-    pairs = [f"{ns(time)} {level:.6g}" for time, level in points]
-    lines = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-    return "pwl(" + "\n+ ".join(lines) + ")"
-
 
 def step_wave(values, change, edge, start=0.0):
     """Level values[n] from change + (n - 1) periods on; values[0] holds from the start."""
@@ -196,15 +200,7 @@ def integrator_deck(header, netlist, vdd):
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 * supply and references, each reference from {SOURCE_OHMS} ohm
-vsupply vdd 0 {vdd}
-vrefp refp_source 0 {vdd / 2 + VR / 2}
-vrefn refn_source 0 {vdd / 2 - VR / 2}
-vcm vcm_source 0 {vdd / 2}
-vcmi vcmi_source 0 {VCMI}
-rrefp refp_source refp {SOURCE_OHMS}
-rrefn refn_source refn {SOURCE_OHMS}
-rcm vcm_source vcm {SOURCE_OHMS}
-rcmi vcmi_source vcmi {SOURCE_OHMS}
+{references(vdd)}
 ibias ibias 0 {BIAS_CURRENT}
 xbias ibias ib1 ib2 vdd 0 bias
 
@@ -493,15 +489,7 @@ write noise{k}.raw all
 * KLU breaks .noise
 .options sparse
 
-vsupply vdd 0 {vdd}
-vrefp refp_source 0 {vdd / 2 + VR / 2}
-vrefn refn_source 0 {vdd / 2 - VR / 2}
-vcm vcm_source 0 {vdd / 2}
-vcmi vcmi_source 0 {VCMI}
-rrefp refp_source refp {SOURCE_OHMS}
-rrefn refn_source refn {SOURCE_OHMS}
-rcm vcm_source vcm {SOURCE_OHMS}
-rcmi vcmi_source vcmi {SOURCE_OHMS}
+{references(vdd)}
 vnoise vnoise_node 0 dc 0 ac 1
 rnoise vnoise_node 0 1k
 ibias ibias 0 {BIAS_CURRENT}

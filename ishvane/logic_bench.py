@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ishvane import logic_reference, rawfile
+from ishvane.deck import ns, pwl
 from ishvane.difference import decide, polarity
 from ishvane.logic_reference import OUTPUTS
 from ishvane.timing import PERIOD, PHASE_END, PHASE_START
@@ -121,16 +122,6 @@ def decision_times(generator, clocks):
     return {name: start + STROBE[name] + delay[name] for name in STROBE}
 
 
-def ns(time):
-    return f"{time * 1e9:.4f}n"
-
-
-def pwl(points):
-    pairs = [f"{ns(time)} {level:.4g}" for time, level in points]
-    lines = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-    return "pwl(" + "\n+ ".join(lines) + ")"
-
-
 def latch_wave(bits, times, vdd):
     """The SR latch holds its output, so the wave moves only where a decision changes it."""
     level = 0
@@ -139,7 +130,7 @@ def latch_wave(bits, times, vdd):
         if value != level:
             points += [(time, level * vdd), (time + EDGE, value * vdd)]
             level = value
-    return pwl(points)
+    return pwl(points, digits=4)
 
 
 def reset_wave(resets, vdd, stop):
@@ -149,7 +140,7 @@ def reset_wave(resets, vdd, stop):
             points += [(asserted, vdd), (asserted + EDGE, 0.0)]
         points += [(released, 0.0), (released + EDGE, vdd)]
     points.append((stop, vdd if not low_at(resets, stop) else 0.0))
-    return pwl(points)
+    return pwl(points, digits=4)
 
 
 def models_header(vdd):
