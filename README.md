@@ -178,7 +178,9 @@ about 49 to 51 dB and fails the sndr row. The datasheet
 
 Each block's shortest bench was run once, outside CI, where the
 specification's ranges cross outside the signed-off corners (`make
-crossings`, extracted cells as above, 2026-12-23). Every row holds there.
+crossings`, extracted cells as above, 2026-12-23). Every row holds there. These runs predate the
+rebuilt selects of the logic and the 1.68 µm NANDs of the comparator's SR
+latch, and were not rerun after them.
 
 | Crossing | ota_phase_margin (deg) | cmfb_phase_margin (deg) | ota_gain (dB) | comparator_offset (sigma, mV) | startup (clocks) | wrong_decisions_startup |
 |---|---|---|---|---|---|---|
@@ -197,7 +199,8 @@ the start-up and phase-margin rows hold there.
 (6 mV differential) at its input, 16 clocks of reset and 320 clocks, once
 without mismatch and on two fixed-seed mismatch samples of every
 transistor (seeds 1 and 2), with the extracted cells as above
-(2026-12-23).
+(2026-12-23). These runs predate the rebuilt selects and the resized SR
+latch NANDs, and were not rerun after them.
 
 | Run | Residue peak (% of VR) | Mean decimated error (% of full scale) | Wrong decisions |
 |---|---|---|---|
