@@ -7,7 +7,7 @@ LOGIC := build/logic/ishvane_cosim.so
 CONFIG := signoff/ishvane.toml
 
 
-.PHONY: transistor_spectrum agreement model
+.PHONY: transistor_spectrum agreement model cpu_table
 .PHONY: all build deps sine startup ota_loop ota_gain comparator logic dc_mismatch crossings test pytest plots clean
 
 all: build
@@ -58,10 +58,15 @@ dc_mismatch: build deps
 crossings: build deps
 	signoff sim benches/crossings.toml ota_loop ota_gain comparator startup --corner ss_cold_low_rc,ff_hot_low_vdd,ff_cold_high_rc -j 4 --out build/signoff/crossings
 
+# the CPU time that each bench printed, by corner, after both sign-off runs
 test: build deps
 	signoff run $(CONFIG)
 	signoff run signoff/integrator1.toml
+	$(PYTHON) scripts/cpu_table.py build/signoff/ishvane build/signoff/integrator1
 	$(PYTHON) -m pytest -q tests
+
+cpu_table:
+	$(PYTHON) scripts/cpu_table.py build/signoff/ishvane build/signoff/integrator1
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

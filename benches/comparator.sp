@@ -120,6 +120,8 @@ if (qlow lt -0.5) | (qlow gt 0.1) | (qset lt 0) | (qbreset lt 0) | (qend lt 0.9)
 end
 let resolve = ((qset gt qbreset) ? qset : qbreset)*1e9 - 137.35
 echo resolve_1mv_ns = $&resolve
+* the CPU time of this run, for the table of CI time
+shell python3 $ROOT/ishvane/cpu.py
 quit 0
 .endc
 .end

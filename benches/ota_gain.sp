@@ -168,5 +168,7 @@ else
   echo ota2_gain_db = $&ota2_gain_db
   echo gain_db = $&gain_db
 end
+* the CPU time of this run, for the table of CI time
+shell python3 $ROOT/ishvane/cpu.py
 .endc
 .end

@@ -255,5 +255,7 @@ else
   echo pm_deg = $&pm
   echo cm_pm_deg = $&cmpm
 end
+* the CPU time of this run, for the table of CI time
+shell python3 $ROOT/ishvane/cpu.py
 .endc
 .end

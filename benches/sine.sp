@@ -64,5 +64,7 @@ set filetype=binary
 save v(inp) v(inn) v(xmod.a1p) v(xmod.a1n) v(xmod.a2p) v(xmod.a2n) v(xmod.t1p) v(xmod.t1n) v(xmod.t2p) v(xmod.t2n) v(xmod.chop) v(y3) v(y2) v(y1) v(y0) v(vdd) v(refp_source) v(refn_source) v(vcm_source) v(vcmi_source) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vcmi)
 run
 write sine.raw
+* the CPU time of this run, for the table of CI time
+shell python3 $ROOT/ishvane/cpu.py
 .endc
 .end

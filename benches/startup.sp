@@ -70,5 +70,7 @@ set filetype=binary
 save v(vdd) v(vcm) v(inp) v(inn) v(xmod.a1p) v(xmod.a1n) v(xmod.a2p) v(xmod.a2n) v(xmod.t1p) v(xmod.t1n) v(xmod.t2p) v(xmod.t2n)
 run
 write startup.raw
+* the CPU time of this run, for the table of CI time
+shell python3 $ROOT/ishvane/cpu.py
 .endc
 .end

@@ -581,24 +581,44 @@ Fix
    None yet. Holding the DAC bottom plate until the top plate is reset is
    the first candidate.
 
-Model gain above the transistors' at DC (open)
-----------------------------------------------
+Model gain above the transistors' at DC
+---------------------------------------
 
 Symptom
-   In the clean-clone ``.ci/run`` the agreement bench gives 0.562% of full
-   scale at tt and 0.672% at ff_cold, over the 0.5% row, and 0.395% and
-   0.267% at ss_cold and ss_hot. The error is proportional to the input
-   (at tt +0.52% at -0.8 FS, -0.006% at +0.01 FS, -0.56% at +0.8 FS).
+   In the clean-clone ``.ci/run`` of the first agreement bench the agreement
+   was 0.562% of full scale at tt and 0.672% at ff_cold, over the 0.5% row,
+   and 0.395% and 0.267% at ss_cold and ss_hot. The error was proportional
+   to the input (at tt +0.52% at -0.8 FS, -0.006% at +0.01 FS, -0.56% at
+   +0.8 FS).
 
 Cause
    The model's mean output is its input gain over its DAC step, 1.0161 over
-   1.0058 VR at tt (1.0103), while the transistors give 1.0030. Both values
-   come from the least-squares fit of the block bench's integrator transient,
-   whose input steps and shifts are correlated over its fourteen clocks.
-   The offset, which the model takes from the fit's drift term, agrees
-   within 0.02% of full scale, so the split between input gain and DAC steps
-   is the suspect. Not confirmed.
+   1.0058 VR at tt (1.0103), while the transistors gave 1.0030. A
+   least-squares fit of integrator 1's residue in the five tt agreement runs
+   themselves (clocks 10 to 116, input held) gives an input gain of 0.9947
+   and DAC steps of 0.9910 and 0.9914 VR (these without the settling
+   correction that the block bench adds). The same plain fit of the block
+   bench's transient gives 1.0012 and 0.9911 and 0.9915: the DAC steps
+   agree, the input gain does not. The block bench changes its input every
+   clock at 40 ns, while integrator 1 holds, and that step couples into the
+   held residue: a held-input transient of 48 clocks
+   (+-0.8 and +-0.4 FS, ten clocks each, with the loop's own shifts, run
+   once at tt) shows a residual of 0.0056 VR in the one clock after each
+   1.6 VR input step and gives 0.9951 for the input gain. The fit had no
+   term for the coupling, so the input steps, which in the fourteen clocks
+   are correlated with the inputs, carried it into the input gain. The
+   coupling path is not confirmed; the off switches between the input, the
+   floating sampling capacitor and the summing node are the likely one.
 
 Fix
-   None yet. A longer transient with uncorrelated input and shift sequences,
-   or a DC transfer measured on the integrator alone, are the next attempts.
+   Attempt 2 of the agreement row. The block bench's fit has a sixth term, the step
+   from this clock's input to the next one's, and gives the feedthrough:
+   -0.0038 at tt, -0.0032 at ss_cold, -0.0028 at ss_hot and -0.0042 at
+   ff_cold for integrator 1, with the input gain at 1.0099 at tt and the
+   largest residual down from 0.0019 to 0.0006 VR. The model applies the
+   feedthrough to each stage's input change before the stage integrates
+   (``Integrator.feedthrough``), and a DC input leaves it out. Recomputed
+   from the first ``.ci/run``'s transistor runs and integrator transients
+   with the new fit, the agreement is 0.114, 0.040, 0.060 and 0.193% FS at
+   tt, ss_cold, ss_hot and ff_cold, and the model's sndr moves by less than
+   0.5 dB (65.1, 65.3, 63.2 and 65.1 dB).

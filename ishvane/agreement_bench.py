@@ -1,3 +1,4 @@
+import fcntl
 import os
 import re
 import subprocess
@@ -6,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ishvane import blocks, measure, model, rawfile
+from ishvane import blocks, cpu, measure, model, rawfile
 from ishvane.timing import CODE_READ_INSTANT, SAMPLE_INSTANT, VR
 
 ROOT = Path(__file__).resolve().parent.parent
+LOCK = ROOT / "build" / "agreement.lock"
 
 # DC inputs, as shares of full scale
 INPUTS = (-0.8, -0.4, 0.01, 0.4, 0.8)
@@ -52,7 +54,7 @@ def deck(dc, header, netlist, vdd):
             raise BenchError(f"benches/sine.sp has no .param {key}")
     if ".include spice/" in text:
         raise BenchError("benches/sine.sp includes a file that this bench does not inline")
-    return text.replace("Ishvane sine bench", f"Ishvane agreement run at {dc:+g} FS", 1)
+    return text.replace("$ROOT", str(ROOT)).replace("Ishvane sine bench", f"Ishvane agreement run at {dc:+g} FS", 1)
 
 
 def start(folder, text):
@@ -98,9 +100,19 @@ def main():
         print("agreement: SIGNOFF_HEADER and SIGNOFF_NETLIST must name this corner's models and cells", file=sys.stderr)
         return 1
 
+    # One corner's runs at a time. In .ci/run signoff started the four corners together, 24
+    # processes on eight cores, and sixteen copies of one short run on eight cores each took
+    # 27% more CPU time than eight copies did. A corner that waits here uses no CPU.
+    LOCK.parent.mkdir(parents=True, exist_ok=True)
+    with open(LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return judge(folder, header, netlist, vdd)
+
+
+def judge(folder, header, netlist, vdd):
+    runs = {}
     try:
         # five single-thread transistor runs in parallel, the block benches beside them
-        runs = {}
         for dc in INPUTS:
             run_folder = folder / f"dc_{name(dc)}"
             runs[dc] = (run_folder, start(run_folder, deck(dc, header, netlist, vdd)))
@@ -122,11 +134,18 @@ def main():
     except (BenchError, blocks.BlockError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
+    finally:
+        # a failed block bench must not leave the transistor runs behind
+        for _, process in runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     print(f"dc_error_pct = {max(abs(value) for value in errors.values()):.6g}")
     for dc, value in errors.items():
         print(f"error_{name(dc)}_pct = {value:.6g}")
     print(f"wrong_decisions = {wrong}")
+    print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0
 
 

@@ -112,7 +112,7 @@ def figures(text, names):
 
 def bench_body(path):
     """A bench deck without its title, model library, cell includes and supply parameter."""
-    lines = Path(path).read_text().splitlines()[1:]
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
     kept = [line for line in lines
             if not re.match(r"\s*\.(lib|include)\b", line, re.IGNORECASE)
             and not re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE)]
@@ -370,22 +370,25 @@ def stage_settling(time, output, window):
     return Stage(tau, slew * VR, tail_tau, misfit, levels / VR, starts / VR, steps)
 
 
-def regress(change, inputs, shifts, held):
-    """Least-squares split of each clock's residue change into offset, input, both DAC steps and leak.
+def regress(change, inputs, following, shifts, held):
+    """Least-squares split of each clock's residue change into offset, input, both DAC steps, leak
+    and feedthrough, the part of the next clock's input step that couples in while the stage holds.
 
-    Returns (input_gain, dac_plus, dac_minus, leak, offset, largest residual) in VR.
+    Returns (input_gain, dac_plus, dac_minus, leak, offset, feedthrough, largest residual) in VR.
     """
     shifts = np.asarray(shifts)
-    design = np.column_stack([np.ones(len(change)), inputs, -1.0 * (shifts > 0), 1.0 * (shifts < 0), held])
+    inputs = np.asarray(inputs, dtype=float)
+    step = np.asarray(following, dtype=float) - inputs
+    design = np.column_stack([np.ones(len(change)), inputs, -1.0 * (shifts > 0), 1.0 * (shifts < 0), held, step])
     if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise BlockError("the shift sequence cannot separate input, DAC steps and leak")
+        raise BlockError("the sequence cannot separate input, DAC steps, leak and feedthrough")
     coefficients, *_ = np.linalg.lstsq(design, change, rcond=None)
-    offset, gain, plus, minus, leak = coefficients
+    offset, gain, plus, minus, leak, feedthrough = coefficients
     misfit = float(np.max(np.abs(design @ coefficients - change)))
     for name, value in (("input gain", gain), ("DAC +1 step", plus), ("DAC -1 step", minus)):
         if not 0.5 < value < 1.5:
             raise BlockError(f"{name} of {value:.4f} VR is not a working integrator's")
-    return float(gain), float(plus), float(minus), float(leak), float(offset), misfit
+    return float(gain), float(plus), float(minus), float(leak), float(offset), float(feedthrough), misfit
 
 
 @dataclass(frozen=True)
@@ -397,6 +400,7 @@ class Transfer:
     dac_minus: float
     leak: float
     drift: float
+    feedthrough: float
     tail_tau: float
     misfit: float
     transfer_misfit: float
@@ -432,8 +436,11 @@ def transfers(path):
         window = WINDOWS[k][1] - WINDOWS[k][0]
         settling = shortfall(stage.steps, stage.tau, stage.slew / VR, window)
         change = (np.diff(stage.starts) + settling[:-1])[measured]
-        gain, plus, minus, leak, drift, misfit = regress(change, inputs[measured], shifts[measured], stage.starts[measured])
-        results.append(Transfer(stage.tau, stage.slew, gain, plus, minus, leak, drift, stage.tail_tau, stage.misfit, misfit))
+        following = inputs[WARM_UP + 1:len(SEQUENCE)]
+        gain, plus, minus, leak, drift, feedthrough, misfit = regress(
+            change, inputs[measured], following, shifts[measured], stage.starts[measured])
+        results.append(Transfer(stage.tau, stage.slew, gain, plus, minus, leak, drift, feedthrough,
+                                stage.tail_tau, stage.misfit, misfit))
     return tuple(results)
 
 
@@ -594,6 +601,7 @@ def characterize(folder, header, netlist, corner):
             dac_minus=transfer.dac_minus,
             input_gain=transfer.input_gain,
             drift=transfer.drift,
+            feedthrough=transfer.feedthrough,
             noise=noise / VR,
             swing=SWING,
         ))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ishvane import difference
+from ishvane import cpu, difference
 from ishvane.timing import PERIOD, RESET_CLOCKS, SAMPLE_INSTANT, SINE_CLOCKS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -255,6 +255,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"power_uw = {found['power_uw']:.2f}")
+    print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0
 
 

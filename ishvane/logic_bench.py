@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ishvane import logic_reference, rawfile
+from ishvane import cpu, logic_reference, rawfile
 from ishvane.deck import ns, pwl
 from ishvane.difference import decide, polarity
 from ishvane.logic_reference import OUTPUTS
@@ -269,6 +269,7 @@ def main(argv=None):
         print(f"logic: clock {n} {name} expected {wanted} read {got}", file=sys.stderr)
     print(f"failures = {len(found)}")
     print(f"clocks = {logic_reference.checked_clocks(reference)}")
+    print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0
 
 

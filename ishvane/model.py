@@ -29,6 +29,7 @@ class Integrator:
     dac_minus: float = 1.0  # the same for -1, as a positive number
     input_gain: float = 1.0  # settled charge-transfer gain of the input
     drift: float = 0.0  # residue change a clock with no input and no shift, VR
+    feedthrough: float = 0.0  # residue change per VR of input change while the integrator holds
     noise: float = 0.0  # input-referred rms a sample, VR (kT/C and the .noise estimate of the OTA)
     swing: float = math.inf  # OTA output limit, VR
 
@@ -40,6 +41,8 @@ class Integrator:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"integrator {name} must be positive, not {getattr(self, name)}")
+        if abs(self.feedthrough) >= 0.1:
+            raise ModelError(f"integrator feedthrough of {self.feedthrough} is not a parasitic coupling")
         for name in ("tau", "noise"):
             if getattr(self, name) < 0 or math.isinf(getattr(self, name)):
                 raise ModelError(f"integrator {name} must be finite and not negative")
@@ -86,9 +89,10 @@ class Integrator:
             return shift * self.dac_plus
         return shift * self.dac_minus
 
-    def integrate(self, residue, value, shift, noise, limit):
-        # the leak acts on what the OTA held; the code behind it keeps its value
-        held = residue * (1.0 - self.leak)
+    def integrate(self, residue, value, shift, noise, limit, previous):
+        # the leak acts on what the OTA held; the code behind it keeps its value, and
+        # the input's move from previous to value couples in while the OTA holds
+        held = residue * (1.0 - self.leak) + self.feedthrough * (value - previous)
         charge = self.input_gain * (value + noise) + self.drift
         step = charge - self.dac(shift)
 
@@ -177,6 +181,8 @@ def simulate(x, blocks=IDEAL, shifting=True, chopped=True, seed=1):
 
     record = Record(*(np.zeros(count) for _ in Record._fields))
     a1 = a2 = 0.0
+    # the input is present before the record starts, so the first clock sees no step
+    x_held = x[0]
     code1 = code2 = 0.0
     sign_a1_held = -1
     chop = 1
@@ -193,22 +199,25 @@ def simulate(x, blocks=IDEAL, shifting=True, chopped=True, seed=1):
 
             # integrator 1
             t1 = decide(sign_x, sign_a1_held)
-            a1 = first.integrate(a1, x[n], t1, noise1[n], limit1)
+            a1_held = a1
+            a1 = first.integrate(a1, x[n], t1, noise1[n], limit1, x_held)
             code1 = code1 + t1 - y
             sign_a1 = read(polarity, a1, offset_a1, chop)
 
             # integrator 2
             t2 = decide(sign_a1, sign_a2)
-            a2 = second.integrate(a2, a1, t2, noise2[n], limit2)
+            a2 = second.integrate(a2, a1, t2, noise2[n], limit2, a1_held)
             code2 = code2 + code1 + t2 - y
             sign_a1_held = sign_a1
         else:
             # conventional loop
             y = read(level, a2, offset_a2, chop)
             t1 = t2 = 0
-            a1 = first.integrate(a1, x[n], y, noise1[n], limit1)
-            a2 = second.integrate(a2, a1, y, noise2[n], limit2)
+            a1_held = a1
+            a1 = first.integrate(a1, x[n], y, noise1[n], limit1, x_held)
+            a2 = second.integrate(a2, a1, y, noise2[n], limit2, a1_held)
 
+        x_held = x[n]
         record.y[n] = y
         record.a1[n] = a1
         record.a2[n] = a2

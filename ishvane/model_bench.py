@@ -1,10 +1,9 @@
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
-from ishvane import model
+from ishvane import cpu, model
 from ishvane.blocks import SWING, BlockError, Corner, characterize
 from ishvane.timing import DECIMATION, VR
 
@@ -73,8 +72,6 @@ def main():
         return 1
 
     print(describe(corner, blocks, details), file=sys.stderr)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    print(f"model: {used:.0f} s of CPU", file=sys.stderr)
 
     first, second = blocks.first, blocks.second
     print(f"sndr_db = {worst.sndr:.3f}")
@@ -89,6 +86,7 @@ def main():
     print(f"dac2_asymmetry_ppm = {asymmetry_ppm(second):.1f}")
     print(f"offset_mv = {blocks.offsets[0] * VR * 1e3:.3f}")
     print(f"noise_estimate_dbfs = {inband_dbfs(first.noise):.2f}")
+    print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0
 
 

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ishvane import cpu
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl/ishvane_logic.sv", ROOT / "benches/logic_reset.sv"]
 TOP = "logic_reset"
@@ -89,6 +91,7 @@ def main(argv=None):
             print(line.strip(), file=sys.stderr)
     print(f"unknown_outputs = {figures['unknown']}")
     print(f"reset_checks = {figures['checks']}")
+    print(f"reset_test_cpu_s = {cpu.used_seconds():.1f}")
     return 0
 
 

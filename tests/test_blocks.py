@@ -11,15 +11,18 @@ from ishvane.timing import PERIOD, VR
 STEP = 0.05e-9
 
 
-def held_sequence(inputs, shifts, taus, window, gain, plus, minus, leak):
+def held_sequence(inputs, shifts, taus, window, gain, plus, minus, leak, feedthrough=0.0):
     """Settled level of each clock from the level held before it, in VR."""
     levels, starts, held = [], [], 0.0
-    for value, shift, tau in zip(inputs, shifts, taus):
+    for n, (value, shift, tau) in enumerate(zip(inputs, shifts, taus)):
         dac = plus if shift > 0 else (-minus if shift < 0 else 0.0)
         starts.append(held)
         levels.append(held * (1 + leak) + gain * value - dac)
-        # the output holds what it reached at the end of the window
+        # the output holds what it reached at the end of the window, and takes a share
+        # of the next input's step while it holds
         held = levels[-1] + (held - levels[-1]) * math.exp(-(window[1] - window[0]) / tau)
+        if n + 1 < len(inputs):
+            held += feedthrough * (inputs[n + 1] - value)
     return np.array(starts), np.array(levels)
 
 
@@ -105,6 +108,22 @@ def test_transfers_recover_the_dac_levels(tmp_path):
     assert second.input_gain == pytest.approx(1.001, abs=1e-4)
     assert second.dac_plus == pytest.approx(0.996, abs=1e-4)
     assert second.dac_minus == pytest.approx(1.002, abs=1e-4)
+
+
+def test_transfers_split_the_feedthrough_of_the_next_step_from_the_input_gain(tmp_path):
+    path = synthetic_raw(tmp_path / "integrators.raw", first=(0.995, 0.991, 0.992, -0.001, -0.004),
+                         second=(1.001, 0.996, 1.002, -0.001, 0.002))
+    first, second = blocks.transfers(path)
+    assert first.input_gain == pytest.approx(0.995, abs=1e-5)
+    assert first.feedthrough == pytest.approx(-0.004, abs=1e-5)
+    assert first.dac_plus == pytest.approx(0.991, abs=1e-5)
+    assert second.input_gain == pytest.approx(1.001, abs=1e-4)
+    assert second.feedthrough == pytest.approx(0.002, abs=1e-4)
+
+    # without the feedthrough term the same record gives a different input gain
+    plain = blocks.transfers(synthetic_raw(tmp_path / "plain.raw", first=(0.995, 0.991, 0.992, -0.001)))[0]
+    assert plain.feedthrough == pytest.approx(0.0, abs=1e-5)
+    assert plain.input_gain == pytest.approx(0.995, abs=1e-5)
 
 
 def test_transfers_keep_the_dac_levels_apart_in_both_orders(tmp_path):

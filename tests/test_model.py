@@ -297,11 +297,11 @@ def test_blocks_file_rejects_missing_or_garbled_values():
 
 def test_leak_follows_the_reset_charge_and_drift_adds_each_clock():
     leaky = Integrator(gain=1000.0, sampled=2.0)
-    assert leaky.integrate(0.5, 0.0, 0, 0.0, math.inf) == pytest.approx(0.5 * (1 - 0.002))
-    assert leaky.integrate(-0.5, 0.0, 0, 0.0, math.inf) == pytest.approx(-0.5 * (1 - 0.002))
+    assert leaky.integrate(0.5, 0.0, 0, 0.0, math.inf, 0.0) == pytest.approx(0.5 * (1 - 0.002))
+    assert leaky.integrate(-0.5, 0.0, 0, 0.0, math.inf, 0.0) == pytest.approx(-0.5 * (1 - 0.002))
     drifting = Integrator(drift=1e-3)
-    assert drifting.integrate(0.2, 0.0, 0, 0.0, math.inf) == pytest.approx(0.201)
-    assert drifting.integrate(0.2, 0.0, 1, 0.0, math.inf) == pytest.approx(0.201 - 1.0)
+    assert drifting.integrate(0.2, 0.0, 0, 0.0, math.inf, 0.0) == pytest.approx(0.201)
+    assert drifting.integrate(0.2, 0.0, 1, 0.0, math.inf, 0.0) == pytest.approx(0.201 - 1.0)
 
 
 def test_first_drift_shows_as_an_input_offset():
@@ -310,3 +310,19 @@ def test_first_drift_shows_as_an_input_offset():
     shifted = model.simulate(x, Blocks(first=Integrator(drift=0.002))).y
     assert measure.mean_decimated(shifted) == pytest.approx(0.102, abs=5e-4)
     assert measure.mean_decimated(model.simulate(-x, Blocks(first=Integrator(drift=-0.002))).y) == pytest.approx(-0.102, abs=5e-4)
+
+
+def test_feedthrough_follows_the_input_step_and_leaves_a_dc_input_alone():
+    coupled = Integrator(feedthrough=-0.004)
+    assert coupled.integrate(0.2, 0.5, 0, 0.0, math.inf, 0.3) == pytest.approx(0.2 - 0.004 * 0.2 + 0.5)
+    assert coupled.integrate(0.2, 0.5, 0, 0.0, math.inf, 0.5) == pytest.approx(0.7)
+
+    x = np.full(600, 0.4)
+    blocks = Blocks(first=Integrator(feedthrough=-0.004), second=Integrator(feedthrough=0.003))
+    assert np.array_equal(model.simulate(x, blocks).y, model.simulate(x, Blocks(second=blocks.second)).y)
+    assert not np.array_equal(model.simulate(x, blocks).y, model.simulate(x).y)
+
+
+def test_feedthrough_larger_than_a_coupling_is_refused():
+    with pytest.raises(ModelError):
+        Integrator(feedthrough=0.2)
