@@ -238,14 +238,14 @@ def main(argv=None):
         return 1
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    flow_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     rates = ", ".join(f"{name} {value:.3f}" for name, value in activity.items())
     print(f"flow: sine-run activity in transitions per period: {rates}", file=sys.stderr)
     for (corner, delay), value in sorted(found["slack"].items()):
         print(f"flow: {corner} {'setup' if delay == 'max' else 'hold'} slack {value:.4f} ns", file=sys.stderr)
     for corner, value in found["power"].items():
         print(f"flow: {corner} power {value * 1e6:.2f} uW", file=sys.stderr)
-    print(f"flow: CPU time of the flow {cpu:.0f} s", file=sys.stderr)
+    print(f"flow: CPU time of the flow {flow_cpu:.0f} s", file=sys.stderr)
     violations = found["route_drc"] + found["antenna"] + found["klayout_drc"] + found["electrical"]
     print(f"violations = {violations}")
     print(f"route_drc = {found['route_drc']}")

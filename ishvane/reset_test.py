@@ -66,6 +66,8 @@ def parse(text):
 
 
 def main(argv=None):
+    # the shell may run this in its own process after the logic bench, whose time it then holds
+    start = cpu.used_seconds()
     parser = argparse.ArgumentParser(prog="python3 -m ishvane.reset_test")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--clocks", type=int, default=CLOCKS)
@@ -91,7 +93,7 @@ def main(argv=None):
             print(line.strip(), file=sys.stderr)
     print(f"unknown_outputs = {figures['unknown']}")
     print(f"reset_checks = {figures['checks']}")
-    print(f"reset_test_cpu_s = {cpu.used_seconds():.1f}")
+    print(f"reset_test_cpu_s = {cpu.used_seconds() - start:.1f}")
     return 0
 
 
