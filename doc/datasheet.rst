@@ -129,7 +129,7 @@ are listed in the README.
 Performance
 -----------
 
-Every figure below comes from one ``.ci/run`` on a clean clone
+Every figure below comes from one ``.ci/run`` on a clean clone of f80e977
 (2026-12-23), whose ``signoff run signoff/ishvane.toml`` runs every bench at
 the four corners, unless the table names another run. "Extracted" means
 that integrator 1's cells and the bias mirrors are simulated from their
@@ -249,34 +249,34 @@ noise analysis and its devices are silent in a transient.
    * - SNDR, -1 dBFS, lower of bins 17 and 255
      - dB
      - >= 62
-     - 65.6
-     - 65.3
-     - 63.2
-     - 65.3
+     - 65.9
+     - 65.5
+     - 63.3
+     - 66.7
      - model
    * - SNDR, -1 dBFS, bin 255
      - dB
      - 
-     - 67.4
-     - 67.8
-     - 67.1
+     - 67.0
+     - 67.9
      - 67.2
+     - 67.4
      - model
    * - SNDR stretch
      - dB
      - >= 66
-     - 65.6
-     - 65.3
-     - 63.2
-     - 65.3
-     - model, missed
+     - 65.9
+     - 65.5
+     - 63.3
+     - 66.7
+     - model, met at ff_cold only
    * - In-band noise of integrator 1
      - dBFS
      - budget -74
-     - -72.6
+     - -72.5
      - -74.3
-     - -72.3
-     - -72.7
+     - -72.2
+     - -72.6
      - model, estimate
    * - Integrator 1 settling time constant, effective
      - ns
@@ -289,11 +289,11 @@ noise analysis and its devices are silent in a transient.
    * - Agreement of model and transistors, five DC inputs
      - % FS
      - <= 0.5
-     - 0.562
-     - 0.395
-     - 0.267
-     - 0.672
-     - model and extracted, missed
+     - 0.114
+     - 0.040
+     - 0.060
+     - 0.193
+     - model and extracted
    * - Logic bench differences, 2000 clocks
      - 
      - 0
@@ -352,8 +352,8 @@ the model benches of the ``.ci/run``):
 SNDR against input level with the tt blocks of the same run, with shifting
 and for the conventional loop that keeps its whole state on the OTAs
 (``make model_sweep BLOCKS=.../tt/blocks.json``, model). The shifting loop
-gives 64.5 dB at -2 dBFS and 59.4 dB at 0 dBFS; the conventional loop falls
-from 47.7 dB at -12 dBFS to 16.7 dB at -2 dBFS. Below about -50 dBFS idle
+gives 65.2 dB at -2 dBFS and 64.5 dB at 0 dBFS; the conventional loop falls
+from 47.7 dB at -12 dBFS to 16.5 dB at -2 dBFS. Below about -50 dBFS idle
 tones make the curve ragged.
 
 .. image:: sndr_vs_level.png
@@ -377,15 +377,16 @@ With 3-sigma offsets of the specification's limit (24 mV) on all three
 comparators the model's residue peak stays at 1.067 VR at bin 3 and
 1.060 VR at +-0.01 FS when the x and a1 offsets share their sign, and runs
 away when they do not (``make model_review``, ideal blocks). A 0.1% step
-asymmetry of integrator 1 costs 0.9 dB and 1% costs 12 dB at the tt blocks.
+asymmetry of integrator 1 costs 0.6 dB and 1% costs 12.3 dB with the tt
+blocks of the same ``.ci/run`` (``make model_review BLOCKS=.../tt/blocks.json``,
+model; 65.3 dB without asymmetry there, with the review's own noise seed).
 
 Open items
 ----------
 
-The agreement row is missed at tt (0.562% FS) and ff_cold (0.672% FS),
-because the model's gain is about 0.7% above the transistors'. The residue
-of the chopped loop runs away when the x and a1 comparator offsets have
-opposite signs and the input lies inside both. The in-band noise estimate
-and the integrator settling exceed their budgets, although the rows hold.
+The residue of the chopped loop runs away when the x and a1 comparator
+offsets have opposite signs and the input lies inside both. The in-band
+noise estimate and the integrator settling exceed their budgets, although
+the rows hold. The CI takes about 326 CPU-minutes against an aim of 200.
 ``signoff/pending`` lists each with its figures, and ``doc/failures.rst``
 gives the causes.

@@ -63,10 +63,11 @@ StrongARM and caps2 from their schematics.
      - One CD per side, switched from vcm to refp or refn.
      - Model block bench that measures both steps; row sndr.
      - Built. The model bench measures both steps of each integrator at
-       every corner (integrator 1: -480 to -1,110 ppm, resolved to about
-       1,000 ppm) and applies them. In the model at the tt blocks 0.1% of
-       asymmetry costs 0.9 dB and 1% costs 12 dB at bin 17; the sndr row is
-       met at every corner (63.2 to 65.6 dB).
+       every corner (integrator 1: -287 to -949 ppm in the clean-clone CI
+       of f80e977, resolved to about 1,000 ppm) and applies them. In the
+       model at that run's tt blocks 0.1% of asymmetry costs 0.6 dB and 1%
+       costs 12.3 dB at bin 17; the sndr row is met at every corner (63.3 to
+       66.7 dB).
    * - R5
      - One 336-clock sine run was estimated at 17.5 CPU-minutes, which
        would break the CI budget.
@@ -76,8 +77,9 @@ StrongARM and caps2 from their schematics.
      - Measured: 144 CPU-seconds for 32 clocks at ss_hot on the
        schematic. With the extracted cells a whole CI run took 25.6 minutes
        on 8 cores and 123.5 CPU-minutes, within the 30-minute aim and the
-       200 CPU-minutes (C7). The agreement runs and the model bench are
-       added in this revision; see the README's CPU table.
+       200 CPU-minutes (C7). With the model and agreement benches the
+       clean-clone CI took 326 and 414 CPU-minutes in two runs of the same
+       benches (README, CPU time): the budget is missed, listed as ci_time.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.

@@ -620,5 +620,61 @@ Fix
    (``Integrator.feedthrough``), and a DC input leaves it out. Recomputed
    from the first ``.ci/run``'s transistor runs and integrator transients
    with the new fit, the agreement is 0.114, 0.040, 0.060 and 0.193% FS at
-   tt, ss_cold, ss_hot and ff_cold, and the model's sndr moves by less than
-   0.5 dB (65.1, 65.3, 63.2 and 65.1 dB).
+   tt, ss_cold, ss_hot and ff_cold. The clean-clone ``.ci/run`` of f80e977
+   gives the same four figures, and the model's sndr there is 65.9, 65.5,
+   63.3 and 66.7 dB (65.6, 65.3, 63.2 and 65.3 dB before).
+
+CI over its CPU budget (open)
+-----------------------------
+
+Symptom
+   The clean-clone ``.ci/run`` that first carried the agreement bench took
+   354 CPU-minutes, that of a712325, whose sign-off failed only on the
+   flow bench's crash below, 326 CPU-minutes, and that of f80e977, with the
+   same benches, 414 CPU-minutes (``/usr/bin/time``), against the 200
+   CPU-minutes that let CI finish within 120 minutes on two cores.
+
+Cause
+   The transistor runs. The benches of the a712325 run printed 19,546 CPU
+   seconds, of which the agreement bench took 10,817 (2,338 to 3,249 a
+   corner) and the sine bench 4,918. The rows need 4 x 336 sine clocks,
+   20 x 117 agreement clocks and 4 x 64 start-up clocks, 3,940 clocks of the
+   whole modulator at 3.3 to 5.2 CPU-seconds a clock. The circuit has about
+   520 transistors; the extraction gives each finger its own device (OTA: 38
+   in the schematic, 81 extracted), and loading the devices took 69% of the
+   analysis time of a 40-clock DC run at tt (``rusage all``).
+
+Fix
+   Three attempts, none enough. (1) KLU in the long decks (earlier
+   revision): 83 s instead of 110 s for a 30-clock run. (2) ngspice's
+   ``bypass=1`` took 12% less CPU time in a 40-clock DC run at tt, but the
+   residues differed by 0.28 V from the first clock after reset, and
+   ``method=gear`` took 22% more; neither is used. (3) One agreement corner
+   at a time: sixteen copies of a 14-clock run on eight cores took 86.4
+   CPU-seconds each against 67.1 for eight copies, and signoff had started
+   the four agreement corners, 24 processes, together. With the corners in
+   turn the CI took 326 CPU-minutes in one run and 414 in the next, so this
+   machine's run-to-run spread hides what the change saved. The agreement
+   runs alone need 180 to 214 CPU-minutes; the aim cannot be met with the extracted
+   netlists and the run lengths that the rows ask for. Listed as ci_time in
+   ``signoff/pending``.
+
+Flow bench crashed after printing its figures
+---------------------------------------------
+
+Symptom
+   The clean-clone ``.ci/run`` of a712325 failed: the flow bench printed
+   every figure and then exited 1, so the flow rows had no value.
+
+Cause
+   The CPU figure added to every bench called ``cpu.used_seconds()``, and
+   the flow bench already had a local variable ``cpu`` for the flow's own
+   time, which hid the module. The bench had not been run after the change.
+   The same run showed the reset test's CPU figure holding the logic
+   bench's time too, because the shell runs the last command of the logic
+   bench's line in its own process.
+
+Fix
+   The local variable is ``flow_cpu``, and the reset test prints the time
+   that it used itself. ``signoff sim`` on the flow and logic benches then
+   gave their rows and CPU figures.

@@ -43,7 +43,7 @@ conditions, every figure with its source and the main curves.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this revision
+The figures below come from one `.ci/run` on a clean clone of f80e977
 (its `signoff run signoff/ishvane.toml` and `signoff run
 signoff/integrator1.toml`, 2026-12-23). Every whole-circuit run and every
 OTA bench simulates the extracted netlists of the drawn cells (ota,
@@ -69,13 +69,13 @@ schematic". The comparator offset comes from the StrongARM's schematic.
 | flow_violations | ≤ 0 | 0 | | | | met |
 | setup_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.097 | | | | met |
 | hold_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.354 | | | | met |
-| sndr (model, dB) | ≥ 62 | 65.6 | 65.3 | 63.2 | 65.3 | met |
-| agreement (% of full scale) | ≤ 0.5 | 0.562 | 0.395 | 0.267 | 0.672 | missed at tt and ff_cold |
+| sndr (model, dB) | ≥ 62 | 65.9 | 65.5 | 63.3 | 66.7 | met |
+| agreement (% of full scale) | ≤ 0.5 | 0.114 | 0.040 | 0.060 | 0.193 | met |
 
 `signoff/integrator1.toml` gives SIGNOFF PASS in the same run: DRC clean,
 LVS match, its layout fault caught, and the extracted phase-margin row met
-at 62.9 to 64.9 deg. `signoff/ishvane.toml` gives SIGNOFF OPEN, its only
-failure the agreement row, which is in `signoff/pending`. Its three planted
+at 62.9 to 64.9 deg. `signoff/ishvane.toml` gives SIGNOFF PASS, with all 20
+rows met at every corner and the stretch row met at ff_cold only. Its three planted
 faults are caught in the same run: the PMOS cascode gates on the load bias
 by the ota_gain row, the NMOS cascodes at minimum length by the sndr row,
 and t1p and t1n exchanged in the logic by the logic_failures row.
@@ -88,8 +88,8 @@ schematic. The extracted OTA1 settles more slowly than its budget
 accounts for the largest error at ss_hot. Both are listed in
 `signoff/pending` as ota1_settling and described in `doc/failures.rst`.
 
-The logic, reset-test and flow rows have no corners. The agreement row and
-the open budgets are listed, with their reasons and best figures, in
+The logic, reset-test and flow rows have no corners. The open budgets and
+the design fault that the model found are listed, with their reasons and best figures, in
 `signoff/pending`. The long decks (sine, start-up and the agreement runs)
 use ngspice's KLU solver, which gave the same codes and residues within
 20 µV as the default solver in a 30-clock DC run at tt, in 83 s instead of
@@ -149,25 +149,25 @@ same `.ci/run` as the table above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sndr (model, lower of bins 17 and 255, dB; row ≥ 62) | 65.6 | 65.3 | 63.2 | 65.3 |
-| sndr_bin255_db (model) | 67.4 | 67.8 | 67.1 | 67.2 |
-| sndr_stretch (≥ 66, printed only) | missed | missed | missed | missed |
-| residue_pct (model) | 98.6 | 98.6 | 96.9 | 99.1 |
+| sndr (model, lower of bins 17 and 255, dB; row ≥ 62) | 65.9 | 65.5 | 63.3 | 66.7 |
+| sndr_bin255_db (model) | 67.0 | 67.9 | 67.2 | 67.4 |
+| sndr_stretch (≥ 66, printed only) | missed | missed | missed | met |
+| residue_pct (model) | 98.7 | 98.5 | 96.8 | 99.3 |
 | gain1_db (extracted OTA1, least over ±VR) | 65.7 | 65.9 | 62.2 | 66.4 |
 | tau1_ns (integrator 1, effective, from its transient) | 3.38 | 3.83 | 4.97 | 2.55 |
-| noise_estimate_dbfs (in band, kT/C plus the OTA estimate) | −72.6 | −74.3 | −72.3 | −72.7 |
-| agreement (% of full scale; row ≤ 0.5) | 0.562 | 0.395 | 0.267 | 0.672 |
+| noise_estimate_dbfs (in band, kT/C plus the OTA estimate) | −72.5 | −74.3 | −72.2 | −72.6 |
+| agreement (% of full scale; row ≤ 0.5) | 0.114 | 0.040 | 0.060 | 0.193 |
 
-The sndr row is met at every corner. Bin 17 is the lower at every corner,
-because the residue leak of integrator 1, (CS + CD)/(CI A), enters unshaped
-and its harmonics fall in band for a low tone. The agreement row is missed
-at tt and ff_cold. Its error grows in proportion to the input (at tt +0.52%
-at −0.8 FS, −0.006% at +0.01 FS and −0.56% at +0.8 FS), so the model's gain
-is about 0.7% higher than the transistors', while the offset, which the
-model takes from the drift term, agrees within 0.02% of full scale. The
-model's gain is its input gain over its DAC step, 1.0161 over 1.0058 VR at
-tt, both from the clock-to-clock fit of the integrator transient, and that
-fit is the suspect. The row is listed in `signoff/pending`.
+The sndr row is met at every corner, and the stretch row at ff_cold only.
+Bin 17 is the lower at every corner, because the residue leak of integrator
+1, (CS + CD)/(CI A), enters unshaped and its harmonics fall in band for a
+low tone. The agreement row is met at every corner. The largest errors are
+at ±0.8 FS (at tt +0.114% at −0.8 FS, −0.006% at +0.01 FS, −0.110% at
++0.8 FS), so what remains is mostly a gain difference of about 0.14% at tt
+and 0.21% at ff_cold. The first agreement bench missed the row at tt and
+ff_cold (0.562 and 0.672%), because the block bench's fit had no term for
+the input step that couples into a holding integrator;
+`doc/failures.rst` gives the analysis.
 
 The planted circuit fault `tests/faults/nmos_cascode_minimum_length.patch`
 (the OTA's NMOS cascodes at minimum length) lowers the least OTA1 gain to
@@ -303,7 +303,7 @@ included:
 
 ```
 make sine    # builds the netlists and the logic, runs the sine bench at tt and prints its figures
-make test    # builds, runs signoff run on both configurations, then the Python tests
+make test    # builds, runs signoff run on both configurations, prints the CPU table, then the Python tests
 ```
 
 `make startup`, `make ota_loop`, `make ota_gain`, `make comparator` and
@@ -443,7 +443,7 @@ twice stops the bench with a non-zero exit.
 | sampled | (CS + CD)/CI, from the capacitors measured by AC at the corner; the leak is sampled/gain |
 | drift | the constant term of the same clock-to-clock fit as the DAC levels |
 | tau, slew | integrate phases of the integrator transient (below) |
-| dac_plus, dac_minus, input_gain | the same transient, clock to clock |
+| dac_plus, dac_minus, input_gain, feedthrough | the same transient, clock to clock |
 | noise | 8kT/C a sample from CS (measured by AC in a spare capacitor array at the corner's temperature), plus the estimate of the OTA's own noise |
 | swing | 1.1 VR, the budget's linear swing; the gain bench covers only ±VR |
 | offsets | offset of one StrongARM by `benches/comparator.sp`'s ramps, the same for all three comparators |
@@ -467,7 +467,14 @@ tail alone settles with 2.47 ns). The DAC levels and input gain come from a
 least-squares fit of the residue change from one integrate phase's start to
 the next, with the model's own shortfall added back so that it is not
 counted twice. The change therefore includes what the residue picks up
-while it is held. A leak term is fitted with them and printed, but the model
+while it is held, and the fit has a term for the step from one clock's input
+to the next: the input changes at 40 ns, while the stage holds, and a share
+of that step couples into the held residue (feedthrough, −0.0038 for
+integrator 1 at tt). Without that term the fit put the coupling into the
+input gain, 0.6% too high, and the agreement row was missed (see
+`doc/failures.rst`). The model adds the feedthrough times each stage's
+input change before the stage integrates, so a DC input leaves it out.
+A leak term is fitted with them and printed, but the model
 takes its leak from the gain bench and (CS + CD)/CI. The feedback factor,
 CI over the whole summing-node capacitance from an AC ratio at 10 MHz, is
 printed too.
@@ -482,38 +489,54 @@ referred to the input through the measured input gain.
 
 ## CPU time
 
-Every ngspice run is single-threaded. The clean-clone `.ci/run` of this
-revision took 52.1 minutes of wall time and 354 CPU-minutes on this 8-core
-machine (`/usr/bin/time`: 21,158 s user, 89 s system), over the 30-minute
-aim and over the 200 CPU-minutes that would let it finish within
-120 minutes on a 2-core machine. The miss is listed in `signoff/pending`.
-The run did not record the CPU time of each bench. The figures below come
-from single runs outside it, each named.
+Every ngspice run is single-threaded, and every bench prints its CPU time as
+cpu_s: a deck from its control section (`ishvane/cpu.py` reads the ngspice
+process's user and system time from /proc), a command bench for itself and
+the simulators it waited for. `scripts/cpu_table.py` sums them by bench and
+corner at the end of `make test`. It reads only each run's own log, so the
+block benches inside the model and agreement benches are counted once, and
+it leaves out signoff's own netlisting, extraction, DRC and LVS, the build
+and pytest.
 
-| Run | CPU time | Source |
-|---|---|---|
-| sine, 336 clocks, one corner | 1,261 to 1,363 s | wall time of each run in the previous `.ci/run`, default solver |
-| agreement run, one DC input, 117 clocks at tt | about 300 s | a 133-clock DC run alone with KLU took 313 s |
-| 30-clock DC run at tt, default solver and KLU | 110 s and 83 s | the same deck with and without `.options klu` |
-| model bench, one corner | 178 to 197 s | its own report in the `.ci/run` and in `signoff sim` runs |
-| circuit fault of the model, one corner | 178 to 200 s | `signoff sim` on a patched copy |
-| startup, 64 clocks, one corner | 211 to 220 s | previous `.ci/run`, default solver |
-| ota_loop, `signoff/ishvane.toml`, one corner | 86 to 90 s | previous `.ci/run` |
-| ota_loop, `signoff/integrator1.toml`, one corner | 73 to 81 s | previous `.ci/run` |
-| ota_gain, one corner | 46 to 49 s | previous `.ci/run` |
-| comparator, 30 samples | 108 s in all | previous `.ci/run` |
-| logic bench with the reset test | 91 s | `signoff sim` |
-| flow | about 126 s on two cores | `signoff sim` |
+The clean-clone `.ci/run` of f80e977 took 70.7 minutes of wall time and
+414 CPU-minutes on this 8-core machine (`/usr/bin/time`: 24,754 s user,
+108 s system), and its benches printed these CPU-seconds:
 
-The previous `.ci/run`, without the model and agreement benches, took
-123.5 CPU-minutes. The agreement bench adds five runs at each corner, and
-its command starts them together with the block benches, so that during
-this `.ci/run` up to 24 ngspice runs shared the eight cores. Sharing cores
-that far raised the CPU time that the user time of the whole run shows, so
-the sum of the single-run figures above (about 260 CPU-minutes) is below
-the 354 measured. The sine bench's time-out is 100 minutes and the
-agreement bench's 60, so that neither is cut short where fewer cores are
-shared.
+| Bench | tt | ff_cold | ss_cold | ss_hot | Sum |
+|---|---:|---:|---:|---:|---:|
+| integrator1 ota_loop | 177 | 143 | 141 | 158 | 619 |
+| ishvane agreement | 3439 | 2950 | 3591 | 2886 | 12867 |
+| ishvane comparator | 133 (30 runs) |  |  |  | 133 |
+| ishvane fault logic_t1_swapped: logic | 116 |  |  |  | 116 |
+| ishvane fault nmos_cascode_minimum_length: model | 314 | 320 | 314 | 280 | 1228 |
+| ishvane fault pmos_cascode_on_load_bias: ota_gain | 64 | 64 | 60 | 63 | 250 |
+| ishvane flow | 128 |  |  |  | 128 |
+| ishvane logic | 103 |  |  |  | 103 |
+| ishvane model | 244 | 246 | 242 | 224 | 955 |
+| ishvane ota_gain | 60 | 71 | 71 | 65 | 268 |
+| ishvane ota_loop | 156 | 137 | 118 | 145 | 555 |
+| ishvane sine | 1618 | 1783 | 1686 | 1480 | 6567 |
+| ishvane startup | 223 | 234 | 243 | 202 | 902 |
+
+The benches printed 24,691 s (411.5 CPU-minutes). The run before it, of
+a712325 with the same benches (it failed on the flow bench's crash in
+`doc/failures.rst`), took 53.9 minutes and 326 CPU-minutes, its benches
+printing 19,546 s with the sine bench at 4,918 s and the agreement bench at
+10,817 s. The same runs thus took about a quarter more CPU time in the
+later run; this machine's speed varies that much from run to run, and both
+figures are over the 30-minute aim and the 200 CPU-minutes that would let
+CI finish within 120 minutes on a 2-core machine. The miss is listed as
+ci_time in `signoff/pending`, with the three attempts in
+`doc/failures.rst`: the rows ask for 3,940 clocks of the extracted
+modulator (sine, agreement and start-up), at 3.3 to 5.2 CPU-seconds a
+clock.
+
+The agreement bench runs one corner at a time (a lock file in `build/`):
+in the first `.ci/run` with it, signoff started its four corners together,
+24 processes on the eight cores, and sixteen copies of one 14-clock run on
+eight cores each took 86.4 CPU-seconds against 67.1 for eight copies. A
+corner's wait counts against its time-out, which is 90 minutes; the sine
+bench's is 100.
 
 ## Files
 
@@ -524,10 +547,11 @@ shared.
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
 | `flow/` | the OpenROAD flow's configuration, SDC, post-tree and final-report scripts, and the Verilator lint waiver |
 | `benches/` | ngspice benches, the logic's reset testbench, and the configurations of `make crossings` and `make dc_mismatch` |
-| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner, the flow bench, the model (`model.py`), its block benches (`blocks.py`, `model_bench.py`) and the agreement bench |
+| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner, the flow bench, the model (`model.py`), its block benches (`blocks.py`, `model_bench.py`), the agreement bench and the CPU figure that every bench prints (`cpu.py`) |
 | `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
 | `scripts/plot_transistor_spectrum.py` | draws `doc/transistor_spectrum.png` from a sine run |
+| `scripts/cpu_table.py` | the table of the CPU time that each bench printed, by corner (`make cpu_table`, and at the end of `make test`) |
 | `scripts/model_sweeps.py` | the model's level sweep, corner spectra and review figures (`doc/sndr_vs_level.png`, `doc/model_spectrum.png`) |
 | `scripts/plot_layout.py` | draws `doc/integrator1_layout.png` from the GDS files |
 | `signoff/` | sign-off configurations (`ishvane.toml`, `integrator1.toml`), the locked limits and the pending list |
