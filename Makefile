@@ -62,11 +62,12 @@ crossings: build deps
 test: build deps
 	signoff run $(CONFIG)
 	signoff run signoff/integrator1.toml
-	$(PYTHON) scripts/cpu_table.py build/signoff/ishvane build/signoff/integrator1
+	$(CPU_TABLE)
 	$(PYTHON) -m pytest -q tests
 
+CPU_TABLE = $(PYTHON) scripts/cpu_table.py build/signoff/ishvane build/signoff/integrator1
 cpu_table:
-	$(PYTHON) scripts/cpu_table.py build/signoff/ishvane build/signoff/integrator1
+	$(CPU_TABLE)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -427,7 +427,7 @@ def transfers(path):
     t2 = np.array([step[2] for step in SEQUENCE])
     sampled = np.array([at(time, a1, n * PERIOD + SAMPLE_END_2) for n in range(len(SEQUENCE))]) / VR
 
-    # The last clock is quiet and only gives the start of the one before. Each clock's change runs
+    # The last clock is quiet and only gives the start and next input of the one before. Each clock's change runs
     # from one integrate phase's start to the next, so that what the residue picks up while held
     # counts too, and the model's own shortfall is added back, so that it is not counted twice.
     measured = slice(WARM_UP, len(SEQUENCE) - 1)

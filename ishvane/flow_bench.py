@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -226,7 +225,6 @@ def main(argv=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     try:
         activity = sine_activity()
@@ -237,15 +235,12 @@ def main(argv=None):
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    flow_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     rates = ", ".join(f"{name} {value:.3f}" for name, value in activity.items())
     print(f"flow: sine-run activity in transitions per period: {rates}", file=sys.stderr)
     for (corner, delay), value in sorted(found["slack"].items()):
         print(f"flow: {corner} {'setup' if delay == 'max' else 'hold'} slack {value:.4f} ns", file=sys.stderr)
     for corner, value in found["power"].items():
         print(f"flow: {corner} power {value * 1e6:.2f} uW", file=sys.stderr)
-    print(f"flow: CPU time of the flow {flow_cpu:.0f} s", file=sys.stderr)
     violations = found["route_drc"] + found["antenna"] + found["klayout_drc"] + found["electrical"]
     print(f"violations = {violations}")
     print(f"route_drc = {found['route_drc']}")
