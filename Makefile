@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+# Magic's rc file reads PDK_ROOT from the environment
+export PDK_ROOT
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota bias strongarm switches caps1 caps2
@@ -12,7 +14,7 @@ CONFIG := signoff/ishvane.toml
 
 all: build
 
-build: $(NETLISTS) $(LOGIC) layout
+build: $(NETLISTS) $(LOGIC) layout extracted
 
 deps: build/.deps
 
@@ -28,7 +30,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	test -s $@
 
 # integrator 1 drawn in Magic, one GDS per leaf cell
-.PHONY: layout layout_plot
+.PHONY: layout layout_plot extracted
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst %,build/layout/%.gds,caps1 switches ota bias integrator1_core)
 
@@ -38,6 +40,19 @@ $(LAYOUTS) &: layout/integrator1.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null > magic.log 2>&1
 	for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
+
+# Magic's flat extraction of each drawn cell, its parallel fingers merged for the simulator
+DRAWN := caps1 switches ota bias
+EXTRACTED := $(DRAWN:%=build/extracted_merged/%.spice)
+
+extracted: $(EXTRACTED)
+
+build/extracted_merged/%.spice: build/layout/%.gds build/cells/%.spice layout/extract.tcl ishvane/extraction.py
+	mkdir -p build/extracted_merged/$*
+	cp build/layout/$*.gds build/extracted_merged/$*/
+	cd build/extracted_merged/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl < /dev/null > magic.log 2>&1
+	test -s build/extracted_merged/$*/$*.magic.spice || { cat build/extracted_merged/$*/magic.log; exit 1; }
+	$(PYTHON) -m ishvane.extraction $* build/extracted_merged/$*/$*.magic.spice build/cells/$*.spice $@
 
 layout_plot: layout deps
 	$(PYTHON) scripts/plot_layout.py build/layout doc/integrator1_layout.png
@@ -50,9 +65,9 @@ $(LOGIC): rtl/ishvane_logic.sv rtl/ishvane_cosim.v
 sine startup ota_loop ota_gain comparator logic: build deps
 	signoff sim $(CONFIG) $@ --corner tt
 
-# the whole modulator with mismatch at +0.01 FS DC, two fixed-seed samples and the nominal run
+# the whole modulator with mismatch at 0 and +0.7 mV DC, eight fixed-seed samples each
 dc_mismatch: build deps
-	signoff sim benches/dc_mismatch.toml sine --corner tt_dc -j 3 --out build/signoff/dc_mismatch
+	signoff sim benches/dc_mismatch.toml sine --corner tt_dc_zero,tt_dc_small -j 8 --out build/signoff/dc_mismatch
 
 # each block's shortest bench where the ranges cross outside the signed-off corners
 crossings: build deps

@@ -142,21 +142,46 @@ def shifts(time, plus, minus, instants, vdd):
     return value
 
 
-def wrong_decisions(x, a1_before, a1, a2, t1, t2, threshold=0.05):
-    """Clocks where t1 or t2 disagrees with the comparators' inputs.
+# overrange guards of both residues, differential volts
+GUARD_THRESHOLD = 0.9 * VR
 
+
+def guarded(value, threshold, margin):
+    """Shift that a pair of guards gives a residue; nan within the margin of either threshold."""
+    value = np.asarray(value, dtype=float)
+    shift = np.where(value > threshold, 1.0, np.where(value < -threshold, -1.0, 0.0))
+    return np.where(np.abs(np.abs(value) - threshold) < margin, np.nan, shift)
+
+
+def wrong_decisions(x, a1_before, a1, a2, t1, t2, threshold=0.05, guard=GUARD_THRESHOLD):
+    """Clocks where t1 or t2 disagrees with the comparators' and guards' inputs.
+
+    Where dec() gives 0, the shift must be the guards' on the residue (t1
+    from a1 held, t2 from a2 unless the a1 guard of the opposite sign fires).
     Each decision is judged only where both of its inputs exceed the
-    threshold in volts; a shift with both selects high is always wrong.
-    Returns the wrong clocks and the decisions judged.
+    threshold in volts and no guard it depends on lies within the threshold
+    of its own; a shift with both selects high is always wrong. Returns the
+    wrong clocks and the decisions judged.
     """
     arrays = [np.asarray(value, dtype=float) for value in (x, a1_before, a1, a2, t1, t2)]
     if len({len(value) for value in arrays}) != 1:
         raise MeasureError("decision records of unequal length")
     x, a1_before, a1, a2, t1, t2 = arrays
-    judged1 = (np.abs(x) > threshold) & (np.abs(a1_before) > threshold)
-    judged2 = (np.abs(a1) > threshold) & (np.abs(a2) > threshold)
-    wrong1 = np.isnan(t1) | (judged1 & (t1 != decide(x, a1_before)))
-    wrong2 = np.isnan(t2) | (judged2 & (t2 != decide(a1, a2)))
+
+    expected1 = decide(x, a1_before).astype(float)
+    expected1 = np.where(expected1 == 0, guarded(a1_before, guard, threshold), expected1)
+
+    expected2 = decide(a1, a2).astype(float)
+    shift2 = guarded(a2, guard, threshold)
+    shift1 = guarded(a1, guard, threshold)
+    opposite = np.where(np.isnan(shift1) & (shift2 != 0), np.nan, (shift1 == -shift2) & (shift2 != 0))
+    shift2 = np.where(np.isnan(opposite), np.nan, np.where(opposite == 1, 0.0, shift2))
+    expected2 = np.where(expected2 == 0, shift2, expected2)
+
+    judged1 = (np.abs(x) > threshold) & (np.abs(a1_before) > threshold) & ~np.isnan(expected1)
+    judged2 = (np.abs(a1) > threshold) & (np.abs(a2) > threshold) & ~np.isnan(expected2)
+    wrong1 = np.isnan(t1) | (judged1 & (t1 != expected1))
+    wrong2 = np.isnan(t2) | (judged2 & (t2 != expected2))
     return int(np.count_nonzero(wrong1 | wrong2)), int(np.count_nonzero(judged1) + np.count_nonzero(judged2))
 
 

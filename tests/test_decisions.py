@@ -69,3 +69,28 @@ def test_select_between_levels_fails():
 def test_decision_read_inside_its_phase():
     assert STROBE["s1"] < DECISION_READ["t1"] < 30.5e-9
     assert STROBE["s2"] < 46.5e-9 < DECISION_READ["t2"] < 61.5e-9
+
+
+# overrange guards at 0.54 V differential
+
+def test_guard_shifts_where_polarity_gives_nothing():
+    # a1 held above the guard with x negative: dec() is 0 and the guard shifts +1
+    x, a1_before, a1, a2 = [-0.2, 0.2], [0.6, -0.6], [0.1, 0.1], [0.1, 0.1]
+    assert measure.wrong_decisions(x, a1_before, a1, a2, [1, -1], [1, 1]) == (0, 4)
+    assert measure.wrong_decisions(x, a1_before, a1, a2, [0, 0], [1, 1]) == (2, 4)
+    assert measure.wrong_decisions(x, a1_before, a1, a2, [-1, 1], [1, 1]) == (2, 4)
+
+
+def test_a2_guard_is_suppressed_by_the_opposite_a1_guard():
+    # a2 above its guard with a1 negative: +1, but 0 once a1 is beyond its own guard
+    x, a1_before = [0.2, 0.2, 0.2, 0.2], [0.2, 0.2, 0.2, 0.2]
+    a1, a2 = [-0.2, -0.6, 0.2, 0.6], [0.6, 0.6, -0.6, -0.6]
+    assert measure.wrong_decisions(x, a1_before, a1, a2, [1] * 4, [1, 0, -1, 0]) == (0, 8)
+    assert measure.wrong_decisions(x, a1_before, a1, a2, [1] * 4, [1, 1, -1, -1]) == (2, 8)
+
+
+def test_guard_decisions_near_the_threshold_are_not_judged():
+    x, a1_before, a1, a2 = [-0.2, -0.2], [0.52, 0.57], [0.1, -0.55], [0.1, 0.6]
+    assert measure.wrong_decisions(x, a1_before, a1, a2, [1, 0], [1, 0]) == (0, 1)
+    assert measure.guarded([0.5, 0.6, -0.6, 0.0], 0.54, 0.05)[1:].tolist() == [1, -1, 0]
+    assert np.isnan(measure.guarded([0.5], 0.54, 0.05)[0])
