@@ -10,6 +10,8 @@ module logic_reset;
     localparam integer PERIOD = 62500;
     localparam integer P2_RISE = 15800;
     localparam integer P2_FALL = 30500;
+    localparam integer P3_RISE = 31500;
+    localparam integer P3_FALL = 44500;
     localparam integer P4_RISE = 46500;
     localparam integer P4_FALL = 61500;
     localparam integer S1 = 12300;
@@ -25,10 +27,15 @@ module logic_reset;
 
     logic       rst_n;
     logic       p2;
+    logic       p3;
     logic       p4;
     logic       cx;
     logic       ca1;
     logic       ca2;
+    logic       g1p;
+    logic       g1n;
+    logic       g2p;
+    logic       g2n;
     wire        t1p;
     wire        t1n;
     wire        t2p;
@@ -40,16 +47,22 @@ module logic_reset;
     integer unknown = 0;
     integer checks = 0;
     integer p2_rises = 0;
+    integer p3_falls = 0;
     integer p4_falls = 0;
     integer released = 0;
 
     ishvane_logic dut (
         .rst_n (rst_n),
         .p2    (p2),
+        .p3    (p3),
         .p4    (p4),
         .cx    (cx),
         .ca1   (ca1),
         .ca2   (ca2),
+        .g1p   (g1p),
+        .g1n   (g1n),
+        .g2p   (g2p),
+        .g2n   (g2n),
         .t1p   (t1p),
         .t1n   (t1n),
         .t2p   (t2p),
@@ -65,36 +78,56 @@ module logic_reset;
     // clock phases
     initial begin
         p2 = 1'b0;
+        p3 = 1'b0;
         p4 = 1'b0;
         forever begin
             #(P2_RISE) p2 = 1'b1;
             #(P2_FALL - P2_RISE) p2 = 1'b0;
-            #(P4_RISE - P2_FALL) p4 = 1'b1;
+            #(P3_RISE - P2_FALL) p3 = 1'b1;
+            #(P3_FALL - P3_RISE) p3 = 1'b0;
+            #(P4_RISE - P3_FALL) p4 = 1'b1;
             #(P4_FALL - P4_RISE) p4 = 1'b0;
             #(PERIOD - P4_FALL);
         end
     end
 
     always @(posedge p2) p2_rises = p2_rises + 1;
+    always @(negedge p3) p3_falls = p3_falls + 1;
     always @(negedge p4) p4_falls = p4_falls + 1;
 
-    // comparator decisions, random bits at random instants after each strobe
+    // comparator and guard decisions, random bits at random instants after each strobe
     initial begin
         integer n;
         integer x_at;
         integer a2_at;
         integer a1_at;
+        integer g1p_at;
+        integer g1n_at;
+        integer g2p_at;
+        integer g2n_at;
         cx = 1'bx;
         ca1 = 1'bx;
         ca2 = 1'bx;
+        g1p = 1'bx;
+        g1n = 1'bx;
+        g2p = 1'bx;
+        g2n = 1'bx;
         for (n = 0; n < CLOCKS; n = n + 1) begin
             x_at = S1 + DECISION_EARLIEST + draw(DECISION_SPREAD);
             a2_at = S1 + DECISION_EARLIEST + draw(DECISION_SPREAD);
+            g2p_at = S1 + DECISION_EARLIEST + draw(DECISION_SPREAD);
+            g2n_at = S1 + DECISION_EARLIEST + draw(DECISION_SPREAD);
             a1_at = S2 + DECISION_EARLIEST + draw(DECISION_SPREAD);
+            g1p_at = S2 + DECISION_EARLIEST + draw(DECISION_SPREAD);
+            g1n_at = S2 + DECISION_EARLIEST + draw(DECISION_SPREAD);
             fork
                 #(x_at) cx = draw(2);
                 #(a2_at) ca2 = draw(2);
+                #(g2p_at) g2p = draw(2);
+                #(g2n_at) g2n = draw(2);
                 #(a1_at) ca1 = draw(2);
+                #(g1p_at) g1p = draw(2);
+                #(g1n_at) g1n = draw(2);
             join_none
             #(PERIOD);
         end
@@ -144,8 +177,8 @@ module logic_reset;
         for (n = 0; n < CLOCKS; n = n + 1) begin
             for (k = 0; k < CHECKS_PER_CLOCK; k = k + 1) begin
                 #(n * PERIOD + CHECK_INSTANTS[(CHECKS_PER_CLOCK - 1 - k) * 32 +: 32] - $time);
-                // the held signs have no reset, so checks wait for one p2 rise and one p4 fall
-                if (released && p2_rises > 0 && p4_falls > 0)
+                // the held signs and guards have no reset, so checks wait for one edge of each
+                if (released && p2_rises > 0 && p3_falls > 0 && p4_falls > 0)
                     check(n);
             end
         end

@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,7 @@ import numpy as np
 from ishvane import cpu, logic_reference, rawfile
 from ishvane.deck import ns, pwl
 from ishvane.difference import decide, polarity
-from ishvane.logic_reference import OUTPUTS
+from ishvane.logic_reference import GUARD_TERMS, GUARDS, OUTPUTS
 from ishvane.timing import PERIOD, PHASE_END, PHASE_START
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,10 +20,16 @@ CLOCKS = 2002
 EDGE = 0.1e-9
 SOURCE_OHMS = 50
 
-# strobes and the regeneration window of the comparators
-STROBE = {"cx": 12.3e-9, "ca2": 12.3e-9, "ca1": 30.8e-9}
+COMPARATORS = ("cx", "ca1", "ca2")
+INPUTS = COMPARATORS + GUARDS
+
+# strobes and the regeneration window of the comparators and guards
+STROBE = {"cx": 12.3e-9, "ca2": 12.3e-9, "g2p": 12.3e-9, "g2n": 12.3e-9,
+          "ca1": 30.8e-9, "g1p": 30.8e-9, "g1n": 30.8e-9}
 DECISION_WINDOW = (0.3e-9, 1.5e-9)
-# the x and a2 comparators share s1, so the a2 decision often lands close to the x decision
+# The a2 comparator and the a2 guards share s1 with the x comparator, and the a1 guards
+# share s2 with the a1 comparator, so their decisions often land close to the deciding one.
+CLOSE_TO = {"ca2": "cx", "g2p": "cx", "g2n": "cx", "g1p": "ca1", "g1n": "ca1"}
 CLOSE_SHARE = 0.5
 CLOSE_SPREAD = 0.1e-9
 
@@ -31,6 +38,12 @@ INPUT_PEAK = 0.9
 INPUT_PERIOD_CLOCKS = 97.3
 INPUT_NOISE = 0.02
 READING_NOISE = 0.02
+
+# The guards sit at 0.4 VR rather than 0.9 VR, and in a share of readings both guards
+# of a residue read high, so that every guard rule acts many times in one run.
+GUARD_THRESHOLD = 0.4
+GUARD_NOISE = 0.05
+CONTRADICTING_SHARE = 0.05
 
 # reset plan, in clocks and in shares of the run
 FIRST_RESET_CLOCKS = 4
@@ -80,34 +93,46 @@ def reset_plan(generator, clocks):
 
 
 def comparator_streams(generator, x, resets):
-    """Closed-loop comparator output bits of the difference equations, with chopping.
+    """Closed-loop comparator and guard output bits of the difference equations, with chopping.
 
-    Each reading carries Gaussian noise, so inputs near zero are read either way.
+    Each reading carries Gaussian noise, so inputs near zero or near a guard
+    threshold are read either way. The guards are not chopped.
     """
     clocks = len(x)
-    streams = {name: np.zeros(clocks, dtype=int) for name in ("cx", "ca1", "ca2")}
+    streams = {name: np.zeros(clocks, dtype=int) for name in INPUTS}
     a1 = a2 = 0.0
     sign_a1_held = -1
+    a1_guards_held = (0, 0)
     chop_in_force = chop_states(resets, clocks)
 
     def read(value):
         return polarity(value + READING_NOISE * generator.standard_normal())
 
+    def guard(value):
+        high = int(value + GUARD_NOISE * generator.standard_normal() > GUARD_THRESHOLD)
+        low = int(value + GUARD_NOISE * generator.standard_normal() < -GUARD_THRESHOLD)
+        return (1, 1) if generator.random() < CONTRADICTING_SHARE else (high, low)
+
     for n in range(clocks):
         chop = chop_in_force[n]
         sign_x = read(x[n])
         sign_a2 = read(a2)
+        a2_guards = guard(a2)
         streams["cx"][n] = int(sign_x > 0) ^ chop
         streams["ca2"][n] = int(sign_a2 > 0) ^ chop
+        streams["g2p"][n], streams["g2n"][n] = a2_guards
 
-        t1 = decide(sign_x, sign_a1_held)
+        t1, _ = logic_reference.first_shift(decide(sign_x, sign_a1_held), a1_guards_held)
         a1 = a1 + x[n] - t1
         sign_a1 = read(a1)
+        a1_guards = guard(a1)
         streams["ca1"][n] = int(sign_a1 > 0) ^ chop
+        streams["g1p"][n], streams["g1n"][n] = a1_guards
 
-        t2 = decide(sign_a1, sign_a2)
+        t2, _ = logic_reference.second_shift(decide(sign_a1, sign_a2), a2_guards, a1_guards)
         a2 = a2 + a1 - t2
         sign_a1_held = sign_a1
+        a1_guards_held = a1_guards
 
     return streams
 
@@ -115,9 +140,10 @@ def comparator_streams(generator, x, resets):
 def decision_times(generator, clocks):
     low, high = DECISION_WINDOW
     delay = {name: generator.uniform(low, high, clocks) for name in STROBE}
-    close = generator.random(clocks) < CLOSE_SHARE
-    near = np.clip(delay["cx"] + generator.uniform(-CLOSE_SPREAD, CLOSE_SPREAD, clocks), low, high)
-    delay["ca2"] = np.where(close, near, delay["ca2"])
+    for name, deciding in CLOSE_TO.items():
+        close = generator.random(clocks) < CLOSE_SHARE
+        near = np.clip(delay[deciding] + generator.uniform(-CLOSE_SPREAD, CLOSE_SPREAD, clocks), low, high)
+        delay[name] = np.where(close, near, delay[name])
     start = np.arange(clocks) * PERIOD
     return {name: start + STROBE[name] + delay[name] for name in STROBE}
 
@@ -154,12 +180,15 @@ def models_header(vdd):
 def deck(streams, times, resets, vdd, clocks):
     stop = clocks * PERIOD
     logic = (ROOT / "spice/logic.spice").read_text().replace("$ROOT", str(ROOT))
-    p2_high = PHASE_END["p2"] - PHASE_START["p2"]
-    p4_high = PHASE_END["p4"] - PHASE_START["p4"]
+    phases = "\n".join(
+        f"v{phase} {phase}_source 0 pulse(0 {vdd} {ns(PHASE_START[phase])} {ns(EDGE)} {ns(EDGE)} "
+        f"{ns(PHASE_END[phase] - PHASE_START[phase] - EDGE)} {ns(PERIOD)})\n"
+        f"r{phase} {phase}_source {phase} {SOURCE_OHMS}"
+        for phase in ("p2", "p3", "p4"))
     sources = "\n".join(
         f"v{name} {name}_source 0 {latch_wave(streams[name], times[name], vdd)}\n"
         f"r{name} {name}_source {name} {SOURCE_OHMS}"
-        for name in ("cx", "ca1", "ca2"))
+        for name in INPUTS)
     saved = " ".join(f"v({name})" for name in OUTPUTS)
     return f"""Ishvane logic bench: the logic through d_cosim against its reference, {clocks} clocks
 {models_header(vdd)}
@@ -173,17 +202,14 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 vsupply vdd 0 {vdd}
 
 * clock phases and reset, each from {SOURCE_OHMS} ohm
-vp2 p2_source 0 pulse(0 {vdd} {ns(PHASE_START["p2"])} {ns(EDGE)} {ns(EDGE)} {ns(p2_high - EDGE)} {ns(PERIOD)})
-vp4 p4_source 0 pulse(0 {vdd} {ns(PHASE_START["p4"])} {ns(EDGE)} {ns(EDGE)} {ns(p4_high - EDGE)} {ns(PERIOD)})
+{phases}
 vrst rst_source 0 {reset_wave(resets, vdd, stop)}
-rp2 p2_source p2 {SOURCE_OHMS}
-rp4 p4_source p4 {SOURCE_OHMS}
 rrst rst_source rst_n {SOURCE_OHMS}
 
-* comparator outputs
+* comparator and guard outputs
 {sources}
 
-xlogic rst_n p2 p4 cx ca1 ca2 t1p t1n t2p t2n chop y3 y2 y1 y0 logic
+xlogic rst_n p2 p3 p4 cx ca1 ca2 g1p g1n g2p g2n t1p t1n t2p t2n chop y3 y2 y1 y0 logic
 
 * free-running ring of kit inverters; its sharpened edges force short and rejected steps
 xring1 ring1 ring2 vdd 0 inverter
@@ -256,7 +282,9 @@ def main(argv=None):
              + INPUT_NOISE * generator.standard_normal(clocks))
         streams = comparator_streams(generator, x, resets)
         times = decision_times(generator, clocks)
-        reference = logic_reference.expected(streams["cx"], streams["ca1"], streams["ca2"], resets)
+        tally = Counter()
+        reference = logic_reference.expected(
+            streams["cx"], streams["ca1"], streams["ca2"], {name: streams[name] for name in GUARDS}, resets, tally)
         simulate(folder, deck(streams, times, resets, vdd, clocks))
         found = judge(folder / "logic.raw", reference, clocks, vdd)
     except (BenchError, rawfile.RawFileError, logic_reference.ReferenceError) as error:
@@ -269,6 +297,8 @@ def main(argv=None):
         print(f"logic: clock {n} {name} expected {wanted} read {got}", file=sys.stderr)
     print(f"failures = {len(found)}")
     print(f"clocks = {logic_reference.checked_clocks(reference)}")
+    for name in GUARD_TERMS:
+        print(f"{name} = {tally[name]}")
     print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0
 

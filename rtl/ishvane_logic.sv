@@ -1,10 +1,15 @@
 module ishvane_logic (
     input  logic       rst_n,
     input  logic       p2,
+    input  logic       p3,
     input  logic       p4,
     input  logic       cx,
     input  logic       ca1,
     input  logic       ca2,
+    input  logic       g1p,
+    input  logic       g1n,
+    input  logic       g2p,
+    input  logic       g2n,
     output logic       t1p,
     output logic       t1n,
     output logic       t2p,
@@ -23,6 +28,14 @@ module ishvane_logic (
     logic              sign_a2;
     logic              sign_a2_held;
     logic              chop_next;
+    logic              g1p_held;
+    logic              g1n_held;
+    logic              g2p_held;
+    logic              g2n_held;
+    logic              guard1_up;
+    logic              guard1_down;
+    logic              guard2_up;
+    logic              guard2_down;
     logic              cx_n;
     logic              ca1_n;
 
@@ -53,11 +66,19 @@ module ishvane_logic (
     ishvane_select select_t2p (.select(ca1), .select_n(ca1_n), .high(t2p_if_ca1), .low(t2p_if_not_ca1), .chosen(t2p));
     ishvane_select select_t2n (.select(ca1), .select_n(ca1_n), .high(t2n_if_ca1), .low(t2n_if_not_ca1), .chosen(t2n));
 
-    // t2 terms, from the held a2 reading and chop
-    assign t2p_if_ca1     = ~chop & sign_a2_held;
-    assign t2p_if_not_ca1 = chop & sign_a2_held;
-    assign t2n_if_ca1     = chop & ~sign_a2_held;
-    assign t2n_if_not_ca1 = ~chop & ~sign_a2_held;
+    // guarded shifts toward zero, taken only where dec() gives 0
+    // Both guards of one residue high cannot happen in a working circuit, so
+    // such a pair counts as neither guard: no guarded shift, no suppression.
+    assign guard1_up   = g1p_held & ~g1n_held;
+    assign guard1_down = g1n_held & ~g1p_held;
+    assign guard2_up   = g2p_held & ~g2n_held & ~guard1_down;
+    assign guard2_down = g2n_held & ~g2p_held & ~guard1_up;
+
+    // t2 terms, from the held a2 reading, both guard pairs and chop
+    assign t2p_if_ca1     = chop ? sign_a2_held & guard2_up : sign_a2_held | guard2_up;
+    assign t2p_if_not_ca1 = chop ? sign_a2_held | guard2_up : sign_a2_held & guard2_up;
+    assign t2n_if_ca1     = chop ? ~sign_a2_held | guard2_down : ~sign_a2_held & guard2_down;
+    assign t2n_if_not_ca1 = chop ? ~sign_a2_held & guard2_down : ~sign_a2_held | guard2_down;
 
     assign shift1 = t1p ? 6'sd2 : (t1n ? -6'sd2 : 6'sd0);
     assign shift2 = t2p ? 6'sd2 : (t2n ? -6'sd2 : 6'sd0);
@@ -68,7 +89,16 @@ module ishvane_logic (
     // So s(a2) reaches t2 and Y only through this register, on p2's rise.
     always_ff @(posedge p2) begin
         sign_a2_held <= sign_a2;
+        g2p_held     <= g2p;
+        g2n_held     <= g2n;
         y_held       <= code2 + (sign_a2 ? 6'sd1 : -6'sd1);
+    end
+
+    // The a1 guards resolve within 0.1 ns of ca1, so they too reach the
+    // selects only through a register, on p3's fall, 2 ns before p4 rises.
+    always_ff @(negedge p3) begin
+        g1p_held <= g1p;
+        g1n_held <= g1n;
     end
 
     // integrator 1 code, from the held output
@@ -88,16 +118,16 @@ module ishvane_logic (
     end
 
     // Chop is cleared only at this edge, so a reset asserted mid-period never
-    // decodes a held reading with the wrong chop. The t1 terms take the chop
-    // and s(a1) of the next period.
+    // decodes a held reading with the wrong chop. The t1 terms take the chop,
+    // s(a1) and a1 guards of the next period.
     assign chop_next = rst_n ? ~chop : 1'b0;
 
     always_ff @(negedge p4) begin
         chop          <= chop_next;
-        t1p_if_cx     <= ~chop_next & sign_a1;
-        t1p_if_not_cx <= chop_next & sign_a1;
-        t1n_if_cx     <= chop_next & ~sign_a1;
-        t1n_if_not_cx <= ~chop_next & ~sign_a1;
+        t1p_if_cx     <= chop_next ? sign_a1 & guard1_up : sign_a1 | guard1_up;
+        t1p_if_not_cx <= chop_next ? sign_a1 | guard1_up : sign_a1 & guard1_up;
+        t1n_if_cx     <= chop_next ? ~sign_a1 | guard1_down : ~sign_a1 & guard1_down;
+        t1n_if_not_cx <= chop_next ? ~sign_a1 & guard1_down : ~sign_a1 | guard1_down;
     end
 
 endmodule

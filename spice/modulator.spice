@@ -14,5 +14,5 @@ xcmpa1 a1p a1n chop s2 ca1 ca1b vdd vss strongarm
 xcmpa2 a2p a2n chop s1 ca2 ca2b vdd vss strongarm
 
 * logic through d_cosim
-xlogic rst_n p2 p4 cx ca1 ca2 t1p t1n t2p t2n chop y3 y2 y1 y0 logic
+xlogic rst_n p2 p3 p4 cx ca1 ca2 g1p g1n g2p g2n t1p t1n t2p t2n chop y3 y2 y1 y0 logic
 .ends

@@ -35,17 +35,28 @@ def test_no_checks_fails():
         reset_test.parse(GOOD.replace("checks = 1584", "checks = 0"))
 
 
-def test_unknown_output_is_counted(tmp_path):
-    # a logic whose chop is never cleared stays unknown after reset
+def unknowns_of(tmp_path, old, new):
     source = reset_test.SOURCES[0].read_text()
-    faulty = source.replace("chop          <= chop_next;", "chop          <= ~chop;")
+    faulty = source.replace(old, new)
     assert faulty != source
     (tmp_path / "ishvane_logic.sv").write_text(faulty)
     program = tmp_path / "test.vvp"
     reset_test.run(["iverilog", "-g2012", "-s", reset_test.TOP, "-o", str(program),
                     str(tmp_path / "ishvane_logic.sv"), str(reset_test.SOURCES[1])], tmp_path)
-    figures = reset_test.parse(reset_test.run(["vvp", "-n", str(program)], tmp_path))
-    assert figures["unknown"] > 0
+    return reset_test.parse(reset_test.run(["vvp", "-n", str(program)], tmp_path))["unknown"]
+
+
+def test_unknown_output_is_counted(tmp_path):
+    # a logic whose chop is never cleared stays unknown after reset
+    assert unknowns_of(tmp_path, "chop          <= chop_next;", "chop          <= ~chop;") > 0
+
+
+def test_guard_register_that_is_never_loaded_is_counted(tmp_path):
+    assert unknowns_of(tmp_path, "g1n_held <= g1n;", "g1n_held <= g1n_held;") > 0
+
+
+def test_clean_logic_reads_no_unknown(tmp_path):
+    assert unknowns_of(tmp_path, "// comparator outputs, chop removed", "// comparator outputs") == 0
 
 
 def test_missing_simulator_fails(tmp_path):
