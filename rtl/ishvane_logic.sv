@@ -28,16 +28,18 @@ module ishvane_logic (
     logic              sign_a2;
     logic              sign_a2_held;
     logic              chop_next;
-    logic              g1p_held;
-    logic              g1n_held;
-    logic              g2p_held;
-    logic              g2n_held;
-    logic              guard1_up;
-    logic              guard1_down;
-    logic              guard2_up;
-    logic              guard2_down;
     logic              cx_n;
     logic              ca1_n;
+
+    // guarded shifts toward zero, each taken only where dec() gives 0
+    logic              guard1_up;
+    logic              guard1_down;
+    logic              guard1_up_held;
+    logic              guard1_down_held;
+    logic              guard2_up_held;
+    logic              guard2_down_held;
+    logic              guard2_up;
+    logic              guard2_down;
 
     // select terms for either level of the deciding comparator
     logic              t1p_if_cx;
@@ -53,9 +55,9 @@ module ishvane_logic (
     assign sign_a1 = ~ca1_n ^ chop;
     assign sign_a2 = ca2 ^ chop;
 
-    // The chop XOR and the AND with the held sign are folded into terms that
-    // settle long before the strobe, so a decision reaches its select through
-    // one NAND-NAND mux and meets the 0.6 ns from comparator to DAC select.
+    // The chop XOR, the held sign and the guards are folded into terms that
+    // settle before the strobe, so a decision reaches its select through one
+    // NAND-NAND mux and meets the 0.6 ns from comparator to DAC select.
     // s(a1) is read behind the select's inverter, so its registers add no
     // load to ca1.
     ishvane_inverter invert_cx  (.a(cx),  .y(cx_n));
@@ -66,39 +68,39 @@ module ishvane_logic (
     ishvane_select select_t2p (.select(ca1), .select_n(ca1_n), .high(t2p_if_ca1), .low(t2p_if_not_ca1), .chosen(t2p));
     ishvane_select select_t2n (.select(ca1), .select_n(ca1_n), .high(t2n_if_ca1), .low(t2n_if_not_ca1), .chosen(t2n));
 
-    // guarded shifts toward zero, taken only where dec() gives 0
     // Both guards of one residue high cannot happen in a working circuit, so
     // such a pair counts as neither guard: no guarded shift, no suppression.
-    assign guard1_up   = g1p_held & ~g1n_held;
-    assign guard1_down = g1n_held & ~g1p_held;
-    assign guard2_up   = g2p_held & ~g2n_held & ~guard1_down;
-    assign guard2_down = g2n_held & ~g2p_held & ~guard1_up;
+    assign guard1_up   = g1p & ~g1n;
+    assign guard1_down = g1n & ~g1p;
 
-    // t2 terms, from the held a2 reading, both guard pairs and chop
-    assign t2p_if_ca1     = chop ? sign_a2_held & guard2_up : sign_a2_held | guard2_up;
-    assign t2p_if_not_ca1 = chop ? sign_a2_held | guard2_up : sign_a2_held & guard2_up;
-    assign t2n_if_ca1     = chop ? ~sign_a2_held | guard2_down : ~sign_a2_held & guard2_down;
-    assign t2n_if_not_ca1 = chop ? ~sign_a2_held & guard2_down : ~sign_a2_held | guard2_down;
+    // an a2 guard yields to the opposite a1 guard, which read the same a1
+    assign guard2_up   = guard2_up_held & ~guard1_down;
+    assign guard2_down = guard2_down_held & ~guard1_up;
 
     assign shift1 = t1p ? 6'sd2 : (t1n ? -6'sd2 : 6'sd0);
     assign shift2 = t2p ? 6'sd2 : (t2n ? -6'sd2 : 6'sd0);
     assign y = y_held[3:0];
 
-    // The a2 reading resolves within 0.1 ns of the x reading at s1, and d_cosim
-    // loses an output change when two output-changing inputs share a time step.
-    // So s(a2) reaches t2 and Y only through this register, on p2's rise.
+    // The a2 reading and guards resolve within 0.1 ns of the x reading at s1,
+    // and d_cosim loses an output change when two output-changing inputs share
+    // a time step. So they reach t2 and Y only through this register, on p2's rise.
     always_ff @(posedge p2) begin
-        sign_a2_held <= sign_a2;
-        g2p_held     <= g2p;
-        g2n_held     <= g2n;
-        y_held       <= code2 + (sign_a2 ? 6'sd1 : -6'sd1);
+        sign_a2_held     <= sign_a2;
+        guard2_up_held   <= g2p & ~g2n;
+        guard2_down_held <= g2n & ~g2p;
+        y_held           <= code2 + (sign_a2 ? 6'sd1 : -6'sd1);
     end
 
-    // The a1 guards resolve within 0.1 ns of ca1, so they too reach the
-    // selects only through a register, on p3's fall, 2 ns before p4 rises.
+    // The a1 guards resolve within 0.1 ns of ca1 and wait for p3's fall in the
+    // same way. The t2 terms change here, 2 ns before p4 rises, so each one is
+    // registered whole and reaches its select through the mux alone.
     always_ff @(negedge p3) begin
-        g1p_held <= g1p;
-        g1n_held <= g1n;
+        guard1_up_held   <= guard1_up;
+        guard1_down_held <= guard1_down;
+        t2p_if_ca1       <= chop ? sign_a2_held & guard2_up : sign_a2_held | guard2_up;
+        t2p_if_not_ca1   <= chop ? sign_a2_held | guard2_up : sign_a2_held & guard2_up;
+        t2n_if_ca1       <= chop ? ~sign_a2_held | guard2_down : ~sign_a2_held & guard2_down;
+        t2n_if_not_ca1   <= chop ? ~sign_a2_held & guard2_down : ~sign_a2_held | guard2_down;
     end
 
     // integrator 1 code, from the held output
@@ -124,10 +126,10 @@ module ishvane_logic (
 
     always_ff @(negedge p4) begin
         chop          <= chop_next;
-        t1p_if_cx     <= chop_next ? sign_a1 & guard1_up : sign_a1 | guard1_up;
-        t1p_if_not_cx <= chop_next ? sign_a1 | guard1_up : sign_a1 & guard1_up;
-        t1n_if_cx     <= chop_next ? ~sign_a1 | guard1_down : ~sign_a1 & guard1_down;
-        t1n_if_not_cx <= chop_next ? ~sign_a1 & guard1_down : ~sign_a1 | guard1_down;
+        t1p_if_cx     <= chop_next ? sign_a1 & guard1_up_held : sign_a1 | guard1_up_held;
+        t1p_if_not_cx <= chop_next ? sign_a1 | guard1_up_held : sign_a1 & guard1_up_held;
+        t1n_if_cx     <= chop_next ? ~sign_a1 | guard1_down_held : ~sign_a1 & guard1_down_held;
+        t1n_if_not_cx <= chop_next ? ~sign_a1 & guard1_down_held : ~sign_a1 | guard1_down_held;
     end
 
 endmodule

@@ -52,7 +52,7 @@ def test_unknown_output_is_counted(tmp_path):
 
 
 def test_guard_register_that_is_never_loaded_is_counted(tmp_path):
-    assert unknowns_of(tmp_path, "g1n_held <= g1n;", "g1n_held <= g1n_held;") > 0
+    assert unknowns_of(tmp_path, "guard1_down_held <= guard1_down;", "guard1_down_held <= guard1_down_held;") > 0
 
 
 def test_clean_logic_reads_no_unknown(tmp_path):
