@@ -24,6 +24,7 @@ TIMEOUT_SECONDS = 900
 # the sine bench's input, in units of VR
 SINE_PEAK = 10 ** (-1 / 20)
 SINE_HZ = 250e3
+GUARD_THRESHOLD = 0.9
 
 VIOLATION_COUNTS = ("max slew", "max fanout", "max cap")
 
@@ -42,17 +43,19 @@ def sine_activity():
 
 
 def comparator_activity(x, a1, a2):
-    """The chopped comparators' output bits from the held values, and their toggle rates.
+    """The chopped comparators' and the guards' output bits from the held values, and their toggle rates.
 
-    Chop is -1 in the first clock and alternates; the a2 comparator reads the
-    residue held from the clock before.
+    Chop is -1 in the first clock and alternates; the a2 comparator and the a2
+    guards read the residue held from the clock before. The guards are not chopped.
     """
     clocks = len(x)
     if clocks < 2 or not len(a1) == len(a2) == clocks:
         raise FlowError("the sine run needs equal traces of at least two clocks")
     chop = np.where(np.arange(clocks) % 2 == 0, -1, 1)
     a2_read = np.concatenate(([0.0], a2[:-1]))
-    bits = {"cx": chop * x > 0, "ca1": chop * a1 > 0, "ca2": chop * a2_read > 0}
+    bits = {"cx": chop * x > 0, "ca1": chop * a1 > 0, "ca2": chop * a2_read > 0,
+            "g1p": a1 > GUARD_THRESHOLD, "g1n": a1 < -GUARD_THRESHOLD,
+            "g2p": a2_read > GUARD_THRESHOLD, "g2n": a2_read < -GUARD_THRESHOLD}
     return {name: float(np.count_nonzero(np.diff(value.astype(int)))) / (clocks - 1) for name, value in bits.items()}
 
 

@@ -115,3 +115,13 @@ def test_comparator_activity():
     assert activity["ca2"] == pytest.approx(7 / 8)
     with pytest.raises(FlowError):
         flow_bench.comparator_activity(x, a1[:-1], a2)
+
+
+def test_guard_activity():
+    x = np.full(5, 0.3)
+    a1 = np.array([0.95, 0.95, 0.5, -0.95, 0.5])
+    a2 = np.array([0.0, 0.95, 0.0, 0.0, -0.95])
+    activity = flow_bench.comparator_activity(x, a1, a2)
+    assert (activity["g1p"], activity["g1n"]) == (0.25, 0.5)
+    # the a2 guards read the residue of the clock before, so the last one is never read
+    assert (activity["g2p"], activity["g2n"]) == (0.5, 0.0)
