@@ -104,13 +104,30 @@ KLayout DRC, and slew, capacitance and fanout violations.
 The setup slack is set by the four comparator-to-DAC-select paths, which the
 constraints bound to 0.6 ns. Each select is a NAND-NAND mux whose select
 input is the comparator output. Its data inputs are the decision for either
-comparator level, with the chop bit and the held sign already folded in, so
-they settle long before the strobe. The t1 terms are registered on the fall
-of p4 with the chop and s(a1) of the next period, and the t2 terms are
-decoded from the chop and held a2 registers. At the flow's slow corner
-(ss, 1.60 V, 100 C, with the 5% derate) the worst of the four paths leaves
-0.097 ns of the 0.6 ns, driven by the nand2_2 that stands for the
-comparator's SR latch. Every other path meets at both corners.
+comparator level, with the chop bit, the held sign and the overrange guards
+already folded in, so they settle before the strobe. The t1 terms are
+registered on the fall of p4 with the chop, s(a1) and a1 guards of the next
+period. The t2 terms are registered whole on the fall of p3, from the chop,
+the a2 reading and a2 guards held on p2's rise, and the a1 guards, so an a1
+guard reaches its select through the mux alone. In a `signoff sim
+signoff/ishvane.toml flow --out build/signoff/flow` of the logic with the
+guards, the worst of the four paths leaves 0.075 ns of the 0.6 ns at the
+flow's slow corner (ss, 1.60 V, 100 C, with the 5% derate), driven by the
+nand2_2 that stands for the comparator's SR latch. Every other path meets at
+both corners. The `.ci/run` above, before the guards, gave 0.097 ns.
+
+The t2 terms change at p3's fall, 2 ns before p4 rises. The switch driver
+gates each DAC select with its integrate phase, so a select that settles
+before p4 rises loses no time, and the constraints bound the path from p3
+to the selects to 1.8 ns, which keeps the clocks' 0.2 ns setup uncertainty
+as margin. In the same flow run that path took 1.65 ns at the slow corner
+(0.15 ns of slack, read with OpenROAD's report_checks from the run's routed
+database): 0.60 ns of p3 clock tree, 0.67 ns of term register and the mux.
+With the t2 terms decoded behind their registers instead, it took 2.68 ns.
+Between the a1 decision and p3's fall the t2 selects decode the new reading
+with the terms of the period before, which no switch acts on before p4. The
+t2 select lead of the transistor benches is therefore set by p3's fall now;
+no transistor bench has run with this logic yet.
 
 Synthesis builds an XOR with the chop bit and then an AND or NOR from the
 plain decision equations, and those paths took 0.82 to 1.02 ns at the slow
@@ -124,19 +141,24 @@ so that the t1 term registers add no load to ca1. With the SR latch's
 1.68 µm and the constraints drive the comparator inputs from a nand2_2. The
 comparator's offset sigma stayed 4.45 mV over 30 samples at tt.
 
-The logic's power at the sine run's activity is 67.7 µW at the slow corner
-and 96.4 µW at the fast corner (1.95 V, −40 C), from the flow's power report
-of the routed netlist with parasitics. The comparator outputs toggle 0.97
-(cx), 0.45 (ca1) and 0.40 (ca2) times per period in a run of the difference
-equations on the sine bench's input (336 clocks of the −1 dBFS 250 kHz sine,
-with its reset clocks run as normal ones), p2 and p4 toggle twice per period
-and rst_n stays high. The bench
-prints the higher figure as power_uw, which no row judges.
+In the same flow run the logic's power at the sine run's activity is 80.5 µW
+at the slow corner and 114.5 µW at the fast corner (1.95 V, −40 C), from the
+flow's power report of the routed netlist with parasitics. The `.ci/run`
+above gave 67.7 and 96.4 µW before the guards. The comparator outputs toggle
+0.97 (cx), 0.45 (ca1) and 0.40 (ca2) times per period in a run of the
+difference equations on the sine bench's input (336 clocks of the −1 dBFS
+250 kHz sine, with its reset clocks run as normal ones). The guards, read
+as residues beyond 0.9 VR in that run, toggle 0.012 times per period (g1n,
+g2p, g2n) or never (g1p). p2, p3 and p4 toggle twice per period and rst_n
+stays high. The bench prints the higher figure as power_uw, which no row
+judges.
 
-The planted logic fault (the terms of t1p and t1n exchanged) was run with
-`signoff sim signoff/ishvane.toml logic` on a patched copy after `make build`,
-and the logic bench read 4401 differing samples there, so the row
-logic_failures catches it. The reset test read no unknown output in that copy.
+Both planted logic faults were run with `signoff sim signoff/ishvane.toml
+logic --out build/signoff/logic` on a patched copy of the tree after `make
+build deps`. With the terms of t1p and t1n exchanged the logic bench read
+5472 differing samples, and with the guard terms dropped it read 1140, so
+the row logic_failures catches both. The reset test read no unknown output
+in either copy.
 
 ### Model and agreement
 
@@ -337,8 +359,8 @@ their corners to the main configuration); the mismatch run takes about
 | `benches/ota_loop.sp` | loop gain of both OTAs with the bias cell, in integrate, hold with the next stage and hold with the lightest load, differential and common mode | pm_deg, cm_pm_deg |
 | `benches/ota_gain.sp` | DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.1 V steps of a ±0.6 V differential output | ota1_gain_db, ota2_gain_db, gain_db |
 | `benches/comparator.sp` | one mismatch sample of the StrongARM, coarse and fine input ramps | offset_mv |
-| `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks |
-| `benches/logic_reset.sv`, `ishvane/reset_test.py` | the logic in Icarus for 400 clocks of random comparator bits, with rst_n low at the start and in 12 pulses asserted at random instants | unknown_outputs, reset_checks |
+| `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks, and the count of each guard rule (not judged) |
+| `benches/logic_reset.sv`, `ishvane/reset_test.py` | the logic in Icarus for 400 clocks of random comparator and guard bits, with rst_n low at the start and in 12 pulses asserted at random instants | unknown_outputs, reset_checks |
 | `ishvane/flow_bench.py` | Verilator lint, then the stock OpenROAD flow on sky130hd from `flow/config.mk` and `flow/constraint.sdc`, and KLayout DRC of the final GDS | violations, route_drc, antenna_nets, klayout_drc, electrical, setup_slack_ns, hold_slack_ns, power_uw |
 | `ishvane/model_bench.py` | the ota_gain and comparator decks, a 22-clock transient of both integrators, an AC and `.noise` run of both in their integrate configuration, then the model at −1 dBFS on bins 17 and 255 | sndr_db, sndr_bin17_db, sndr_bin255_db, residue_pct, gain1_db, gain2_db, tau1_ns, tau2_ns, dac1_asymmetry_ppm, dac2_asymmetry_ppm, offset_mv, noise_estimate_dbfs |
 
@@ -359,18 +381,24 @@ is `ishvane/`, with its tests in `tests/`.
 
 The logic bench drives the logic subcircuit of `spice/logic.spice`, with the
 same bridges, d_cosim model and 0.1 ns delays as the modulator, from seeded
-comparator streams (seed 1). The streams come from a closed-loop run of the
-difference equations with a slow sine of 0.9 VR peak as input and 0.02 VR of
-noise on every reading, so cx toggles with chop in most clocks. Every decision falls 0.3 to 1.5 ns after its strobe, and in half the clocks the
-a2 decision lies within 0.1 ns of the x decision, as the two comparators on s1
-do in the modulator. rst_n is low for the first four clocks, from one period
-start to another at 35% of the run, and from a random instant of a clock with
-chop high at 60 to 80% of the run, each time released at a period start. A
-free-running ring of five kit inverters with MIM loads, sharpened by two more,
-keeps the time steps short and forces rejected steps (about 245,000 rejected
-of 900,000 tried in one `signoff sim signoff/ishvane.toml logic` at seed 1). Every output is read at a settled instant of every clock
-and compared with a reference that follows the difference equations and
-decision rules of the plan.
+comparator and guard streams (seed 1). The streams come from a closed-loop run
+of the difference equations with the guard rules, a slow sine of 0.9 VR peak as
+input and 0.02 VR of noise on every comparator reading, so cx toggles with chop
+in most clocks. So that every guard rule acts often, the bench's guards sit at
+±0.4 VR instead of ±0.9 VR with 0.05 VR of reading noise, and in 5% of the
+readings both guards of a residue read high. Every decision falls 0.3 to 1.5 ns
+after its strobe. In about half the clocks the a2 decision and each a2 guard
+decision lie within 0.1 ns of the x decision, and each a1 guard decision
+within 0.1 ns of the a1 decision, as the comparators and guards that share a
+strobe do in the modulator. rst_n is low for the first four clocks, from one
+period start to another at 35% of the run, and from a random instant of a
+clock with chop high at 60 to 80% of the run, each time released at a period
+start. A free-running ring of five kit inverters with MIM loads, sharpened by
+two more, keeps the time steps short and forces rejected steps (240,041
+rejected of 955,275 tried in the `signoff sim signoff/ishvane.toml logic --out
+build/signoff/logic` of the logic with the guards). Every output is read at a
+settled instant of every clock and compared with a reference that follows the
+difference equations and decision rules of the plan, guards included.
 
 | Output | Read at (ns into the period) |
 |---|---|
@@ -381,15 +409,23 @@ decision rules of the plan.
 The first two clocks are not compared, because chop and the held a1 reading
 stay unknown until p4 has fallen once in reset (design review R15). The bench
 prints failures, the count of differing samples, and clocks, the count of
-clocks compared.
+clocks compared. Beside them it prints, without a row, how many compared
+clocks each guard rule decided: a t1 or t2 guarded shift of either sign, an a2
+guard held back by the opposite a1 guard of either sign, and a pair of
+contradicting guards on a1 or a2. That run gave failures 0 over 2000 clocks,
+with 80 and 87 guarded t1 shifts up and down, 91 and 85 guarded t2 shifts, 26
+and 32 held-back a2 guards, and 40 and 32 contradicting pairs on a1 and a2.
 
 The reset test compiles the logic and `benches/logic_reset.sv` with Icarus
-(`iverilog -g2012`, seed 1). Every comparator bit changes at a random instant
-0.6 to 1.8 ns after its strobe. rst_n is low from the start to the start of
-clock 4, and then in 12 pulses, each asserted at a random instant and
-released at a period start one to three clocks later. The held signs of a1
-and a2 have no reset (design review R9 and R15), so the checks start once
-rst_n has been released and p2 has risen and p4 has fallen at least once.
+(`iverilog -g2012`, seed 1). Every comparator and guard bit changes at a
+random instant 0.6 to 1.8 ns after its strobe, s1 for the x and a2 comparators
+and the a2 guards, s2 for the a1 comparator and the a1 guards. The bench
+drives p2, p3 and p4. rst_n is low from the start to the start of clock 4, and
+then in 12 pulses, each asserted at a random instant and released at a period
+start one to three clocks later. The held signs of a1 and a2 and the guard
+registers have no reset (design review R9 and R15), so the checks start once
+rst_n has been released and p2 has risen, p3 has fallen and p4 has fallen at
+least once. In the logic run above it read no unknown output in 1584 checks.
 From then on every output bit (t1p, t1n, t2p, t2n, chop, y3 to y0) is read at
 15.5, 30.0, 46.0 and 62.0 ns of every clock, through the later reset pulses
 too, and every X or Z is counted. The runner fails when Icarus is missing,
@@ -401,10 +437,13 @@ one bench.
 The flow runs OpenROAD-flow-scripts from `$FLOW_HOME` in the bench's own run
 folder (`build/flow` when it runs outside signoff) with `flow/config.mk`,
 reading the RTL through Yosys's slang front end. The SDC is written from the
-clock table. p2 and p4 are clocks on their ports, and p1, s1 and s2 are
+clock table. p2, p3 and p4 are clocks on their ports, and p1, s1 and s2 are
 virtual clocks. The s1 and s2 clocks are shifted to the latest comparator
 decision (1.8 ns after the strobe), so that the comparator-to-DAC-select
-paths can be bounded by `set_max_delay 0.6` alone. Both corners
+paths can be bounded by `set_max_delay 0.6` alone. Each guard input has the
+input delays and the nand2_2 driver of the comparator it strobes with. The
+selects' registered terms are bounded to 10 ns from p4 and to 1.8 ns from p3.
+Both corners
 (`sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95`) are
 repaired, the SDC sets 5% early and late derates on cells and nets, and it is
 read again before timing repair once the clock tree is built. Port buffers
