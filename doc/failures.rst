@@ -645,7 +645,7 @@ Cause
    analysis time of a 40-clock DC run at tt (``rusage all``).
 
 Fix
-   Three attempts, none enough. (1) KLU in the long decks (earlier
+   Four attempts, none enough alone. (1) KLU in the long decks (earlier
    revision): 83 s instead of 110 s for a 30-clock run. (2) ngspice's
    ``bypass=1`` took 12% less CPU time in a 40-clock DC run at tt, but the
    residues differed by 0.28 V from the first clock after reset, and
@@ -658,6 +658,25 @@ Fix
    runs alone need 180 to 214 CPU-minutes; the aim cannot be met with the extracted
    netlists and the run lengths that the rows ask for. Listed as ci_time in
    ``signoff/pending``.
+
+   (4) The project's own extraction of the drawn cells. ``make extracted``
+   runs Magic's flat extraction of each cell (``layout/extract.tcl``,
+   capacitance only, as before) and ``ishvane/extraction.py`` merges the
+   fingers that share model, gate, bulk, both diffusion nets, length and
+   finger width into one device of the summed width with nf set to their
+   count, keeping each net's junction area and perimeter. The OTA goes from
+   81 devices to 38 and the switches from 122 to 102; the merged netlists
+   hold 98 to 99% of the wiring capacitance of signoff's own extraction,
+   match the schematic in signoff's pex and lvs checks, and are what every
+   run simulates (``extracted`` in both configurations). One 40-clock tt
+   run of the sine bench (16 reset and 24 input clocks, ``signoff sim ...
+   sine --corner tt --at clocks=40``, both runs together on a loaded
+   machine) took 143.3 CPU-seconds with signoff's extraction and 104.4 with
+   the merged one, 3.58 and 2.61 CPU-seconds a clock. The whole tt sine run
+   on the merged cells, before the guards were added, gave a residue peak of
+   98.8% (99.5% in the clean-clone CI of f80e977), a match error of 0.206%
+   FS (0.198), 1.739 mW (1.74), a DAC-select lead of 2.45 ns (2.45) and no
+   wrong decision, in 1,095 CPU-seconds (1,618).
 
 Flow bench crashed after printing its figures
 ---------------------------------------------
