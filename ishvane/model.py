@@ -6,12 +6,14 @@ from typing import NamedTuple
 
 import numpy as np
 
+from ishvane.difference import NO_GUARDS, guard_readings, guarded_t2
 from ishvane.timing import VR
 
 POINTS = 16384
 BAND_BINS = 256
 SPAN = 1.1
 FULL_SCALE = 1.0
+GUARD_THRESHOLD = 0.9
 
 
 class ModelError(Exception):
@@ -102,21 +104,39 @@ class Integrator:
         return min(max(residue, -limit), limit)
 
 
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 @dataclass(frozen=True)
 class Blocks:
     first: Integrator = Integrator()
     second: Integrator = Integrator()
-    offsets: tuple = (0.0, 0.0, 0.0)
+    offsets: tuple = (0.0, 0.0, 0.0)  # x, a1 and a2 comparators, chopped, VR
+    guard_threshold: float = NO_GUARDS  # each guard compares its residue with plus or minus this, VR
+    guard_offsets: tuple = (0.0, 0.0, 0.0, 0.0)  # a1 plus, a1 minus, a2 plus, a2 minus, added to the residue, VR
+    x_error: float = 0.0  # error of the input pins at the x strobe, where chopping cannot reach it, VR
 
     def __post_init__(self):
         if len(self.offsets) != 3:
             raise ModelError(f"three comparator offsets are needed, not {len(self.offsets)}")
         for offset in self.offsets:
-            if not isinstance(offset, (int, float)) or isinstance(offset, bool) or not math.isfinite(offset):
+            if not _finite(offset):
                 raise ModelError(f"comparator offset is not a finite number: {offset!r}")
+        if len(self.guard_offsets) != 4:
+            raise ModelError(f"four guard offsets are needed, not {len(self.guard_offsets)}")
+        for offset in self.guard_offsets:
+            if not _finite(offset):
+                raise ModelError(f"guard offset is not a finite number: {offset!r}")
+        threshold = self.guard_threshold
+        if isinstance(threshold, bool) or not isinstance(threshold, (int, float)) or not threshold > 0:
+            raise ModelError(f"guard threshold must be positive, not {threshold!r}")
+        if not _finite(self.x_error) or abs(self.x_error) >= 0.05:
+            raise ModelError(f"x comparator error of {self.x_error!r} VR is not an injection error")
 
 
 IDEAL = Blocks()
+GUARDED = Blocks(guard_threshold=GUARD_THRESHOLD)
 
 
 class Record(NamedTuple):
@@ -169,6 +189,7 @@ def simulate(x, blocks=IDEAL, shifting=True, chopped=True, seed=1):
         raise ModelError("the input must be a non-empty one-dimensional finite record")
     first, second = blocks.first, blocks.second
     offset_x, offset_a1, offset_a2 = blocks.offsets
+    threshold, guard_offsets = blocks.guard_threshold, blocks.guard_offsets
     count = len(x)
 
     # noise of each integrator input, drawn up front so that a seed fixes the run
@@ -185,30 +206,36 @@ def simulate(x, blocks=IDEAL, shifting=True, chopped=True, seed=1):
     x_held = x[0]
     code1 = code2 = 0.0
     sign_a1_held = -1
+    guard_a1_held = (False, False)
     chop = 1
 
     for n in range(count):
         chop = -chop if chopped else 1
 
         if shifting:
-            sign_x = read(polarity, x[n], offset_x, chop)
+            sign_x = read(polarity, x[n] + blocks.x_error, offset_x, chop)
             sign_a2 = read(polarity, a2, offset_a2, chop)
+            guard_a2 = guard_readings(a2, threshold, guard_offsets[2:])
 
             # quantizer
             y = code2 + sign_a2 / 2
 
-            # integrator 1
+            # integrator 1, guarded by the a1 guards read with the held s(a1)
             t1 = decide(sign_x, sign_a1_held)
+            if t1 == 0:
+                t1 = int(guard_a1_held[0]) - int(guard_a1_held[1])
             a1_held = a1
             a1 = first.integrate(a1, x[n], t1, noise1[n], limit1, x_held)
             code1 = code1 + t1 - y
             sign_a1 = read(polarity, a1, offset_a1, chop)
+            guard_a1 = guard_readings(a1, threshold, guard_offsets[:2])
 
             # integrator 2
-            t2 = decide(sign_a1, sign_a2)
+            t2 = guarded_t2(decide(sign_a1, sign_a2), guard_a2, guard_a1)
             a2 = second.integrate(a2, a1, t2, noise2[n], limit2, a1_held)
             code2 = code2 + code1 + t2 - y
             sign_a1_held = sign_a1
+            guard_a1_held = guard_a1
         else:
             # conventional loop
             y = read(level, a2, offset_a2, chop)
@@ -305,6 +332,9 @@ def to_json(blocks, about=None):
         "first": {key: _encode(value) for key, value in dataclasses.asdict(blocks.first).items()},
         "second": {key: _encode(value) for key, value in dataclasses.asdict(blocks.second).items()},
         "offsets": list(blocks.offsets),
+        "guard_threshold": _encode(blocks.guard_threshold),
+        "guard_offsets": list(blocks.guard_offsets),
+        "x_error": blocks.x_error,
     }
     if about is not None:
         document["about"] = about
@@ -318,8 +348,9 @@ def from_json(text):
         raise ModelError(f"blocks are not valid JSON: {error}") from None
     if not isinstance(document, dict):
         raise ModelError("blocks must be a JSON object")
-    unknown = set(document) - {"first", "second", "offsets", "about"}
-    missing = {"first", "second", "offsets"} - set(document)
+    required = {"first", "second", "offsets", "guard_threshold", "guard_offsets", "x_error"}
+    unknown = set(document) - required - {"about"}
+    missing = required - set(document)
     if unknown or missing:
         raise ModelError(f"blocks have unknown keys {sorted(unknown)} or miss {sorted(missing)}")
 
@@ -331,10 +362,13 @@ def from_json(text):
             raise ModelError(f"{stage} integrator must give exactly {fields}")
         stages.append(Integrator(**{name: _decode(values[name], f"{stage}.{name}") for name in fields}))
 
-    offsets = document["offsets"]
-    if not isinstance(offsets, list):
-        raise ModelError("offsets must be a list")
-    return Blocks(stages[0], stages[1], tuple(_decode(value, "offset") for value in offsets))
+    lists = {}
+    for name in ("offsets", "guard_offsets"):
+        if not isinstance(document[name], list):
+            raise ModelError(f"{name} must be a list")
+        lists[name] = tuple(_decode(value, name) for value in document[name])
+    return Blocks(stages[0], stages[1], lists["offsets"], _decode(document["guard_threshold"], "guard_threshold"),
+                  lists["guard_offsets"], _decode(document["x_error"], "x_error"))
 
 
 def _reject(name):

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import itertools
 import sys
 from pathlib import Path
@@ -10,8 +11,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, ".")
-from ishvane import model
-from ishvane.model import Blocks, Integrator
+from ishvane import model, residue_check
+from ishvane.difference import NO_GUARDS
+from ishvane.model import Integrator
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 LEVELS = np.arange(-60, 1, 2.0)
@@ -93,17 +95,38 @@ def spectra(arguments):
     figure.savefig(arguments.output, dpi=80)
 
 
-def residue_peaks(blocks, x, offsets_set, chopped=True):
+def residue_peaks(blocks, x, offsets_set, chopped=True, threshold=None):
     peaks = []
     for offsets in offsets_set:
-        record = model.simulate(x, Blocks(blocks.first, blocks.second, offsets), chopped=chopped)
-        peaks.append(model.residue_peak(record))
+        changed = dataclasses.replace(blocks, offsets=offsets)
+        if threshold is not None:
+            changed = dataclasses.replace(changed, guard_threshold=threshold)
+        peaks.append(model.residue_peak(model.simulate(x, changed, chopped=chopped)))
     return max(peaks)
 
 
+def population_review():
+    dies = residue_check.random_dies()
+    corners = residue_check.corner_dies()
+    print(f"\nresidue check, difference equations: {dies.count} fixed-seed dies (seed {residue_check.SEED}) and "
+          f"{corners.count} dies at every sign of 3 sigma on the nine offsets")
+    print(f"sigma: comparators {residue_check.COMPARATOR_SIGMA / residue_check.MV:.1f} mV, guards "
+          f"{residue_check.GUARD_SIGMA / residue_check.MV:.1f} mV, integrators "
+          + ", ".join(f"{value / residue_check.MV:.2f} mV" for value in residue_check.INTEGRATOR_SIGMAS) + "; "
+          f"systematic: comparators {residue_check.COMPARATOR_OFFSET / residue_check.MV:+.3f} mV, x error "
+          f"{residue_check.X_ERROR / residue_check.MV:+.4f} mV, integrators "
+          + ", ".join(f"{value / residue_check.MV:+.3f} mV" for value in residue_check.INPUT_OFFSETS))
+    print(f"{'dies':>22} {'guards':>8} {'over 1.10 VR':>13} {'worst (VR)':>11} {'at':>6}")
+    for label, population, threshold in (("random", dies, model.GUARD_THRESHOLD), ("random", dies, NO_GUARDS),
+                                         ("every sign of 3 sigma", corners, model.GUARD_THRESHOLD)):
+        result = residue_check.summary(residue_check.peaks(population, threshold))
+        guards = "yes" if threshold == model.GUARD_THRESHOLD else "no"
+        print(f"{label:>22} {guards:>8} {result.failing:>6} of {result.dies:<4} {result.worst:11.4g} {result.where:>6}")
+
+
 def review(arguments):
-    blocks = model.load(arguments.blocks) if arguments.blocks else model.IDEAL
-    label = f"blocks of {arguments.blocks}" if arguments.blocks else "ideal blocks"
+    blocks = model.load(arguments.blocks) if arguments.blocks else model.GUARDED
+    label = f"blocks of {arguments.blocks}" if arguments.blocks else "ideal blocks with guards"
     print(f"model, {label}")
 
     equal = [(THREE_SIGMA,) * 3, (-THREE_SIGMA,) * 3]
@@ -115,25 +138,28 @@ def review(arguments):
         "+0.00003 FS DC": np.full(model.POINTS, 3e-5),
     }
     print("\nresidue peak (VR), 24 mV on all three comparators, 16384 clocks")
-    print(f"{'input':>16} {'equal signs':>12} {'any signs':>10} {'unchopped':>10}")
+    print(f"{'input':>16} {'equal signs':>12} {'any signs':>10} {'no guards':>10} {'unchopped':>10}")
     for name, x in inputs.items():
         print(
             f"{name:>16} {residue_peaks(blocks, x, equal):12.3f} {residue_peaks(blocks, x, every):10.3f}"
-            f" {residue_peaks(blocks, x, every, chopped=False):10.3g}"
+            f" {residue_peaks(blocks, x, every, threshold=NO_GUARDS):10.3g}"
+            f" {residue_peaks(blocks, x, every, chopped=False, threshold=NO_GUARDS):10.3g}"
         )
+
+    population_review()
 
     print("\nSNDR (dB) at -1 dBFS with integrator 1's +1 step larger than its -1 step")
     print(f"{'asymmetry':>10} {'bin 17':>8} {'bin 255':>8} {'sndr':>8}")
     for asymmetry in (0.0, 0.0003, 0.001, 0.01):
         first = Integrator(**{**vars(blocks.first), "dac_plus": 1 + asymmetry / 2, "dac_minus": 1 - asymmetry / 2})
-        result = model.worst_sndr(Blocks(first, blocks.second, blocks.offsets))
+        result = model.worst_sndr(dataclasses.replace(blocks, first=first))
         print(f"{asymmetry:10.2%} {result.low_tone:8.1f} {result.band_edge:8.1f} {result.sndr:8.1f}")
 
     print("\nSNDR (dB) at -1 dBFS with both OTAs at DC gain A (leak (CS + CD)/(CI A))")
     print(f"{'A (dB)':>8} {'bin 17':>8} {'bin 255':>8} {'sndr':>8}")
     for gain_db in (80, 70, 66, 62.2, 60, 45, 40):
         stages = [Integrator(**{**vars(stage), "gain": 10 ** (gain_db / 20)}) for stage in (blocks.first, blocks.second)]
-        result = model.worst_sndr(Blocks(*stages, blocks.offsets))
+        result = model.worst_sndr(dataclasses.replace(blocks, first=stages[0], second=stages[1]))
         print(f"{gain_db:8.1f} {result.low_tone:8.1f} {result.band_edge:8.1f} {result.sndr:8.1f}")
 
 

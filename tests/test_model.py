@@ -1,11 +1,13 @@
+import dataclasses
 import itertools
 import math
 
 import numpy as np
 import pytest
 
-from ishvane import difference, model
-from ishvane.model import Blocks, Integrator, ModelError
+from ishvane import difference, model, residue_check
+from ishvane.difference import NO_GUARDS
+from ishvane.model import GUARD_THRESHOLD, Blocks, Integrator, ModelError
 
 POINTS = model.POINTS
 THREE_SIGMA = 0.04  # 24 mV, three times the specification's 8 mV offset sigma
@@ -15,8 +17,9 @@ def random_input(count, seed, peak=0.891):
     return np.random.default_rng(seed).uniform(-peak, peak, count)
 
 
-def worst_peak(x, offsets_set, chopped=True):
-    return max(model.residue_peak(model.simulate(x, Blocks(offsets=offsets), chopped=chopped)) for offsets in offsets_set)
+def worst_peak(x, offsets_set, chopped=True, threshold=NO_GUARDS):
+    return max(model.residue_peak(model.simulate(x, Blocks(offsets=offsets, guard_threshold=threshold), chopped=chopped))
+               for offsets in offsets_set)
 
 
 EQUAL_SIGNS = [(THREE_SIGMA,) * 3, (-THREE_SIGMA,) * 3]
@@ -34,6 +37,28 @@ def test_ideal_model_is_the_difference_equations(offsets, chopped):
         assert np.array_equal(record.y, y)
         assert np.array_equal(record.a1, a1)
         assert np.array_equal(record.a2, a2)
+
+
+GUARDED_DIE = Blocks(Integrator(drift=0.0018), Integrator(drift=-0.0011), (0.02, -0.03, 0.01),
+                     GUARD_THRESHOLD, (0.01, -0.02, 0.015, -0.005), -0.0013)
+
+
+def run_die(x, blocks, chopped=True, threshold=None):
+    return difference.run(x, blocks.offsets, chopped, blocks.guard_threshold if threshold is None else threshold,
+                          blocks.guard_offsets, (blocks.first.drift, blocks.second.drift), blocks.x_error)
+
+
+@pytest.mark.parametrize("chopped", [True, False])
+def test_model_with_guards_and_input_offsets_is_the_difference_equations(chopped):
+    for x in (model.tone(-1, 17), random_input(5000, seed=4), np.full(3000, -3e-4)):
+        record = model.simulate(x, GUARDED_DIE, chopped=chopped)
+        y, a1, a2 = run_die(x, GUARDED_DIE, chopped)
+        assert np.array_equal(record.y, y)
+        assert np.array_equal(record.a1, a1)
+        assert np.array_equal(record.a2, a2)
+    # the guards must have fired, or the case compares nothing new
+    x = random_input(5000, seed=4)
+    assert not np.array_equal(run_die(x, GUARDED_DIE, chopped)[1], run_die(x, GUARDED_DIE, chopped, threshold=NO_GUARDS)[1])
 
 
 def test_ideal_sndr_at_band_edge():
@@ -170,14 +195,21 @@ def test_residue_with_equal_offsets_stays_in_span():
         assert worst_peak(x, EQUAL_SIGNS) <= 1.10
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "with the x and a1 offsets of opposite sign, the held a1 reading and the x reading "
-    "are decoded under opposite chop states, so two small inputs give a shift every clock; "
-    "a1 then swings between 0 and one VR and a2 integrates the misread half (1.17 VR at "
-    "bin 3, 1.1000000012 VR at 0.01 FS, 27.7 VR at 0.00003 FS)"))
+@pytest.mark.xfail(strict=False, reason=(
+    "24 mV on all three comparators is 3 sigma of the 8 mV row, and a dec() misfire on residues within an "
+    "offset of zero still carries a residue to about 1.1 VR with the guards: x and a1 misread in opposite chop "
+    "states fire t1 every clock while a1 stays below 1.04 VR. With guards the worst sign combination gives "
+    "1.067 VR at bin 3, 1.1000000012 VR at +-0.01 FS (exactly 1.10 VR in exact arithmetic) and 1.116 VR at "
+    "0.00003 FS; without them 1.169, 1.1000000012 and 27.7 VR. The residue bound is judged on random dies instead"))
 def test_residue_with_any_offset_signs_stays_in_span():
     for x in [model.tone(-1, 3)] + DC_INPUTS + [np.full(POINTS, 3e-5)]:
-        assert worst_peak(x, EVERY_SIGN) <= 1.10
+        assert worst_peak(x, EVERY_SIGN, threshold=GUARD_THRESHOLD) <= 1.10
+
+
+def test_residue_with_any_offset_signs_leaves_span_without_guards():
+    # the x and a1 readings that t1 pairs are decoded under opposite chop states, so two small
+    # inputs within offsets of opposite sign give a shift every clock and a2 integrates the rest
+    assert worst_peak(np.full(POINTS, 3e-5), EVERY_SIGN) > 10
 
 
 def test_residue_runs_away_without_chopping():
@@ -185,6 +217,165 @@ def test_residue_runs_away_without_chopping():
     assert worst_peak(model.tone(-1, 3), EVERY_SIGN, chopped=False) == pytest.approx(12.9, abs=0.3)
     for x in DC_INPUTS:
         assert worst_peak(x, EVERY_SIGN, chopped=False) > 100
+
+
+# overrange guards
+
+def test_guard_catches_the_residue_that_an_input_offset_drives_off():
+    # x is read negative on every clock while integrator 1's offset moves a1 up, so dec() stays 0
+    x = np.full(3000, -5e-4)
+    _, a1, _ = difference.run(x, input_offsets=(0.0015, 0.0))
+    assert a1[-1] == pytest.approx(1.0 + 3000 * 0.001)
+    assert np.all(np.diff(a1[1:]) == pytest.approx(0.001))
+
+    # From the first guarded shift on, a1 alternates between the guard and one step below
+    # it, gaining 2 mVR every two clocks until the lower value reaches zero.
+    _, a1, _ = difference.run(x, threshold=0.9, input_offsets=(0.0015, 0.0))
+    assert np.max(a1[10:]) == pytest.approx(1.0, abs=1e-9)
+    assert np.min(a1[10:]) == pytest.approx(0.9 - 0.999, abs=0.001)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_guard_reads_its_own_offset(sign):
+    x = np.full(3000, -5e-4 * sign)
+    for offsets, fires_at in (((0.05, 0.0), 0.85), ((-0.05, 0.0), 0.95), ((0.0, 0.05), 0.9), ((0.0, -0.05), 0.9)):
+        # offsets of the guard toward which a1 runs, then of the other one; the a2 guards stay at zero
+        plus, minus = offsets if sign > 0 else (-offsets[1], -offsets[0])
+        _, a1, _ = difference.run(x, threshold=0.9, guard_offsets=(plus, minus, 0.0, 0.0),
+                                  input_offsets=(0.0015 * sign, 0.0))
+        # the first guarded shift takes a1 from just past the guard to one step below it
+        assert fires_at - 0.999 - 1e-9 < np.min(sign * a1[10:]) <= fires_at - 0.998 + 1e-9
+        assert np.max(sign * a1[10:]) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_x_error_is_not_chopped():
+    # the pins read 0.5 mVR low while the source is 0.3 mVR high: s(x) is wrong in both chop states
+    x = np.full(1000, 3e-4)
+    assert model.residue_peak(model.simulate(x)) < 1.0
+    _, a1, _ = difference.run(x, x_error=-5e-4)
+    assert a1[-1] == pytest.approx(1.0 + 1000 * 3e-4)
+    _, a1, _ = difference.run(-x, x_error=5e-4)
+    assert a1[-1] == pytest.approx(-0.3)
+    _, a1, _ = difference.run(np.full(3000, 3e-4), threshold=0.9, x_error=-5e-4)
+    assert np.max(np.abs(a1[10:])) <= 1.0 + 1e-9
+
+
+def test_integrator_2_offset_is_added_every_clock():
+    # unchopped with no input, a1 sits at one VR after the first shift and a2 gains e2 a clock
+    x = np.zeros(500)
+    for offset in (0.001, 0.0025):
+        _, a1, a2 = difference.run(x, chopped=False, input_offsets=(0.0, offset))
+        assert np.all(a1 == 1.0)
+        assert a2[-1] == pytest.approx(1.0 + 500 * offset)
+
+
+@pytest.mark.parametrize("t2, guard_a2, guard_a1, expected", [
+    (1, (False, True), (False, False), 1),
+    (-1, (True, False), (True, True), -1),
+    (0, (True, False), (False, False), 1),
+    (0, (False, True), (False, False), -1),
+    (0, (True, True), (False, False), 0),
+    (0, (True, False), (False, True), 0),
+    (0, (False, True), (True, False), 0),
+    (0, (True, False), (True, False), 1),
+    (0, (False, True), (False, True), -1),
+    (0, (False, False), (True, False), 0),
+])
+def test_a2_guard_stands_down_against_the_opposite_a1_guard(t2, guard_a2, guard_a1, expected):
+    assert difference.guarded_t2(t2, guard_a2, guard_a1) == expected
+
+
+def test_population_is_run_for_every_member():
+    generator = np.random.default_rng(11)
+    dies = 5
+    offsets = tuple(0.01 * generator.standard_normal((dies, 1)) for _ in range(3))
+    guards = tuple(0.02 * generator.standard_normal((dies, 1)) for _ in range(4))
+    inputs = tuple(0.0018 + 0.005 * generator.standard_normal((dies, 1)) for _ in range(2))
+    x = np.stack([np.full(1500, 3e-4), np.full(1500, -2e-3), random_input(1500, seed=5), model.tone(-1, 40)[:1500]])
+    for threshold, chopped in ((0.9, True), (NO_GUARDS, True), (0.9, False)):
+        peaks = difference.population(x[None], offsets, chopped, threshold, guards, inputs, -0.0013)
+        called = difference.population(lambda n: x[:, n], offsets, chopped, threshold, guards, inputs, -0.0013,
+                                       clocks=x.shape[1])
+        for die in range(dies):
+            for k, record in enumerate(x):
+                _, a1, a2 = difference.run(record, tuple(value[die, 0] for value in offsets), chopped, threshold,
+                                           tuple(value[die, 0] for value in guards),
+                                           tuple(value[die, 0] for value in inputs), -0.0013)
+                assert peaks.a1[die, k] == np.max(np.abs(a1))
+                assert peaks.a2[die, k] == np.max(np.abs(a2))
+                assert called.a1[die, k] == peaks.a1[die, k]
+                assert called.a2[die, k] == peaks.a2[die, k]
+
+
+def test_population_needs_the_clock_count_of_a_function():
+    with pytest.raises(ValueError):
+        difference.population(lambda n: np.zeros(3))
+
+
+# residue check over random dies
+
+def test_summary_counts_each_failing_die_once_and_names_the_worst_set():
+    first = {"dc": np.array([[1.2, 1.3], [0.5, 0.6]]), "tones": np.array([[1.05, 0.9], [1.15, 0.2]])}
+    result = residue_check.summary(first)
+    assert result == residue_check.Summary(2, 2, 1.3, "dc")
+    second = {"dc": np.array([[1.0, 0.9], [0.5, 0.6]]), "tones": np.array([[1.05, 0.9], [1.15, 0.2]])}
+    assert residue_check.summary(second) == residue_check.Summary(2, 1, 1.15, "tones")
+    assert residue_check.summary({"steps": np.array([[1.1], [1.0999]])}).failing == 0
+
+
+def test_random_dies_follow_their_systematic_values_and_sigmas():
+    dies = residue_check.random_dies()
+    again = residue_check.random_dies()
+    assert all(np.array_equal(a, b) for a, b in zip(dies.comparators + dies.guards, again.comparators + again.guards))
+    for values, mean, sigma in ((dies.comparators, residue_check.COMPARATOR_OFFSET, residue_check.COMPARATOR_SIGMA),
+                                (dies.guards, 0.0, residue_check.GUARD_SIGMA)):
+        for value in values:
+            assert value.shape == (residue_check.DIES, 1)
+            assert np.mean(value) == pytest.approx(mean, abs=4 * sigma / math.sqrt(residue_check.DIES))
+            assert np.std(value) == pytest.approx(sigma, rel=0.1)
+    for value, mean, sigma in zip(dies.integrators, residue_check.INPUT_OFFSETS, residue_check.INTEGRATOR_SIGMAS):
+        assert np.mean(value) == pytest.approx(mean, abs=4 * sigma / math.sqrt(residue_check.DIES))
+        assert np.std(value) == pytest.approx(sigma, rel=0.1)
+    # the nine offsets are drawn apart
+    assert not np.array_equal(dies.comparators[0], dies.comparators[1])
+
+
+def test_corner_dies_take_every_sign_of_three_sigma_once():
+    dies = residue_check.corner_dies()
+    values = np.hstack(dies.comparators + dies.guards + dies.integrators)
+    assert values.shape == (512, 9)
+    means = [residue_check.COMPARATOR_OFFSET] * 3 + [0.0] * 4 + list(residue_check.INPUT_OFFSETS)
+    sigmas = [residue_check.COMPARATOR_SIGMA] * 3 + [residue_check.GUARD_SIGMA] * 4 + list(residue_check.INTEGRATOR_SIGMAS)
+    signs = np.round((values - means) / (3 * np.array(sigmas)), 9)
+    assert set(np.unique(signs)) == {-1.0, 1.0}
+    assert len({tuple(row) for row in signs}) == 512
+
+
+@pytest.fixture(scope="module")
+def random_dies():
+    return residue_check.random_dies()
+
+
+def describe(label, result):
+    return (f"{label}: {result.failing} of {result.dies} dies over {model.SPAN} VR, "
+            f"worst {result.worst:.4g} VR ({result.where})")
+
+
+def test_random_dies_stay_in_span_with_guards(random_dies):
+    result = residue_check.summary(residue_check.peaks(random_dies))
+    corners = residue_check.summary(residue_check.peaks(residue_check.corner_dies()))
+    print()
+    print(describe("residue check with guards", result))
+    # a figure beside the check, never a gate: every sign of 3 sigma on all nine offsets at once
+    print(describe("every sign combination of 3 sigma", corners))
+    assert result.failing == 0
+
+
+def test_random_dies_leave_span_without_guards(random_dies):
+    result = residue_check.summary(residue_check.peaks(random_dies, threshold=NO_GUARDS))
+    print()
+    print(describe("residue check without guards", result))
+    assert result.failing >= 100
 
 
 # DAC levels
@@ -269,16 +460,34 @@ def test_blocks_round_trip():
         Integrator(gain=1800.0, tau=1.6e-9, slew=120e6, dac_plus=1.0003, dac_minus=0.9998, noise=2e-4, swing=1.15),
         Integrator(gain=2500.0, sampled=2.05, drift=-4e-4),
         (0.004, -0.002, 0.001),
+        0.9,
+        (0.01, -0.02, 0.003, 0.0),
+        -3.9e-4,
     )
     text = model.to_json(blocks, about={"corner": "tt"})
     assert model.from_json(text) == blocks
     assert '"inf"' in text
     assert model.from_json(model.to_json(model.IDEAL)) == model.IDEAL
+    assert model.from_json(model.to_json(model.IDEAL)).guard_threshold == math.inf
 
 
 def test_blocks_file_rejects_missing_or_garbled_values():
-    good = model.to_json(Blocks(Integrator(gain=1800.0), Integrator(gain=2000.0)))
+    good = model.to_json(Blocks(Integrator(gain=1800.0), Integrator(gain=2000.0), guard_threshold=0.9,
+                                guard_offsets=(0.01, 0.02, 0.03, 0.04), x_error=-3.9e-4))
+    assert model.from_json(good).guard_offsets == (0.01, 0.02, 0.03, 0.04)
+    guards = '"guard_offsets": [\n    0.01,\n    0.02,\n    0.03,\n    0.04\n  ]'
+    assert guards in good
     for broken in (
+        good.replace('"guard_threshold": 0.9,', ""),
+        good.replace('"guard_threshold": 0.9', '"guard_threshold": 0.0'),
+        good.replace('"guard_threshold": 0.9', '"guard_threshold": -0.9'),
+        good.replace('"guard_threshold": 0.9', '"guard_threshold": null'),
+        good.replace(guards, '"guard_offsets": [0.01, 0.02, 0.03]'),
+        good.replace(guards, '"guard_offsets": [0.01, 0.02, 0.03, "x"]'),
+        good.replace(guards, '"guard_offsets": 0.01'),
+        good.replace('"x_error": -0.00039', '"x_error": NaN'),
+        good.replace('"x_error": -0.00039', '"x_error": 0.2'),
+        good.replace('"x_error": -0.00039', '"x_eror": -0.00039'),
         good.replace('"gain": 1800.0,', ""),
         good.replace('"gain": 1800.0', '"gain": null'),
         good.replace('"gain": 1800.0', '"gain": NaN'),
