@@ -8,7 +8,7 @@ CONFIG := signoff/ishvane.toml
 
 
 .PHONY: transistor_spectrum agreement model cpu_table
-.PHONY: all build deps sine startup ota_loop ota_gain comparator logic dc_mismatch crossings test pytest plots clean
+.PHONY: all build deps sine startup ota_loop ota_gain comparator logic dc_mismatch integrator_mismatch crossings test pytest plots clean
 
 all: build
 
@@ -53,6 +53,10 @@ sine startup ota_loop ota_gain comparator logic: build deps
 # the whole modulator with mismatch at +0.01 FS DC, two fixed-seed samples and the nominal run
 dc_mismatch: build deps
 	signoff sim benches/dc_mismatch.toml sine --corner tt_dc -j 3 --out build/signoff/dc_mismatch
+
+# both integrators' input offsets on eight fixed-seed mismatch samples, and the nominal run
+integrator_mismatch: build deps
+	signoff sim benches/integrator_mismatch.toml integrator --corner tt -j 2 --out build/signoff/integrator_mismatch
 
 # each block's shortest bench where the ranges cross outside the signed-off corners
 crossings: build deps

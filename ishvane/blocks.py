@@ -10,8 +10,8 @@ from scipy.optimize import curve_fit, minimize_scalar
 
 from ishvane import rawfile
 from ishvane.deck import ns, pwl
-from ishvane.model import Blocks, Integrator
-from ishvane.timing import PERIOD, VR
+from ishvane.model import GUARD_THRESHOLD, Blocks, Integrator
+from ishvane.timing import PERIOD, STROBE, VR
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -40,6 +40,9 @@ SELECT_CHANGE = {1: 13.5e-9, 2: 35e-9}
 HALF = ((0.25, 1, 0), (0.25, -1, -1), (0.25, 0, 1), (-0.5, 1, -1), (0.5, -1, 1), (-0.25, 0, 1), (0.5, 1, 0))
 SEQUENCE = ((0, 0, 0),) * 7 + HALF + tuple((-x, -t1, -t2) for x, t1, t2 in HALF) + ((0, 0, 0),)
 WARM_UP = 7
+
+# a transfer fit is only trusted while both residues stay in the linear swing and the fit holds to this, VR
+FIT_LIMIT = 0.01
 
 # settling fit: phases whose step exceeds this share of VR, from where the error is below a share of the step
 FIT_STEP = 0.3
@@ -184,9 +187,9 @@ def phase_source(name, start, width, vdd):
             f"r{name} {name}_source {name} {SOURCE_OHMS}")
 
 
-def integrator_deck(header, netlist, vdd):
+def integrator_deck(header, netlist, vdd, correction=0.0):
     clocks = len(SEQUENCE)
-    x = [step[0] for step in SEQUENCE]
+    x = [step[0] + correction for step in SEQUENCE]
     plus1, minus1 = select_waves([step[1] for step in SEQUENCE], SELECT_CHANGE[1], vdd)
     plus2, minus2 = select_waves([step[2] for step in SEQUENCE], SELECT_CHANGE[2], vdd)
     half = [value * VR / 2 for value in x]
@@ -239,7 +242,7 @@ xcmpa2 a2p a2n chop s1 ca2 ca2b vdd 0 strongarm
 .control
 set num_threads=1
 set filetype=binary
-save v(a1p) v(a1n) v(a2p) v(a2n)
+save v(a1p) v(a1n) v(a2p) v(a2n) v(inp) v(inn) v(inp_source) v(inn_source)
 tran 0.1n {ns(clocks * PERIOD)} 0 0.1n
 write integrators.raw
 quit 0
@@ -404,14 +407,67 @@ class Transfer:
     tail_tau: float
     misfit: float
     transfer_misfit: float
+    peak: float
 
 
-def integrator_transfer(folder, header, netlist, vdd):
-    run_deck(folder, "integrators", integrator_deck(header, netlist, vdd))
-    return transfers(Path(folder) / "integrators.raw")
+class NonlinearTransfer(BlockError):
+    def __init__(self, message, transfers):
+        super().__init__(message)
+        self.transfers = transfers
 
 
-def transfers(path):
+def check_linear(results):
+    for k, transfer in enumerate(results, start=1):
+        if transfer.peak > SWING or transfer.transfer_misfit > FIT_LIMIT:
+            raise NonlinearTransfer(
+                f"integrator {k}: residue reached {transfer.peak:.3f} VR and the clock-to-clock fit missed by "
+                f"{transfer.transfer_misfit:.4f} VR, beyond {SWING} VR or {FIT_LIMIT} VR", results)
+
+
+def integrator_transfer(folder, header, netlist, vdd, correction=0.0):
+    """Transfers of both integrators and the x comparator's pin error, with correction (VR) added to every input."""
+    run_deck(folder, "integrators", integrator_deck(header, netlist, vdd, correction))
+    path = Path(folder) / "integrators.raw"
+    results = transfers(path, correction)
+    check_linear(results)
+    return results, pin_error(path, correction)
+
+
+@dataclass(frozen=True)
+class PinError:
+    offset: float
+    gain: float
+    least: float
+    most: float
+
+
+def pin_error(path, correction=0.0):
+    """What the x comparator reads on the input pins less the source, at the s1 strobe of each measured clock.
+
+    The sampling switch has just opened and its charge is still leaving through the 1 kOhm
+    source, which the chopper behind the pins cannot remove. A line through the errors against
+    the source gives the error at zero input (offset) and its share of the input (gain), in VR.
+    """
+    try:
+        waves = rawfile.read(path)
+        time = rawfile.signal(waves, "time")
+        pins = rawfile.signal(waves, "v(inp)") - rawfile.signal(waves, "v(inn)")
+        source = rawfile.signal(waves, "v(inp_source)") - rawfile.signal(waves, "v(inn_source)")
+    except rawfile.RawFileError as error:
+        raise BlockError(str(error)) from None
+
+    instants = [n * PERIOD + STROBE["s1"] for n in range(WARM_UP, len(SEQUENCE))]
+    inputs = np.array([at(time, source, instant) for instant in instants]) / VR
+    errors = np.array([at(time, pins - source, instant) for instant in instants]) / VR
+    expected = np.array([step[0] + correction for step in SEQUENCE[WARM_UP:]])
+    if np.max(np.abs(inputs - expected)) > 1e-4:
+        raise BlockError("the input source at the x strobe does not follow the input sequence")
+    design = np.column_stack([np.ones(len(inputs)), inputs])
+    (offset, gain), *_ = np.linalg.lstsq(design, errors, rcond=None)
+    return PinError(float(offset), float(gain), float(errors.min()), float(errors.max()))
+
+
+def transfers(path, correction=0.0):
     try:
         waves = rawfile.read(path)
         time = rawfile.signal(waves, "time")
@@ -422,7 +478,7 @@ def transfers(path):
 
     first = stage_settling(time, a1, WINDOWS[1])
     second = stage_settling(time, a2, WINDOWS[2])
-    x = np.array([step[0] for step in SEQUENCE], dtype=float)
+    x = np.array([step[0] + correction for step in SEQUENCE], dtype=float)
     t1 = np.array([step[1] for step in SEQUENCE])
     t2 = np.array([step[2] for step in SEQUENCE])
     sampled = np.array([at(time, a1, n * PERIOD + SAMPLE_END_2) for n in range(len(SEQUENCE))]) / VR
@@ -439,8 +495,9 @@ def transfers(path):
         following = inputs[WARM_UP + 1:len(SEQUENCE)]
         gain, plus, minus, leak, drift, feedthrough, misfit = regress(
             change, inputs[measured], following, shifts[measured], stage.starts[measured])
+        peak = float(max(np.max(np.abs(stage.starts)), np.max(np.abs(stage.levels))))
         results.append(Transfer(stage.tau, stage.slew, gain, plus, minus, leak, drift, feedthrough,
-                                stage.tail_tau, stage.misfit, misfit))
+                                stage.tail_tau, stage.misfit, misfit, peak))
     return tuple(results)
 
 
@@ -584,7 +641,7 @@ def characterize(folder, header, netlist, corner):
     folder = Path(folder)
     gains = ota_gain(folder, header, netlist)
     offset_mv = comparator_offset(folder, header, netlist)
-    transfers = integrator_transfer(folder, header, netlist, corner.vdd)
+    transfers, pins = integrator_transfer(folder, header, netlist, corner.vdd)
     network = networks(folder, header, netlist, corner.vdd)
 
     stages = []
@@ -606,8 +663,10 @@ def characterize(folder, header, netlist, corner):
             swing=SWING,
         ))
     offset = offset_mv * 1e-3 / VR
-    details = {"transfers": transfers, "networks": network, "gains_db": gains, "offset_mv": offset_mv}
-    return Blocks(stages[0], stages[1], (offset, offset, offset)), details
+    details = {"transfers": transfers, "pins": pins, "networks": network, "gains_db": gains, "offset_mv": offset_mv}
+    # no guard block bench feeds the model yet, so the guards sit at the nominal threshold with no offset
+    blocks = Blocks(stages[0], stages[1], (offset, offset, offset), guard_threshold=GUARD_THRESHOLD, x_error=pins.offset)
+    return blocks, details
 
 
 def measure(folder, header, netlist, corner):

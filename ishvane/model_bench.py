@@ -40,6 +40,11 @@ def describe(corner, blocks, details):
             f"{stage.leak:.2e} from the gain and (CS + CD)/CI that the model uses, drift {stage.drift * 1e6:.0f} ppm of VR a clock",
             f"model: integrator {k}: OTA output noise estimate {network.ota_noise * 1e6:.0f} uV rms from .noise",
         ]
+    pins = details["pins"]
+    lines.append(f"model: the x comparator reads the input pins {pins.offset * VR * 1e3:+.3f} mV from the source at zero "
+                 f"input at the s1 strobe, {pins.least * VR * 1e3:+.3f} to {pins.most * VR * 1e3:+.3f} mV over the measured "
+                 f"clocks, plus {pins.gain:+.2e} of the input; the offset is its unchopped error")
+    lines.append(f"model: guards at plus and minus {blocks.guard_threshold} VR, nominal and with no offset")
     lines.append(f"model: swing {SWING} VR, the budget's linear swing; the OTA gain bench covers plus and minus VR only")
     return "\n".join(lines)
 
@@ -62,6 +67,8 @@ def main():
                       "schematic strongarm and caps2",
             "noise": "kT/C (8kT/C a sample) plus an OTA estimate from .noise",
             "swing": "the budget's 1.1 VR linear swing",
+            "guards": "the nominal threshold with no offset; no guard block bench feeds the model yet",
+            "x_error": "input pins less the source at the s1 strobe, at zero input, from the integrator transient",
         }
         (folder / "blocks.json").write_text(model.to_json(blocks, about=about))
         worst = model.worst_sndr(blocks, seed=SEED)
@@ -85,6 +92,9 @@ def main():
     print(f"dac1_asymmetry_ppm = {asymmetry_ppm(first):.1f}")
     print(f"dac2_asymmetry_ppm = {asymmetry_ppm(second):.1f}")
     print(f"offset_mv = {blocks.offsets[0] * VR * 1e3:.3f}")
+    print(f"x_error_mv = {blocks.x_error * VR * 1e3:.4f}")
+    print(f"input_offset1_mv = {first.drift * VR * 1e3:.4f}")
+    print(f"input_offset2_mv = {second.drift * VR * 1e3:.4f}")
     print(f"noise_estimate_dbfs = {inband_dbfs(first.noise):.2f}")
     print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0

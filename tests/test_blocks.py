@@ -11,13 +11,13 @@ from ishvane.timing import PERIOD, VR
 STEP = 0.05e-9
 
 
-def held_sequence(inputs, shifts, taus, window, gain, plus, minus, leak, feedthrough=0.0):
+def held_sequence(inputs, shifts, taus, window, gain, plus, minus, leak, feedthrough=0.0, drift=0.0):
     """Settled level of each clock from the level held before it, in VR."""
     levels, starts, held = [], [], 0.0
     for n, (value, shift, tau) in enumerate(zip(inputs, shifts, taus)):
         dac = plus if shift > 0 else (-minus if shift < 0 else 0.0)
         starts.append(held)
-        levels.append(held * (1 + leak) + gain * value - dac)
+        levels.append(held * (1 + leak) + gain * value - dac + drift)
         # the output holds what it reached at the end of the window, and takes a share
         # of the next input's step while it holds
         held = levels[-1] + (held - levels[-1]) * math.exp(-(window[1] - window[0]) / tau)
@@ -38,10 +38,11 @@ def stage_wave(time, window, starts, levels, taus):
     return wave * VR
 
 
-def synthetic_raw(path, first=(1.0, 1.0, 1.0, -0.002), second=(1.0, 1.0, 1.0, -0.001), taus1=None, taus2=None):
+def synthetic_raw(path, first=(1.0, 1.0, 1.0, -0.002), second=(1.0, 1.0, 1.0, -0.001), taus1=None, taus2=None,
+                  correction=0.0):
     count = len(blocks.SEQUENCE)
     time = np.arange(0, count * PERIOD + STEP, STEP)
-    x = [step[0] for step in blocks.SEQUENCE]
+    x = [step[0] + correction for step in blocks.SEQUENCE]
     t1 = [step[1] for step in blocks.SEQUENCE]
     t2 = [step[2] for step in blocks.SEQUENCE]
     taus1 = taus1 or [2e-9] * count
@@ -146,6 +147,26 @@ def test_slowest_tail_is_kept_in_both_orders(tmp_path):
     assert late.tail_tau == pytest.approx(3e-9, rel=1e-3)
 
 
+def test_input_offsets_come_back_with_and_without_a_correction_at_the_input(tmp_path):
+    plain = blocks.transfers(synthetic_raw(tmp_path / "plain.raw", first=(1.0, 1.0, 1.0, -0.002, 0.0, 0.004),
+                                           second=(1.0, 1.0, 1.0, -0.001, 0.0, -0.0015)))
+    assert plain[0].drift == pytest.approx(0.004, abs=1e-5)
+    assert plain[1].drift == pytest.approx(-0.0015, abs=1e-4)
+
+    # a2 integrates the offset that a1 piles up over the open-loop sequence and leaves the swing
+    large = (1.0, 1.0, 1.0, -0.002, 0.0, -0.02)
+    with pytest.raises(blocks.NonlinearTransfer) as caught:
+        blocks.check_linear(blocks.transfers(synthetic_raw(tmp_path / "large.raw", first=large)))
+    assert caught.value.transfers[0].drift == pytest.approx(-0.02, abs=1e-4)
+    assert caught.value.transfers[1].peak > blocks.SWING
+
+    corrected = blocks.transfers(synthetic_raw(tmp_path / "corrected.raw", first=large, correction=0.02), correction=0.02)
+    blocks.check_linear(corrected)
+    assert corrected[0].drift == pytest.approx(-0.02, abs=1e-5)
+    assert corrected[0].input_gain == pytest.approx(1.0, abs=1e-5)
+    assert corrected[0].peak < 0.8
+
+
 def test_cut_transient_fails(tmp_path):
     path = synthetic_raw(tmp_path / "integrators.raw")
     content = path.read_bytes()
@@ -225,3 +246,45 @@ def test_asymmetry_sign():
     minus = type("Stage", (), {"dac_plus": 0.999, "dac_minus": 1.001})
     assert model_bench.asymmetry_ppm(plus) == pytest.approx(2000)
     assert model_bench.asymmetry_ppm(minus) == pytest.approx(-2000)
+
+
+def pins_raw(path, offset, gain, swapped=False, names=("v(inp)", "v(inn)", "v(inp_source)", "v(inn_source)")):
+    """Input source that steps through the sequence at 40 ns, and pins that differ from it by offset + gain x (VR)."""
+    count = len(blocks.SEQUENCE)
+    time = np.arange(0, count * PERIOD + STEP, STEP)
+    x = np.array([step[0] for step in blocks.SEQUENCE])
+    clock = np.minimum(((time - blocks.INPUT_CHANGE) // PERIOD).astype(int) + 1, count - 1)
+    source = x[np.maximum(clock, 0)] * VR
+    pins = source + (offset + gain * source / VR) * VR
+    if swapped:
+        source, pins = pins, source
+    vectors = {"time": time, names[0]: 0.9 + pins / 2, names[1]: 0.9 - pins / 2,
+               names[2]: 0.9 + source / 2, names[3]: 0.9 - source / 2}
+    write_raw(path, vectors)
+    return path
+
+
+def test_pin_error_gives_the_offset_at_zero_input_and_the_share_of_the_input(tmp_path):
+    error = blocks.pin_error(pins_raw(tmp_path / "pins.raw", offset=-0.0013, gain=0.0027))
+    assert error.offset == pytest.approx(-0.0013, abs=1e-9)
+    assert error.gain == pytest.approx(0.0027, abs=1e-9)
+    assert error.least == pytest.approx(-0.0013 - 0.5 * 0.0027, abs=1e-9)
+    assert error.most == pytest.approx(-0.0013 + 0.5 * 0.0027, abs=1e-9)
+
+    # an error above the source reads with the opposite sign
+    above = blocks.pin_error(pins_raw(tmp_path / "above.raw", offset=0.0008, gain=-0.001))
+    assert above.offset == pytest.approx(0.0008, abs=1e-9)
+    assert above.gain == pytest.approx(-0.001, abs=1e-9)
+
+
+def test_pin_error_fails_on_swapped_or_missing_nodes(tmp_path):
+    # with pins and source swapped the source no longer follows the input sequence
+    with pytest.raises(BlockError):
+        blocks.pin_error(pins_raw(tmp_path / "swapped.raw", offset=-0.01, gain=0.0, swapped=True))
+    with pytest.raises(BlockError):
+        blocks.pin_error(pins_raw(tmp_path / "missing.raw", offset=-0.0013, gain=0.0,
+                                  names=("v(inp)", "v(inn)", "v(a1p)", "v(inn_source)")))
+    path = pins_raw(tmp_path / "cut.raw", offset=-0.0013, gain=0.0)
+    path.write_bytes(path.read_bytes()[:-4000])
+    with pytest.raises(BlockError):
+        blocks.pin_error(path)
