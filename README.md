@@ -169,6 +169,36 @@ ff_cold (0.562 and 0.672%), because the block bench's fit had no term for
 the input step that couples into a holding integrator;
 `doc/failures.rst` gives the analysis.
 
+The model now carries the overrange guards, each integrator's input offset
+and the x comparator's unchopped error (see Model parameters), and the
+figures above predate them. The model bench at tt with them (`signoff sim
+signoff/ishvane.toml model --corner tt --out build/signoff/model_tt`,
+extracted integrator 1, 2026-12-23) gave an sndr of 65.1 dB. The same
+blocks give 65.9 dB without the guards. The guards change t1 in 170 of
+the 16384 clocks at bin 17, which moves the residues and so the noise
+record, but not the output. Over twelve noise seeds the mean is 65.2 dB
+with the guards and 65.1 dB without, each with a spread of about 0.4 dB.
+
+The residue check in `tests/test_model.py` (`ishvane/residue_check.py`)
+runs the difference equations with the guards on 1000 fixed-seed random
+dies. Each die draws the offsets of the three comparators (σ 5 mV about
+−0.25 mV), the four guards (σ 8 mV about zero) and both integrators (σ
+4.42 and 4.12 mV about +0.648 and +0.924 mV), and every die's x comparator
+reads the −0.232 mV unchopped error. The systematic values come from the
+model bench above, except integrator 1's, which is the clean-clone CI of
+f80e977. The inputs are 80 DC levels from 10⁻⁶ to 0.03 FS of each sign
+over 2000 clocks, −1 dBFS tones at bins 1 to 255 over 512 clocks from a
+phase of each die's own, and steps between 0 and ±1 dBFS at 32 instants.
+No die leaves 1.10 VR, and the worst peak is 1.076 VR, at a DC input. DC
+runs of 8000 clocks and tones of 2048 give the same worst die. Without the
+guards 543 of the 1000 dies leave 1.10 VR, and that failure is kept as a
+test. Every sign combination of 3σ on all nine offsets at once reaches
+1.147 VR (83 of the 512 combinations over 1.10 VR), a figure printed
+beside the check that gates nothing. The check takes about 33 s, and `make
+model_review` prints it too. The older test of 24 mV on all three
+comparators at every sign stays a listed miss: with the guards it reaches
+1.116 VR at 0.00003 FS.
+
 The planted circuit fault `tests/faults/nmos_cascode_minimum_length.patch`
 (the OTA's NMOS cascodes at minimum length) lowers the least OTA1 gain to
 about 49 to 51 dB and fails the sndr row. The datasheet
@@ -441,7 +471,9 @@ twice stops the bench with a non-zero exit.
 |---|---|
 | gain | least gain over ±VR from the body of `benches/ota_gain.sp` |
 | sampled | (CS + CD)/CI, from the capacitors measured by AC at the corner; the leak is sampled/gain |
-| drift | the constant term of the same clock-to-clock fit as the DAC levels |
+| drift | the constant term of the same clock-to-clock fit as the DAC levels, which is the integrator's input offset |
+| x_error | the input pins less the source at the s1 strobe of the same transient, at zero input |
+| guard_threshold, guard_offsets | 0.9 VR, the nominal threshold, with no offset; no guard bench feeds the model yet |
 | tau, slew | integrate phases of the integrator transient (below) |
 | dac_plus, dac_minus, input_gain, feedthrough | the same transient, clock to clock |
 | noise | 8kT/C a sample from CS (measured by AC in a spare capacitor array at the corner's temperature), plus the estimate of the OTA's own noise |
@@ -486,6 +518,29 @@ held by a 1 nS servo). The output noise densities of the OTA's own devices
 are summed and integrated from 100 kHz to 10 GHz, with the density held flat
 below 3 MHz, where the bias resistors raise the noise gain. The result is
 referred to the input through the measured input gain.
+
+The x comparator reads the input pins after the sampling switch has
+opened, and the chopper behind them cannot remove what differs from the
+source. The transient takes pins less source at 12.3 ns in each measured
+clock and fits a line against the input. At tt its intercept is −0.232 mV
+and its slope 0.27% of the input, and the clocks range from −1.06 to
++0.53 mV. By 12.45 ns the comparator's own kickback, which follows its
+decision, moves the pins by 1 to 7 mV.
+
+`make integrator_mismatch` runs the integrator transient alone
+(`ishvane/integrator_bench.py`) on eight fixed-seed mismatch samples at
+tt, with the extracted cells as above (2026-12-23). The bench refuses a
+transfer fit where a residue leaves the 1.1 VR swing or the fit misses by
+more than 1% of VR. Over the open-loop sequence a large offset of
+integrator 1 piles up in a2, so the bench then runs the sequence again
+with integrator 1's offset cancelled at the input. Five of the eight
+samples took that second run, and their offsets moved by at most 0.06 mV
+but one. That one is integrator 2 of seed 7, which an earlier run of the
+same samples, made before the bench refused such fits, read as −72.9 mV
+with a2 at 2.8 VR and a misfit of 0.15 VR; the second run gives +2.34 mV. The input
+offsets spread with σ = 4.42 mV for integrator 1 (−10.41 to +3.82 mV)
+and 4.12 mV for integrator 2 (−4.39 to +8.90 mV), both over the 2 mV
+budget, and the run's two rows report the miss.
 
 ## CPU time
 
