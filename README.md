@@ -194,7 +194,7 @@ runs of 8000 clocks and tones of 2048 give the same worst die. Without the
 guards 543 of the 1000 dies leave 1.10 VR, and that failure is kept as a
 test. Every sign combination of 3σ on all nine offsets at once reaches
 1.147 VR (83 of the 512 combinations over 1.10 VR), a figure printed
-beside the check that gates nothing. The check takes about 33 s, and `make
+beside the check that gates nothing. The check takes about 25 s, and `make
 model_review` prints it too. The older test of 24 mV on all three
 comparators at every sign stays a listed miss: with the guards it reaches
 1.116 VR at 0.00003 FS.
