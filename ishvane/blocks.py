@@ -228,12 +228,17 @@ rt2n t2n_source t2n {SOURCE_OHMS}
 vchop chop_source 0 0
 rchop chop_source chop {SOURCE_OHMS}
 
-* both integrators as in the modulator, each loaded by its next stage and its comparator
+* both integrators as in the modulator, each loaded by its next stage, its comparator and its guards
 xint1 p1 p1e p2 p2e t1p t1n inp inn refp refn vcm vcmi ib1 p2 p4 a1p a1n vdd 0 integrator1
 xint2 p3 p3e p4 p4e t2p t2n a1p a1n refp refn vcm vcmi ib2 p4 p2 a2p a2n vdd 0 integrator2
 xcmpx inp inn chop s1 cx cxb vdd 0 strongarm
 xcmpa1 a1p a1n chop s2 ca1 ca1b vdd 0 strongarm
 xcmpa2 a2p a2n chop s1 ca2 ca2b vdd 0 strongarm
+xguardref refp refn gp gn 0 guard_reference
+xg1p a1p a1n gp gn s2 g1p g1pb vdd 0 guard
+xg1n a1n a1p gp gn s2 g1n g1nb vdd 0 guard
+xg2p a2p a2n gp gn s1 g2p g2pb vdd 0 guard
+xg2n a2n a2p gp gn s1 g2n g2nb vdd 0 guard
 
 * both residues start from zero
 .ic v(a1p)={vdd / 2} v(a1n)={vdd / 2} v(a2p)={vdd / 2} v(a2n)={vdd / 2}

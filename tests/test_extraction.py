@@ -54,7 +54,9 @@ def test_written_netlist_takes_the_schematic_port_order():
     text = extraction.write("pair", ports, devices, others)
     assert ".subckt pair inp inn tail foldp foldn" in text
     assert "n_m1_10_n20_" in text and "#" not in text.split("\n", 1)[1]
-    assert " n_m1_10_n20_ n_VSUBS 2.4f\n" in text
+    # labelled inner nets keep their names, because benches probe them
+    assert " foldp foldn 13.7f\n" in text
+    assert " n_m1_10_n20_ VSUBS 2.4f\n" in text
     assert text.count("sky130_fd_pr__pfet_01v8_lvt") == 3
 
 
@@ -75,3 +77,9 @@ def test_a_garbled_or_multiplied_device_fails():
         extraction.read("* nothing here\n")
     with pytest.raises(extraction.ExtractionError):
         extraction.schematic_ports(SCHEMATIC, "other")
+
+
+def test_nets_that_would_share_a_name_fail():
+    devices, others = merged(MAGIC.replace("C0 foldp foldn", "C0 n_m1_10_n20_ foldn"))
+    with pytest.raises(extraction.ExtractionError, match="share a name"):
+        extraction.write("pair", ["inp"], devices, others)
