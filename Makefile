@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ota bias strongarm switches caps1 caps2
+CELLS := ota bias strongarm guard guard_reference switches caps1 caps2
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := build/logic/ishvane_cosim.so
 CONFIG := signoff/ishvane.toml

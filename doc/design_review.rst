@@ -292,3 +292,66 @@ StrongARM and caps2 from their schematics.
      - ``tests/test_model.py``; the model bench.
      - Closed. The model bench at ss_hot gives 58.9 dB with the old leak and
        63.2 dB with the new one.
+   * - R16
+     - The x comparator reads x while integrator 1 integrates x plus its
+       own input offset, and at the x strobe the input pins sit below the
+       source in both chop states. At tt with no mismatch a +0.7 mV DC input
+       ended a 336-clock run at 265.6% of VR with no t1 shift and no wrong
+       decision.
+     - serious
+     - Two overrange guards per residue at +-0.9 VR shift the residue toward
+       zero where dec() returns 0.
+     - Row residue_small_dc (sine bench at +0.7 mV DC, tt);
+       ``tests/test_model.py`` residue check over 1000 dies with the x
+       comparator's unchopped error and both integrators' offsets;
+       ``make dc_mismatch``.
+     - STATE_R16
+   * - R17
+     - With chop toggling every clock, t1 pairs x and a1 readings of
+       opposite chop states; x and a1 offsets of opposite sign with both
+       inputs inside them fire t1 every clock, and a2 integrates the
+       misread half (957 of 2000 random dies over 1.10 VR).
+     - serious
+     - The guards of R16.
+     - ``tests/test_model.py``: the residue check over 1000 fixed-seed
+       dies passes with the guards and fails without them.
+     - STATE_R17
+   * - R18
+     - An a2 guard that fires against a large opposite a1 adds to the step
+       that a1 already brings, and an input step from 0 to -1 dBFS throws a2
+       past 1.10 VR.
+     - serious
+     - The a2 guard is suppressed when the a1 guard of the opposite sign
+       reads the same a1; the a1 guards are registered on p3's fall.
+     - Residue check with steps at 32 instants; logic bench (row
+       logic_failures) with the suppression exercised in both signs.
+     - STATE_R18
+   * - R19
+     - Every sign combination of 3-sigma on all nine offsets cannot stay
+       within 1.10 VR, because a dec() misfire on residues within an offset
+       of zero is not seen by any guard.
+     - serious
+     - The bound is judged over 1000 fixed-seed random dies at the measured
+       sigmas about the extracted systematic offsets; the all-signs worst
+       is printed beside it.
+     - ``ishvane/residue_check.py``, ``make model_review``.
+     - STATE_R19
+   * - R20
+     - A guard threshold of 0.9 VR +- 0.05 VR cannot close with a 10 mV
+       offset sigma and a 1% divider.
+     - minor
+     - Thresholds from 0.85 to 0.95 VR hold in the difference equations
+       with steps, so the guard needs an offset sigma of at most 8 mV.
+     - Rows guard_offset (30 samples at tt) and guard_threshold (every
+       corner).
+     - STATE_R20
+   * - R21
+     - The integrator input offset budget of 0.05% of full scale was
+       already missed and had no mismatch limit, though the residue bound
+       depends on it.
+     - minor
+     - Systematic at most 0.05% FS and mismatch sigma at most 2 mV, both in
+       the datasheet.
+     - Drift of the model bench at every corner; ``make
+       integrator_mismatch`` (8 samples at tt).
+     - STATE_R21
