@@ -10,7 +10,7 @@ CONFIG := signoff/ishvane.toml
 
 
 .PHONY: transistor_spectrum agreement model cpu_table
-.PHONY: all build deps sine startup ota_loop ota_gain comparator logic dc_mismatch integrator_mismatch crossings test pytest plots clean
+.PHONY: all build deps sine startup ota_loop ota_gain comparator guard logic dc_mismatch integrator_mismatch crossings test pytest plots clean
 
 all: build
 
@@ -62,7 +62,7 @@ $(LOGIC): rtl/ishvane_logic.sv rtl/ishvane_cosim.v
 	cd build/logic && ngspice vlnggen +systemverilogext+sv ../../rtl/ishvane_logic.sv ../../rtl/ishvane_cosim.v > vlnggen.log 2>&1
 	test -s $@ || (cat build/logic/vlnggen.log; exit 1)
 
-sine startup ota_loop ota_gain comparator logic: build deps
+sine startup ota_loop ota_gain comparator guard logic: build deps
 	signoff sim $(CONFIG) $@ --corner tt
 
 # the whole modulator with mismatch at 0 and +0.7 mV DC, eight fixed-seed samples each

@@ -28,6 +28,19 @@ input smaller than the comparator offset is right. The output is
 Y = 2(D2 + s(a2)/2), a 4-bit two's-complement code. Sinc3 decimation by 32
 is left to the host.
 
+Each residue also has two overrange guards, StrongARM latches without a
+chopper whose second input pair compares the residue with a reference of
+0.9 VR from a divider of poly resistors between refp and refn (20 equal
+units of 9 kOhm, 2.7 uA from the references at tt, 20 pF of MIM on each
+tap). Where the polarity decision gives no shift and a guard reads its
+residue beyond +-0.9 VR, the stage shifts toward zero, and an a2 guard
+yields to the a1 guard of the opposite sign. The guards keep a residue
+inside the span where the polarity readings cannot: near zero input,
+where integrator 1 integrates its own input offset while the x comparator
+reads the input alone. A guarded shift moves the code like any other, so
+the output is unchanged. The divider's noise on gp - gn is 20 uV rms
+(``.noise`` at tt, 1 kHz to 10 GHz, every poly unit noisy).
+
 Integrator 1 (its OTA with CMFB, its switches and caps1) and the bias mirrors
 are drawn in Magic and simulated from their extracted netlists
 (capacitance only). caps1 is a common-centroid array of 7.76 um units inside

@@ -5,7 +5,9 @@ The plan was reviewed before design began by reviewers who had only the
 specification and the plan. A second reading of the plan added the cases
 C1 to C3, the review of the logic change after the first transistor
 run added R12 to R15, the review of the corner work added C4 to C7, and the
-model's own runs added C8 and C9. Each finding below gives the failing case, its
+model's own runs added C8 and C9. The review of the overrange guards, which
+the plan gained after the model and small-DC transistor runs, added R16 to
+R21. Each finding below gives the failing case, its
 severity, the fix or the reason for none, what covers it, and its state in
 this revision.
 "Open" means the covering bench or model is not built yet, or the row or
@@ -278,11 +280,13 @@ StrongARM and caps2 from their schematics.
        misread small half of a1. 27.7 VR at 0.00003 FS DC with 24 mV
        offsets, 2.16 VR at 5 mV (model, ideal blocks).
      - serious
-     - None yet. The a1 comparator chopped every second clock gives 1.137 VR
-       at 24 mV and 1.075 VR at 13.4 mV in the model. A change of the
-       chopping scheme changes the architecture and needs its own review.
-     - ``tests/test_model.py`` (expected failure), ``make model_review``.
-     - Open, listed as model_residue_offsets.
+     - Overrange guards on both residues (R16 to R18); chopping the a1
+       comparator every second clock cured this case alone and was not
+       taken.
+     - ``tests/test_model.py`` (listed miss), ``make model_review``.
+     - Closed by the guards of R16 for the population of dies (R19); the
+       all-signs case at 24 mV stays a listed miss (1.116 VR at 0.00003 FS),
+       listed as model_residue_all_signs.
    * - C9
      - The model's first leak was 1/(A beta) a clock, the gain error of a
        transfer, which put the sndr row under 62 dB at three corners.
@@ -305,7 +309,9 @@ StrongARM and caps2 from their schematics.
        ``tests/test_model.py`` residue check over 1000 dies with the x
        comparator's unchopped error and both integrators' offsets;
        ``make dc_mismatch``.
-     - STATE_R16
+     - Closed. residue_small_dc: 100.5% of VR at tt with no wrong
+       decision (``signoff sim``, before CI; CI figure in ``README.md``); 265.6%
+       without the guards.
    * - R17
      - With chop toggling every clock, t1 pairs x and a1 readings of
        opposite chop states; x and a1 offsets of opposite sign with both
@@ -315,7 +321,8 @@ StrongARM and caps2 from their schematics.
      - The guards of R16.
      - ``tests/test_model.py``: the residue check over 1000 fixed-seed
        dies passes with the guards and fails without them.
-     - STATE_R17
+     - Closed. With the guards 0 of 1000 dies over 1.10 VR (worst 1.076
+       VR); without them 543 of 1000.
    * - R18
      - An a2 guard that fires against a large opposite a1 adds to the step
        that a1 already brings, and an input step from 0 to -1 dBFS throws a2
@@ -325,7 +332,8 @@ StrongARM and caps2 from their schematics.
        reads the same a1; the a1 guards are registered on p3's fall.
      - Residue check with steps at 32 instants; logic bench (row
        logic_failures) with the suppression exercised in both signs.
-     - STATE_R18
+     - Closed. The logic bench saw 26 and 32 suppressions of either
+       sign with no failure; the die check includes steps at 32 instants.
    * - R19
      - Every sign combination of 3-sigma on all nine offsets cannot stay
        within 1.10 VR, because a dec() misfire on residues within an offset
@@ -335,7 +343,8 @@ StrongARM and caps2 from their schematics.
        sigmas about the extracted systematic offsets; the all-signs worst
        is printed beside it.
      - ``ishvane/residue_check.py``, ``make model_review``.
-     - STATE_R19
+     - Built. The all-signs worst of the nine offsets is 1.147 VR (83 of
+       512 combinations over 1.10 VR), printed and not gated.
    * - R20
      - A guard threshold of 0.9 VR +- 0.05 VR cannot close with a 10 mV
        offset sigma and a 1% divider.
@@ -344,7 +353,9 @@ StrongARM and caps2 from their schematics.
        with steps, so the guard needs an offset sigma of at most 8 mV.
      - Rows guard_offset (30 samples at tt) and guard_threshold (every
        corner).
-     - STATE_R20
+     - Closed. guard_offset 6.40 mV sigma over 30 samples at tt;
+       threshold 0.903, 0.911, 0.902 and 0.899 VR at tt, ss_cold, ss_hot and
+       ff_cold (``signoff sim``, schematic).
    * - R21
      - The integrator input offset budget of 0.05% of full scale was
        already missed and had no mismatch limit, though the residue bound
@@ -354,4 +365,6 @@ StrongARM and caps2 from their schematics.
        the datasheet.
      - Drift of the model bench at every corner; ``make
        integrator_mismatch`` (8 samples at tt).
-     - STATE_R21
+     - Open. Systematic +0.12% FS at tt; mismatch sigma 4.42 mV
+       (integrator 1) and 4.12 mV (integrator 2) over 8 samples; listed as
+       integrator_offset_systematic and integrator_offset_mismatch.

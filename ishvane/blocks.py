@@ -365,7 +365,11 @@ def stage_settling(time, output, window):
     if not fits:
         raise BlockError("no phase stepped far enough to fit its settling")
     tail_tau = max(tau for tau, _ in fits.values())
-    levels = np.array([fits[n][1] if n in fits else settled_level(*item, tail_tau)
+
+    # The warm-up clocks settle the common modes from the operating point and feed no fit,
+    # and their tails can end in that settling, so each keeps the level at its window's end.
+    levels = np.array([fits[n][1] if n in fits else
+                       settled_level(*item, tail_tau) if n >= WARM_UP else item[1][-1]
                        for n, item in enumerate(phases)])
 
     # the step runs from the level held before the phase to the settled level

@@ -20,9 +20,11 @@ Digital-controlled Analog Integrators" (sections III and IV).
             ▼        │              ▼        │                ▼     │
         comparator x │         comparator a1 │          comparator a2 (quantizer)
          (s1)  cx    │          (s2)  ca1    │           (s1)  ca2  │
+            │        │         guards a1 ±0.9 VR        guards a2 ±0.9 VR
+            │        │          (s2)  g1p g1n│           (s1)  g2p g2n
             └────────┴───────► ishvane_logic ◄────────────────┘     │
-                               decisions, D1, D2, quantizer adder,  │
-                               chop ──► every comparator's chopper  │
+                               decisions, guards, D1, D2,           │
+                               quantizer adder, chop ──► choppers   │
                                y[3:0] ◄─────────────────────────────┘
 ```
 
@@ -37,6 +39,19 @@ Because d_cosim loses an output change when two output-changing inputs arrive
 within one time step, the a2 reading and Y are registered on the rise of p2,
 so only the x decision changes an output at the s1 strobe (design review R12
 and R13).
+
+Polarity alone does not bound the residues once offsets are real. Near zero
+input, the telemetry's idle point, integrator 1 integrates x plus its own
+input offset while the x comparator reads x alone, and on the revision
+without guards a +0.7 mV DC input ran the residues to 265.6% of VR on the
+typical die. Each residue therefore has two guards, StrongARM latches with a
+second input pair that compare it with +0.9 VR and -0.9 VR from a poly
+divider between the references (`guard`, `guard_reference`). Where dec()
+gives 0 and a guard reads its residue beyond the threshold, the stage shifts
+toward zero anyway; an a2 guard yields to the a1 guard of the opposite sign,
+which read the same a1 (design review R16 to R18). The a2 guards strobe on s1
+and are registered on p2's rise, the a1 guards strobe on s2 and are
+registered on p3's fall, so no guard changes an output at its strobe.
 
 The datasheet, `doc/datasheet.rst`, gives the interface, the operating
 conditions, every figure with its source and the main curves.
@@ -320,7 +335,7 @@ The plot is drawn by `make layout_plot` from the GDS files of `make layout`.
 | vcmi | in | summing-node common mode, 0.5 V |
 | ibias | in | 20 µA drawn out of the pin by the bias generator |
 | p1 p1e p2 p2e p3 p3e p4 p4e | in | non-overlapping phases and their early versions |
-| s1, s2 | in | comparator strobes |
+| s1, s2 | in | comparator and guard strobes |
 | rst_n | in | clears the codes at once and the chop state at the next fall of p4; decisions stay live |
 | y3 y2 y1 y0 | out | output Y = 2y, two's complement, MSB first, loaded at the rise of p2 and read at 62.0 ns by the benches |
 | vdd, vss | supply | 1.7 to 1.9 V |
@@ -368,17 +383,22 @@ transistor_spectrum` redraw `doc/sine_waveforms.png` and
 corners and draws `doc/model_spectrum.png`, `make model_sweep` draws
 `doc/sndr_vs_level.png` (with `BLOCKS=path/blocks.json` for a corner's
 blocks, ideal blocks otherwise), and `make model_review` prints the model's
-residue peaks at 3-sigma offsets, its SNDR with DAC step asymmetry and its
-SNDR against OTA gain.
+residue check over 1000 random dies with and without the guards, the worst
+sign combination of 3-sigma offsets, its SNDR with DAC step asymmetry and its
+SNDR against OTA gain. `make guard` runs the guard bench at tt.
 `.ci/run` installs what it uses and calls `make test`, then prints
 `signoff/pending`.
 
 `make layout` writes the GDS files into `build/layout/` (`make build` does it
 first), and `make layout_plot` redraws `doc/integrator1_layout.png`.
-`make crossings` and `make dc_mismatch` run the records of the Results section
-that CI does not (`benches/crossings.toml` and `benches/dc_mismatch.toml` add
-their corners to the main configuration); the mismatch run takes about
-25 minutes on 3 cores.
+`make extracted` (part of `make build`) extracts each drawn cell with Magic
+and merges its parallel fingers into `build/extracted_merged/`, the netlists
+that both configurations simulate. `make crossings`, `make dc_mismatch` and
+`make integrator_mismatch` run the records of the Results section that CI does
+not (`benches/crossings.toml`, `benches/dc_mismatch.toml` and
+`benches/integrator_mismatch.toml` add their corners and rows to the main
+configuration); the whole-modulator mismatch run takes about an hour on eight
+cores.
 
 ## Benches
 
@@ -389,6 +409,7 @@ their corners to the main configuration); the mismatch run takes about
 | `benches/ota_loop.sp` | loop gain of both OTAs with the bias cell, in integrate, hold with the next stage and hold with the lightest load, differential and common mode | pm_deg, cm_pm_deg |
 | `benches/ota_gain.sp` | DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.1 V steps of a ±0.6 V differential output | ota1_gain_db, ota2_gain_db, gain_db |
 | `benches/comparator.sp` | one mismatch sample of the StrongARM, coarse and fine input ramps | offset_mv |
+| `benches/guard.sp` | one mismatch sample of the guard with its reference divider fed from 50 Ω references, coarse and fine ramps about 0.54 V differential, then 1 mV past the trip point | offset_mv (trip point less the divider's gp − gn), threshold_vr, resolve_1mv_ns |
 | `ishvane/logic_bench.py` | the logic through d_cosim for 2002 clocks against the reference in `ishvane/logic_reference.py` | failures, clocks, and the count of each guard rule (not judged) |
 | `benches/logic_reset.sv`, `ishvane/reset_test.py` | the logic in Icarus for 400 clocks of random comparator and guard bits, with rst_n low at the start and in 12 pulses asserted at random instants | unknown_outputs, reset_checks |
 | `ishvane/flow_bench.py` | Verilator lint, then the stock OpenROAD flow on sky130hd from `flow/config.mk` and `flow/constraint.sdc`, and KLayout DRC of the final GDS | violations, route_drc, antenna_nets, klayout_drc, electrical, setup_slack_ns, hold_slack_ns, power_uw |
@@ -403,9 +424,12 @@ VDD, the references, VCM and VCMI; the bias current is drawn from VDD. The DAC
 select lead is the least time from the last change of any DAC select to the
 start of its integrate phase. A wrong decision is a clock in which t1 or t2
 differs from dec() of its comparators' analog inputs (x at s1 and a1 at the
-previous s2 for t1, a1 at s2 and a2 at s1 for t2), judged only where both
-inputs exceed 50 mV; t1 is read at 20 ns and t2 at 50 ns of the period, and
-both selects high always counts. The mean error is the mean of the same
+previous s2 for t1, a1 at s2 and a2 at s1 for t2), or, where dec() gives 0,
+from the guards' shift for the same residues at 0.9 VR (the a2 guard held back
+where a1 lies beyond the opposite threshold). A decision is judged only where
+both inputs exceed 50 mV and every residue that a guard of it reads lies more
+than 50 mV from the threshold; t1 is read at 20 ns and t2 at 50 ns of the
+period, and both selects high always counts. The mean error is the mean of the same
 decimated difference as the match error, for DC inputs. The measurement code
 is `ishvane/`, with its tests in `tests/`.
 
@@ -636,13 +660,14 @@ bench's is 100.
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: `ota`, `bias`, `strongarm`, `switches`, `caps1`, `caps2` |
+| `cells/` | xschem leaf cells: `ota`, `bias`, `strongarm`, `guard`, `guard_reference`, `switches`, `caps1`, `caps2` |
 | `spice/` | `integrator.spice` (both stages), `modulator.spice` and `logic.spice` (d_cosim and its bridges) |
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
 | `flow/` | the OpenROAD flow's configuration, SDC, post-tree and final-report scripts, and the Verilator lint waiver |
-| `benches/` | ngspice benches, the logic's reset testbench, and the configurations of `make crossings` and `make dc_mismatch` |
-| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner, the flow bench, the model (`model.py`), its block benches (`blocks.py`, `model_bench.py`), the agreement bench and the CPU figure that every bench prints (`cpu.py`) |
+| `benches/` | ngspice benches, the logic's reset testbench, and the configurations of `make crossings`, `make dc_mismatch` and `make integrator_mismatch` |
+| `ishvane/` | difference equations, raw-file reader, measurements, the logic bench with its reference, the reset test's runner, the flow bench, the model (`model.py`), its block benches (`blocks.py`, `model_bench.py`), the integrator mismatch bench (`integrator_bench.py`), the model's residue check over random dies (`residue_check.py`), the agreement bench, the merge of the drawn cells' extracted fingers (`extraction.py`) and the CPU figure that every bench prints (`cpu.py`) |
 | `layout/integrator1.tcl` | Magic script that draws caps1, switches, ota, bias and integrator1_core |
+| `layout/extract.tcl` | Magic script of the flat extraction of one drawn cell, which `make extracted` merges with `ishvane/extraction.py` |
 | `scripts/plot_sine.py` | draws `doc/sine_waveforms.png` from a sine run |
 | `scripts/plot_transistor_spectrum.py` | draws `doc/transistor_spectrum.png` from a sine run |
 | `scripts/cpu_table.py` | the table of the CPU time that each bench printed, by corner (`make cpu_table`, and at the end of `make test`) |
