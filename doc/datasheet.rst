@@ -142,12 +142,15 @@ are listed in the README.
 Performance
 -----------
 
-Every figure below comes from one ``.ci/run`` on a clean clone of f80e977
-(2026-12-23), whose ``signoff run signoff/ishvane.toml`` runs every bench at
-the four corners, unless the table names another run. "Extracted" means
-that integrator 1's cells and the bias mirrors are simulated from their
-extracted layout (capacitance only) and the StrongARM, caps2 and integrator
-2 from their schematics. "Model" figures come from ``ishvane/model.py`` with
+Every figure below comes from one ``.ci/run`` on a clean clone of 280a8fa
+(2026-12-24), whose ``signoff run signoff/ishvane.toml`` runs every bench at
+the four corners, unless the table names another run. That run stopped on
+a settling fit of the model's block bench at ss_cold; the two ss_cold cells
+marked "fixed revision" come from ``signoff sim`` of the model and agreement
+benches on bcc7a6e, which mends it. "Extracted" means that integrator 1's cells
+and the bias mirrors are simulated from Magic's extraction with parallel
+fingers merged (capacitance only) and the StrongARM, the guards, their
+reference, caps2 and integrator 2 from their schematics. "Model" figures come from ``ishvane/model.py`` with
 the parameters that the model bench measured on those netlists at the same
 corner. The noise figures are estimates, because ngspice has no periodic
 noise analysis and its devices are silent in a transient.
@@ -166,34 +169,34 @@ noise analysis and its devices are silent in a transient.
    * - Residue peak, -1 dBFS 250 kHz sine, 320 clocks
      - % of VR
      - <= 110
-     - 99.5
-     - 99.1
-     - 94.5
-     - 95.7
+     - 98.6
+     - 90.7
+     - 92.7
+     - 98.6
      - extracted
    * - Match of sinc3 output and sinc3 input
      - % FS
      - <= 1.5
-     - 0.198
-     - 0.332
-     - 0.612
-     - 0.167
+     - 0.221
+     - 0.364
+     - 0.645
+     - 0.179
      - extracted
    * - Mean decimated error of the sine run
      - % FS
      - 
-     - 0.108
-     - 0.117
-     - 0.153
      - 0.115
+     - 0.119
+     - 0.158
+     - 0.120
      - extracted
    * - Power, analog
      - mW
      - <= 8 at tt
-     - 1.74
-     - 1.58
-     - 1.64
-     - 1.85
+     - 1.76
+     - 1.60
+     - 1.66
+     - 1.87
      - extracted
    * - Power, logic at the sine run's activity
      - uW
@@ -202,14 +205,14 @@ noise analysis and its devices are silent in a transient.
      - 
      - 
      - 
-     - flow, 67.7 slow and 96.4 fast
+     - flow, 80.5 slow and 114.5 fast
    * - DAC select ahead of its phase
      - ns
      - >= 0
-     - 2.45
-     - 2.22
-     - 2.15
-     - 2.69
+     - 1.68
+     - 1.67
+     - 1.68
+     - 1.68
      - extracted
    * - Wrong decisions, sine and start-up
      - clocks
@@ -222,26 +225,26 @@ noise analysis and its devices are silent in a transient.
    * - Start-up from a supply ramp
      - clocks
      - <= 32
-     - 5
-     - 7
      - 4
-     - 5
+     - 6
+     - 4
+     - 4
      - extracted
    * - OTA phase margin, least of six configurations
      - deg
      - >= 60
-     - 64.5
-     - 62.9
+     - 65.3
+     - 63.7
+     - 65.6
      - 64.9
-     - 64.1
      - extracted
    * - CMFB phase margin
      - deg
      - >= 45
-     - 82.5
+     - 82.7
      - 79.5
-     - 79.6
-     - 86.6
+     - 79.8
+     - 86.8
      - extracted
    * - OTA DC gain, least over +-VR
      - dB
@@ -251,6 +254,46 @@ noise analysis and its devices are silent in a transient.
      - 62.2
      - 65.4
      - extracted
+   * - Residue peak at +0.7 mV DC, 320 clocks
+     - % of VR
+     - <= 110
+     - 100.9
+     - 
+     - 
+     - 
+     - extracted
+   * - Guard offset sigma against 0.9 VR, 30 samples
+     - mV
+     - <= 8
+     - 6.40
+     - 
+     - 
+     - 
+     - schematic
+   * - Guard threshold, nominal sample
+     - VR
+     - 0.85 to 0.95
+     - 0.903
+     - 0.911
+     - 0.902
+     - 0.899
+     - schematic
+   * - Guard decision, 1 mV past the trip point
+     - ns
+     - <= 3.5
+     - 1.44
+     - 2.27
+     - 2.31
+     - 0.97
+     - schematic
+   * - Integrator input offset at tt, systematic and mismatch sigma
+     - mV
+     - budget 0.3, 2
+     - 0.72, 4.42
+     - 
+     - 
+     - 
+     - extracted, model bench and make integrator_mismatch
    * - Comparator offset sigma, 30 samples
      - mV
      - <= 8
@@ -262,51 +305,51 @@ noise analysis and its devices are silent in a transient.
    * - SNDR, -1 dBFS, lower of bins 17 and 255
      - dB
      - >= 62
-     - 65.9
      - 65.5
+     - 65.9
      - 63.3
-     - 66.7
-     - model
+     - 65.6
+     - model; ss_cold from the fixed revision
    * - SNDR, -1 dBFS, bin 255
      - dB
      - 
-     - 67.0
-     - 67.9
-     - 67.2
-     - 67.4
+     - 67.8
+     - 68.1
+     - 67.3
+     - 67.3
      - model
    * - SNDR stretch
      - dB
      - >= 66
-     - 65.9
      - 65.5
+     - 65.9
      - 63.3
-     - 66.7
-     - model, met at ff_cold only
+     - 65.6
+     - model, missed at every corner
    * - In-band noise of integrator 1
      - dBFS
      - budget -74
-     - -72.5
-     - -74.3
-     - -72.2
      - -72.6
+     - -74.4
+     - -72.3
+     - -72.7
      - model, estimate
    * - Integrator 1 settling time constant, effective
      - ns
      - 
-     - 3.38
-     - 3.83
-     - 4.97
-     - 2.55
+     - 3.48
+     - 3.92
+     - 5.10
+     - 2.64
      - extracted
    * - Agreement of model and transistors, five DC inputs
      - % FS
      - <= 0.5
-     - 0.114
-     - 0.040
-     - 0.060
-     - 0.193
-     - model and extracted
+     - 0.124
+     - 0.080
+     - 0.028
+     - 0.201
+     - model and extracted; ss_cold from the fixed revision
    * - Logic bench differences, 2000 clocks
      - 
      - 0
@@ -334,7 +377,7 @@ noise analysis and its devices are silent in a transient.
    * - Setup and hold slack, slow and fast with 5% derate
      - ns
      - >= 0
-     - 0.097, 0.354
+     - 0.075, 0.338
      - 
      - 
      - 

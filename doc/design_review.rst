@@ -309,9 +309,9 @@ StrongARM and caps2 from their schematics.
        ``tests/test_model.py`` residue check over 1000 dies with the x
        comparator's unchopped error and both integrators' offsets;
        ``make dc_mismatch``.
-     - Closed. residue_small_dc: 100.5% of VR at tt with no wrong
-       decision (``signoff sim``, before CI; CI figure in ``README.md``); 265.6%
-       without the guards.
+     - Closed. residue_small_dc: 100.9% of VR at tt with no wrong
+       decision (clean-clone ``.ci/run`` of 280a8fa); 265.6% without the
+       guards. ``make dc_mismatch`` is partly recorded (``README.md``).
    * - R17
      - With chop toggling every clock, t1 pairs x and a1 readings of
        opposite chop states; x and a1 offsets of opposite sign with both

@@ -771,3 +771,24 @@ Fix
    (64.5 and 82.5 deg with signoff's own extraction in the clean-clone CI
    of f80e977) in 78 CPU-seconds.
 
+Settling fit voided by a warm-up clock at ss_cold
+-------------------------------------------------
+
+Symptom
+   The clean-clone ``.ci/run`` of 280a8fa failed: at ss_cold the model and
+   agreement benches stopped with "settling fit: 18 points in the tail, 20
+   needed", so the sndr and agreement rows had no value at that corner.
+
+Cause
+   The first clock of the integrator transient is a warm-up clock, in which
+   the output common modes settle from the operating point. With the guards'
+   input pairs now loading a1 and a2, integrator 2's output in that clock
+   was still moving 1 ns before the window's end (52.7 mV from its last value
+   at most), so the tail that the fit looks for was too short. Warm-up clocks
+   feed no fit, but their level was still taken from the tail.
+
+Fix
+   Each warm-up clock keeps the level at its window's end. The raw files of
+   the failed run then give the same time constants and drifts as before at
+   tt, ss_hot and ff_cold, and ss_cold fits (tau 3.92 and 4.06 ns).
+

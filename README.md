@@ -58,57 +58,78 @@ conditions, every figure with its source and the main curves.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of f80e977
-(its `signoff run signoff/ishvane.toml` and `signoff run
-signoff/integrator1.toml`, 2026-12-23). Every whole-circuit run and every
-OTA bench simulates the extracted netlists of the drawn cells (ota,
-switches, caps1 and bias, capacitance only), with the StrongARM and caps2
-from their schematics; signoff labels such mixed runs "met on the
-schematic". The comparator offset comes from the StrongARM's schematic.
+The figures below come from one `.ci/run` on a clean clone of 280a8fa
+(2026-12-24), with two cells from runs after it, as the table marks. Every
+whole-circuit run and every OTA bench simulates the drawn cells (ota,
+switches, caps1 and bias) from Magic's extraction with parallel fingers
+merged (capacitance only), with the StrongARM, the guards, their reference
+and caps2 from their schematics; signoff labels such mixed runs "met on the
+schematic". The comparator and guard offsets come from their schematics.
+
+That `.ci/run` failed. At ss_cold the integrator transient of the model and
+agreement benches ended a warm-up clock of integrator 2 in its common-mode
+settling, the settling fit of that clock found 18 points in its tail where it
+needs 20, and both benches stopped, so the sndr and agreement rows had no
+value there (`doc/failures.rst`). The warm-up clocks now keep the level at
+their window's end, which changes no figure at the other three corners
+(the same raw files give the same time constants and drifts), and the two
+cells marked † come from `signoff sim signoff/ishvane.toml model` and
+`agreement --corner ss_cold` on the fixed revision. The whole `.ci/run` has
+not been repeated on it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| residue (peak held residue, % of VR) | ≤ 110 | 99.5 | 99.1 | 94.5 | 95.7 | met |
-| match (% of full scale) | ≤ 1.5 | 0.198 | 0.332 | 0.612 | 0.167 | met |
-| power (mW) | ≤ 8 at tt | 1.74 | 1.58 | 1.64 | 1.85 | met |
-| dac_select_lead (ns) | ≥ 0 | 2.45 | 2.22 | 2.15 | 2.69 | met |
+| residue (peak held residue, % of VR) | ≤ 110 | 98.6 | 90.7 | 92.7 | 98.6 | met |
+| residue_small_dc (+0.7 mV DC, % of VR) | ≤ 110 | 100.9 | | | | met |
+| match (% of full scale) | ≤ 1.5 | 0.221 | 0.364 | 0.645 | 0.179 | met |
+| power (mW) | ≤ 8 at tt | 1.76 | 1.60 | 1.66 | 1.87 | met |
+| dac_select_lead (ns) | ≥ 0 | 1.68 | 1.67 | 1.68 | 1.68 | met |
 | wrong_decisions, sine (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
-| startup (clocks) | ≤ 32 | 5 | 7 | 4 | 5 | met |
+| startup (clocks) | ≤ 32 | 4 | 6 | 4 | 4 | met |
 | wrong_decisions_startup (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
-| ota_phase_margin (deg) | ≥ 60 | 64.5 | 62.9 | 64.9 | 64.1 | met |
-| cmfb_phase_margin (deg) | ≥ 45 | 82.5 | 79.5 | 79.6 | 86.6 | met |
+| ota_phase_margin (deg) | ≥ 60 | 65.3 | 63.7 | 65.6 | 64.9 | met |
+| cmfb_phase_margin (deg) | ≥ 45 | 82.7 | 79.5 | 79.8 | 86.8 | met |
 | ota_gain (least of both OTAs over ±VR, dB) | ≥ 60 | 65.3 | 65.7 | 62.2 | 65.4 | met |
 | comparator_offset (sigma, mV, 30 samples) | ≤ 8 | 4.45 | | | | met |
+| guard_offset (sigma against 0.9 VR, mV, 30 samples) | ≤ 8 | 6.40 | | | | met |
+| guard_threshold (VR) | 0.85 to 0.95 | 0.903 | 0.911 | 0.902 | 0.899 | met |
+| guard_resolve (1 mV past the trip point, ns) | ≤ 3.5 | 1.44 | 2.27 | 2.31 | 0.97 | met |
 | logic_failures (differing output samples, 2000 clocks) | ≤ 0 | 0 | | | | met |
-| logic_unknowns (X or Z output bits, 1584 checks) | ≤ 0 | 0 | | | | met |
+| logic_unknowns (X or Z output bits) | ≤ 0 | 0 | | | | met |
 | flow_violations | ≤ 0 | 0 | | | | met |
-| setup_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.097 | | | | met |
-| hold_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.354 | | | | met |
-| sndr (model, dB) | ≥ 62 | 65.9 | 65.5 | 63.3 | 66.7 | met |
-| agreement (% of full scale) | ≤ 0.5 | 0.114 | 0.040 | 0.060 | 0.193 | met |
+| setup_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.075 | | | | met |
+| hold_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.338 | | | | met |
+| sndr (model, dB) | ≥ 62 | 65.5 | 65.9 † | 63.3 | 65.6 | met |
+| agreement (% of full scale) | ≤ 0.5 | 0.124 | 0.080 † | 0.028 | 0.201 | met |
 
-`signoff/integrator1.toml` gives SIGNOFF PASS in the same run: DRC clean,
-LVS match, its layout fault caught, and the extracted phase-margin row met
-at 62.9 to 64.9 deg. `signoff/ishvane.toml` gives SIGNOFF PASS, with all 20
-rows met at every corner and the stretch row met at ff_cold only. Its three planted
-faults are caught in the same run: the PMOS cascode gates on the load bias
-by the ota_gain row, the NMOS cascodes at minimum length by the sndr row,
-and t1p and t1n exchanged in the logic by the logic_failures row.
+The residue stays inside the span at +0.7 mV DC, where the revision without
+guards ended the same run at 265.6% of VR. The DAC-select lead is now
+1.7 ns at every corner, because the t2 terms change at p3's fall, 2 ns
+before p4. The stretch row (model SNDR at least 66 dB) is missed at every
+corner. The planted faults of that run (the PMOS cascode gates on the load
+bias, the NMOS cascodes at minimum length, t1p and t1n exchanged, and the
+guard terms dropped from the logic) were planted in that run. The PMOS
+cascode fault failed the ota_gain row, and t1p and t1n exchanged and the
+guard terms dropped (1140 differing samples in the logic bench on their
+first run) failed logic_failures. The NMOS cascode fault gave a model SNDR
+of 52.8 to 54.6 dB at the four corners, under the 62 dB row, but signoff
+could not count it as caught, because the sndr row had no value at ss_cold
+without the fault in that run; it has not been rerun on the fixed revision.
+`signoff/integrator1.toml` did not run in it, because `make test` stops at
+the first failing configuration; `signoff run signoff/integrator1.toml` on
+bcc7a6e gives SIGNOFF PASS (DRC clean, LVS match, the merged extraction accepted,
+its layout fault caught, phase margin 63.7 to 65.6 deg).
 
 The match error is three to twelve times the schematic's (0.041 to
 0.055% of full scale before the layout), and the mean decimated error of
-the sine runs is 0.11 to 0.15% of full scale against -0.005% on the
-schematic. The extracted OTA1 settles more slowly than its budget
-(tau = 2.00 ns at ss_hot from the loop-gain bench, against 1.7 ns), which
+the sine runs is 0.12 to 0.16% of full scale against -0.005% on the
+schematic. The extracted OTA1 settles more slowly than its budget, which
 accounts for the largest error at ss_hot. Both are listed in
 `signoff/pending` as ota1_settling and described in `doc/failures.rst`.
 
-The logic, reset-test and flow rows have no corners. The open budgets and
-the design fault that the model found are listed, with their reasons and best figures, in
-`signoff/pending`. The long decks (sine, start-up and the agreement runs)
-use ngspice's KLU solver, which gave the same codes and residues within
-20 µV as the default solver in a 30-clock DC run at tt, in 83 s instead of
-110 s.
+The logic, reset-test and flow rows have no corners. The open budgets are
+listed, with their reasons and best figures, in `signoff/pending`. The long
+decks (sine, start-up and the agreement runs) use ngspice's KLU solver.
 
 ### Logic reset test and flow
 
@@ -260,26 +281,39 @@ over the 1.5 ns that the clock budget allows at ss_hot, and OTA1's
 integrate tau is 1.96 ns at the fast, hot crossing. Neither is a row, and
 the start-up and phase-margin rows hold there.
 
-### Mismatch at +0.01 FS DC
+### Mismatch where telemetry idles
 
-`make dc_mismatch` runs the whole modulator at tt with +0.01 of full scale
-(6 mV differential) at its input, 16 clocks of reset and 320 clocks, once
-without mismatch and on two fixed-seed mismatch samples of every
-transistor (seeds 1 and 2), with the extracted cells as above
-(2026-12-23). These runs predate the rebuilt selects and the resized SR
-latch NANDs, and were not rerun after them.
+`make dc_mismatch` runs the whole modulator with the guards at tt, 16 clocks
+of reset and 320 clocks, at 0 and at +0.7 mV DC, once without mismatch and
+on eight fixed-seed mismatch samples of every transistor at each input, with
+the cells as in the Results (2026-12-24, niced beside the clean-clone
+`.ci/run` of 280a8fa). 4 of the 18 runs finished before this record was written; the others are listed as not finished, and the record stays open in `signoff/pending` as dc_mismatch_record.
 
 | Run | Residue peak (% of VR) | Mean decimated error (% of full scale) | Wrong decisions |
 |---|---|---|---|
-| no mismatch | 99.1 | +0.149 | 0 |
-| mismatch, seed 1 | 99.7 | +0.066 | 0 |
-| mismatch, seed 2 | 98.8 | +0.578 | 0 |
+| 0 mV, no mismatch | 82.5 | +0.004 | 0 |
+| 0 mV, mismatch seed 1 | 101.9 | +1.580 | 0 |
+| 0 mV, mismatch seed 2 | 100.8 | +0.885 | 0 |
+| 0 mV, mismatch seed 3 | not finished | | |
+| 0 mV, mismatch seed 4 | not finished | | |
+| 0 mV, mismatch seed 5 | not finished | | |
+| 0 mV, mismatch seed 6 | not finished | | |
+| 0 mV, mismatch seed 7 | not finished | | |
+| 0 mV, mismatch seed 8 | not finished | | |
+| +0.7 mV, no mismatch | 100.5 | +0.063 | 0 |
+| +0.7 mV, mismatch seed 1 | not finished | | |
+| +0.7 mV, mismatch seed 2 | not finished | | |
+| +0.7 mV, mismatch seed 3 | not finished | | |
+| +0.7 mV, mismatch seed 4 | not finished | | |
+| +0.7 mV, mismatch seed 5 | not finished | | |
+| +0.7 mV, mismatch seed 6 | not finished | | |
+| +0.7 mV, mismatch seed 7 | not finished | | |
+| +0.7 mV, mismatch seed 8 | not finished | | |
 
-The residues stay inside the span with mismatch, so the chopped comparators
-keep a small DC input from integrating without limit (design review R1). The
-mean error of seed 2 lies 0.43% of full scale (2.6 mV at the input) from the
-run without mismatch. That is an input-referred offset of the integrators,
-which are not chopped; its source has not been analysed.
+The residues stay inside the span in every run that finished. The mean
+errors of the mismatch samples, 0.9 and 1.6% of full scale at zero input,
+are the integrators' input offsets (`make integrator_mismatch`: sigma 4.42
+and 4.12 mV), which nothing chops; they are listed in `signoff/pending`.
 
 The plot below was drawn by `make plots` from the tt sine run of `make sine`
 on the schematic netlists before the layout (residue peak 93.6% of VR, match
@@ -616,45 +650,43 @@ block benches inside the model and agreement benches are counted once, and
 it leaves out signoff's own netlisting, extraction, DRC and LVS, the build
 and pytest.
 
-The clean-clone `.ci/run` of f80e977 took 70.7 minutes of wall time and
-414 CPU-minutes on this 8-core machine (`/usr/bin/time`: 24,754 s user,
-108 s system), and its benches printed these CPU-seconds:
+The clean-clone `.ci/run` of 280a8fa stopped after 68 minutes of wall time (22,936 s user and 101 s system,
+`/usr/bin/time`),
+when `signoff run signoff/ishvane.toml` failed on the ss_cold settling fit
+(Results). A niced `make dc_mismatch` ran beside it on the same eight cores.
+Its benches printed these CPU-seconds, without the agreement and model runs
+at ss_cold and the nmos fault's model run at ff_cold, which did not finish,
+and without `signoff/integrator1.toml`, which did not run:
 
-| Bench | tt | ff_cold | ss_cold | ss_hot | Sum |
-|---|---:|---:|---:|---:|---:|
-| integrator1 ota_loop | 177 | 143 | 141 | 158 | 619 |
-| ishvane agreement | 3439 | 2950 | 3591 | 2886 | 12867 |
-| ishvane comparator | 133 (30 runs) |  |  |  | 133 |
-| ishvane fault logic_t1_swapped: logic | 116 |  |  |  | 116 |
-| ishvane fault nmos_cascode_minimum_length: model | 314 | 320 | 314 | 280 | 1228 |
-| ishvane fault pmos_cascode_on_load_bias: ota_gain | 64 | 64 | 60 | 63 | 250 |
-| ishvane flow | 128 |  |  |  | 128 |
-| ishvane logic | 103 |  |  |  | 103 |
-| ishvane model | 244 | 246 | 242 | 224 | 955 |
-| ishvane ota_gain | 60 | 71 | 71 | 65 | 268 |
-| ishvane ota_loop | 156 | 137 | 118 | 145 | 555 |
-| ishvane sine | 1618 | 1783 | 1686 | 1480 | 6567 |
-| ishvane startup | 223 | 234 | 243 | 202 | 902 |
+| Bench | tt | ff_cold | ss_cold | ss_hot | tt at +0.7 mV DC | Sum |
+|---|---:|---:|---:|---:|---:|---:|
+| ishvane agreement | 2806 | 3270 |  | 3364 |  | 9439 |
+| ishvane comparator | 117 (30 runs) |  |  |  |  | 117 |
+| ishvane fault logic_guards_dropped: logic | 111 |  |  |  |  | 111 |
+| ishvane fault logic_t1_swapped: logic | 115 |  |  |  |  | 115 |
+| ishvane fault nmos_cascode_minimum_length: model | 226 |  | 224 | 248 |  | 698 |
+| ishvane fault pmos_cascode_on_load_bias: ota_gain | 24 | 33 | 26 | 30 |  | 114 |
+| ishvane flow | 117 |  |  |  |  | 117 |
+| ishvane guard | 116 (31 runs) | 3 | 4 | 4 |  | 128 |
+| ishvane logic | 110 |  |  |  |  | 110 |
+| ishvane model | 238 | 219 |  | 230 |  | 687 |
+| ishvane ota_gain | 34 | 30 | 31 | 31 |  | 125 |
+| ishvane ota_loop | 46 | 42 | 42 | 40 |  | 170 |
+| ishvane sine | 1584 | 1581 | 1556 | 1461 | 1592 | 7775 |
+| ishvane startup | 249 | 258 | 252 | 282 |  | 1041 |
 
-The benches printed 24,691 s (411.5 CPU-minutes). The run before it, of
-a712325 with the same benches (it failed on the flow bench's crash in
-`doc/failures.rst`), took 53.9 minutes and 326 CPU-minutes, its benches
-printing 19,546 s with the sine bench at 4,918 s and the agreement bench at
-10,817 s. The same runs thus took about a quarter more CPU time in the
-later run; this machine's speed varies that much from run to run, and both
-figures are over the 30-minute aim and the 200 CPU-minutes that would let
-CI finish within 120 minutes on a 2-core machine. The miss is listed as
-ci_time in `signoff/pending`, with the three attempts in
-`doc/failures.rst`: the rows ask for 3,940 clocks of the extracted
-modulator (sine, agreement and start-up), at 3.3 to 5.2 CPU-seconds a
-clock.
+They add up to 20,747 s (345.8 CPU-minutes); with the missing runs the
+whole CI needs about 400 CPU-minutes, twice the 200 CPU-minutes that let it
+finish within 120 minutes on a 2-core machine. The miss is listed as
+ci_time in `signoff/pending`, with four attempts in `doc/failures.rst`. The
+merged extraction took a 40-clock tt sine run from 143.3 to 104.4
+CPU-seconds on its own (`signoff sim ... sine --corner tt --at clocks=40`,
+both runs together), but the four guards' latches and the load of the
+make target beside the CI kept the sine runs near 1,500 CPU-seconds.
 
-The agreement bench runs one corner at a time (a lock file in `build/`):
-in the first `.ci/run` with it, signoff started its four corners together,
-24 processes on the eight cores, and sixteen copies of one 14-clock run on
-eight cores each took 86.4 CPU-seconds against 67.1 for eight copies. A
-corner's wait counts against its time-out, which is 90 minutes; the sine
-bench's is 100.
+The agreement bench runs one corner at a time (a lock file in `build/`),
+with its five DC runs in parallel. A corner's wait counts against its
+time-out, which is 90 minutes; the sine bench's is 100.
 
 ## Files
 
