@@ -287,19 +287,19 @@ the start-up and phase-margin rows hold there.
 of reset and 320 clocks, at 0 and at +0.7 mV DC, once without mismatch and
 on eight fixed-seed mismatch samples of every transistor at each input, with
 the cells as in the Results (2026-12-24, niced beside the clean-clone
-`.ci/run` of 280a8fa). 4 of the 18 runs finished before this record was written; the others are listed as not finished, and the record stays open in `signoff/pending` as dc_mismatch_record.
+`.ci/run` of 280a8fa). 10 of the 18 runs finished before this record was written; the others are listed as not finished, and the record stays open in `signoff/pending` as dc_mismatch_record.
 
 | Run | Residue peak (% of VR) | Mean decimated error (% of full scale) | Wrong decisions |
 |---|---|---|---|
 | 0 mV, no mismatch | 82.5 | +0.004 | 0 |
 | 0 mV, mismatch seed 1 | 101.9 | +1.580 | 0 |
 | 0 mV, mismatch seed 2 | 100.8 | +0.885 | 0 |
-| 0 mV, mismatch seed 3 | not finished | | |
-| 0 mV, mismatch seed 4 | not finished | | |
-| 0 mV, mismatch seed 5 | not finished | | |
-| 0 mV, mismatch seed 6 | not finished | | |
-| 0 mV, mismatch seed 7 | not finished | | |
-| 0 mV, mismatch seed 8 | not finished | | |
+| 0 mV, mismatch seed 3 | 100.2 | -0.244 | 0 |
+| 0 mV, mismatch seed 4 | 101.2 | +2.079 | 0 |
+| 0 mV, mismatch seed 5 | 85.9 | +0.191 | 0 |
+| 0 mV, mismatch seed 6 | 100.1 | +0.603 | 0 |
+| 0 mV, mismatch seed 7 | 78.2 | -0.193 | 0 |
+| 0 mV, mismatch seed 8 | 100.9 | -0.146 | 0 |
 | +0.7 mV, no mismatch | 100.5 | +0.063 | 0 |
 | +0.7 mV, mismatch seed 1 | not finished | | |
 | +0.7 mV, mismatch seed 2 | not finished | | |
@@ -310,9 +310,9 @@ the cells as in the Results (2026-12-24, niced beside the clean-clone
 | +0.7 mV, mismatch seed 7 | not finished | | |
 | +0.7 mV, mismatch seed 8 | not finished | | |
 
-The residues stay inside the span in every run that finished. The mean
-errors of the mismatch samples, 0.9 and 1.6% of full scale at zero input,
-are the integrators' input offsets (`make integrator_mismatch`: sigma 4.42
+The residues stay inside the span in every run that finished (at most
+101.9% of VR, no wrong decision). The mean errors of the mismatch samples at
+zero input, -0.24 to +2.08% of full scale, are the integrators' input offsets (`make integrator_mismatch`: sigma 4.42
 and 4.12 mV), which nothing chops; they are listed in `signoff/pending`.
 
 The plot below was drawn by `make plots` from the tt sine run of `make sine`
