@@ -442,6 +442,16 @@ def integrator_transfer(folder, header, netlist, vdd, correction=0.0):
     return results, pin_error(path, correction)
 
 
+def differential(path, *pairs):
+    """Time and the differential voltage of each (plus, minus) node pair of a raw file."""
+    try:
+        waves = rawfile.read(path)
+        voltage = lambda node: rawfile.signal(waves, f"v({node})")
+        return (rawfile.signal(waves, "time"), *(voltage(plus) - voltage(minus) for plus, minus in pairs))
+    except rawfile.RawFileError as error:
+        raise BlockError(str(error)) from None
+
+
 @dataclass(frozen=True)
 class PinError:
     offset: float
@@ -457,13 +467,7 @@ def pin_error(path, correction=0.0):
     source, which the chopper behind the pins cannot remove. A line through the errors against
     the source gives the error at zero input (offset) and its share of the input (gain), in VR.
     """
-    try:
-        waves = rawfile.read(path)
-        time = rawfile.signal(waves, "time")
-        pins = rawfile.signal(waves, "v(inp)") - rawfile.signal(waves, "v(inn)")
-        source = rawfile.signal(waves, "v(inp_source)") - rawfile.signal(waves, "v(inn_source)")
-    except rawfile.RawFileError as error:
-        raise BlockError(str(error)) from None
+    time, pins, source = differential(path, ("inp", "inn"), ("inp_source", "inn_source"))
 
     instants = [n * PERIOD + STROBE["s1"] for n in range(WARM_UP, len(SEQUENCE))]
     inputs = np.array([at(time, source, instant) for instant in instants]) / VR
@@ -477,13 +481,7 @@ def pin_error(path, correction=0.0):
 
 
 def transfers(path, correction=0.0):
-    try:
-        waves = rawfile.read(path)
-        time = rawfile.signal(waves, "time")
-        a1 = rawfile.signal(waves, "v(a1p)") - rawfile.signal(waves, "v(a1n)")
-        a2 = rawfile.signal(waves, "v(a2p)") - rawfile.signal(waves, "v(a2n)")
-    except rawfile.RawFileError as error:
-        raise BlockError(str(error)) from None
+    time, a1, a2 = differential(path, ("a1p", "a1n"), ("a2p", "a2n"))
 
     first = stage_settling(time, a1, WINDOWS[1])
     second = stage_settling(time, a2, WINDOWS[2])
