@@ -262,6 +262,14 @@ noise analysis and its devices are silent in a transient.
      - 
      - 
      - extracted
+   * - Residue peak with mismatch at 0 and +0.7 mV DC, 8 samples each
+     - % of VR
+     - <= 110
+     - 78.2 to 102.3
+     - 
+     - 
+     - 
+     - extracted, make dc_mismatch
    * - Guard offset sigma against 0.9 VR, 30 samples
      - mV
      - <= 8

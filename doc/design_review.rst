@@ -311,7 +311,8 @@ StrongARM and caps2 from their schematics.
        ``make dc_mismatch``.
      - Closed. residue_small_dc: 100.9% of VR at tt with no wrong
        decision (clean-clone ``.ci/run`` of 280a8fa); 265.6% without the
-       guards. ``make dc_mismatch`` is partly recorded (``README.md``).
+       guards. ``make dc_mismatch``, all 18 runs at 0 and +0.7 mV DC
+       (``README.md``): residue peaks 78.2 to 102.3% of VR, no wrong decision.
    * - R17
      - With chop toggling every clock, t1 pairs x and a1 readings of
        opposite chop states; x and a1 offsets of opposite sign with both

@@ -286,8 +286,14 @@ the start-up and phase-margin rows hold there.
 `make dc_mismatch` runs the whole modulator with the guards at tt, 16 clocks
 of reset and 320 clocks, at 0 and at +0.7 mV DC, once without mismatch and
 on eight fixed-seed mismatch samples of every transistor at each input, with
-the cells as in the Results (2026-12-24, niced beside the clean-clone
-`.ci/run` of 280a8fa). 10 of the 18 runs finished before this record was written; the others are listed as not finished, and the record stays open in `signoff/pending` as dc_mismatch_record.
+the cells as in the Results. The runs at 0 mV and the run without mismatch
+at +0.7 mV were made niced beside the clean-clone `.ci/run` of 280a8fa
+(2026-12-24); the eight mismatch samples at +0.7 mV were made on e94d0aa,
+whose circuit and benches are the same, with `signoff sim
+benches/dc_mismatch.toml sine --corner tt_dc_small --samples 8 -j 8`
+(2026-12-24, about 2,050 CPU-seconds a run). All 18 runs are recorded.
+The target also repeats the run without mismatch at +0.7 mV once at each
+corner, because the main configuration's residue_small_dc row asks for it.
 
 | Run | Residue peak (% of VR) | Mean decimated error (% of full scale) | Wrong decisions |
 |---|---|---|---|
@@ -301,18 +307,19 @@ the cells as in the Results (2026-12-24, niced beside the clean-clone
 | 0 mV, mismatch seed 7 | 78.2 | -0.193 | 0 |
 | 0 mV, mismatch seed 8 | 100.9 | -0.146 | 0 |
 | +0.7 mV, no mismatch | 100.5 | +0.063 | 0 |
-| +0.7 mV, mismatch seed 1 | not finished | | |
-| +0.7 mV, mismatch seed 2 | not finished | | |
-| +0.7 mV, mismatch seed 3 | not finished | | |
-| +0.7 mV, mismatch seed 4 | not finished | | |
-| +0.7 mV, mismatch seed 5 | not finished | | |
-| +0.7 mV, mismatch seed 6 | not finished | | |
-| +0.7 mV, mismatch seed 7 | not finished | | |
-| +0.7 mV, mismatch seed 8 | not finished | | |
+| +0.7 mV, mismatch seed 1 | 102.3 | +1.578 | 0 |
+| +0.7 mV, mismatch seed 2 | 100.6 | +0.886 | 0 |
+| +0.7 mV, mismatch seed 3 | 100.3 | -0.260 | 0 |
+| +0.7 mV, mismatch seed 4 | 101.8 | +2.080 | 0 |
+| +0.7 mV, mismatch seed 5 | 100.4 | +0.172 | 0 |
+| +0.7 mV, mismatch seed 6 | 100.4 | +0.594 | 0 |
+| +0.7 mV, mismatch seed 7 | 79.8 | -0.214 | 0 |
+| +0.7 mV, mismatch seed 8 | 78.8 | -0.142 | 0 |
 
-The residues stay inside the span in every run that finished (at most
-101.9% of VR, no wrong decision). The mean errors of the mismatch samples at
-zero input, -0.24 to +2.08% of full scale, are the integrators' input offsets (`make integrator_mismatch`: sigma 4.42
+The residues stay inside the span in all 18 runs (at most 102.3% of VR, no
+wrong decision). The mean errors of the mismatch samples, -0.26 to +2.08% of
+full scale at either input and within 0.03% of each other between the two
+inputs of one seed, are the integrators' input offsets (`make integrator_mismatch`: sigma 4.42
 and 4.12 mV), which nothing chops; they are listed in `signoff/pending`.
 
 The plot below was drawn by `make plots` from the tt sine run of `make sine`
