@@ -142,12 +142,10 @@ are listed in the README.
 Performance
 -----------
 
-Every figure below comes from one ``.ci/run`` on a clean clone of 280a8fa
-(2026-12-24), whose ``signoff run signoff/ishvane.toml`` runs every bench at
-the four corners, unless the table names another run. That run stopped on
-a settling fit of the model's block bench at ss_cold; the two ss_cold cells
-marked "fixed revision" come from ``signoff sim`` of the model and agreement
-benches on bcc7a6e, which mends it. "Extracted" means that integrator 1's cells
+Every figure below comes from one ``.ci/run`` on a clean clone of 458916a
+(2026-12-24), which passed, and whose ``signoff run signoff/ishvane.toml``
+runs every bench at the four corners, unless the table names another run.
+"Extracted" means that integrator 1's cells
 and the bias mirrors are simulated from Magic's extraction with parallel
 fingers merged (capacitance only) and the StrongARM, the guards, their
 reference, caps2 and integrator 2 from their schematics. "Model" figures come from ``ishvane/model.py`` with
@@ -170,15 +168,15 @@ noise analysis and its devices are silent in a transient.
      - % of VR
      - <= 110
      - 98.6
-     - 90.7
+     - 92.0
      - 92.7
-     - 98.6
+     - 98.9
      - extracted
    * - Match of sinc3 output and sinc3 input
      - % FS
      - <= 1.5
      - 0.221
-     - 0.364
+     - 0.358
      - 0.645
      - 0.179
      - extracted
@@ -257,7 +255,7 @@ noise analysis and its devices are silent in a transient.
    * - Residue peak at +0.7 mV DC, 320 clocks
      - % of VR
      - <= 110
-     - 100.9
+     - 100.8
      - 
      - 
      - 
@@ -314,25 +312,25 @@ noise analysis and its devices are silent in a transient.
      - dB
      - >= 62
      - 65.5
-     - 65.9
-     - 63.3
      - 65.6
-     - model; ss_cold from the fixed revision
+     - 62.5
+     - 65.5
+     - model
    * - SNDR, -1 dBFS, bin 255
      - dB
      - 
-     - 67.8
-     - 68.1
-     - 67.3
+     - 68.0
+     - 67.4
+     - 66.8
      - 67.3
      - model
    * - SNDR stretch
      - dB
      - >= 66
      - 65.5
-     - 65.9
-     - 63.3
      - 65.6
+     - 62.5
+     - 65.5
      - model, missed at every corner
    * - In-band noise of integrator 1
      - dBFS
@@ -354,10 +352,10 @@ noise analysis and its devices are silent in a transient.
      - % FS
      - <= 0.5
      - 0.124
-     - 0.080
+     - 0.078
      - 0.028
      - 0.201
-     - model and extracted; ss_cold from the fixed revision
+     - model and extracted
    * - Logic bench differences, 2000 clocks
      - 
      - 0
@@ -448,9 +446,9 @@ model; 65.3 dB without asymmetry there, with the review's own noise seed).
 Open items
 ----------
 
-The residue of the chopped loop runs away when the x and a1 comparator
-offsets have opposite signs and the input lies inside both. The in-band
-noise estimate and the integrator settling exceed their budgets, although
-the rows hold. The CI takes about 326 CPU-minutes against an aim of 200.
-``signoff/pending`` lists each with its figures, and ``doc/failures.rst``
-gives the causes.
+The integrator settling, the in-band noise estimate and the integrators'
+input offsets exceed their budgets, although the rows hold; the all-signs
+residue case of 3-sigma offsets is a listed miss of the model, whose
+residue check over 1000 random dies holds. The CI takes 523 CPU-minutes
+against an aim of 200. ``signoff/pending`` lists each with its figures, and
+``doc/failures.rst`` gives the causes.

@@ -55,8 +55,9 @@ StrongARM and caps2 from their schematics.
      - d_cosim and both bridges set to 0.1 ns; s1 to p2 widened to 3.5 ns.
      - ``sine`` bench figure dac_select_lead_ns, row dac_select_lead
        (at least 0 ns at every corner); the flow's max-delay constraint.
-     - Built. 2.41 ns at tt, 2.15 ns at ss_cold, 2.09 ns at ss_hot, 2.67 ns at ff_cold.
-       The flow times the comparator-to-DAC-select paths at 0.54 to 0.55 ns
+     - Built. 1.68 ns at tt, 1.67 ns at ss_cold and 1.68 ns at ss_hot and
+       ff_cold in the clean-clone CI of 458916a, where the t2 terms change
+       at p3's fall (2.09 to 2.67 ns before the guards). The flow times the comparator-to-DAC-select paths at 0.54 to 0.55 ns
        at its slow corner, within the 0.6 ns bound.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
@@ -65,11 +66,11 @@ StrongARM and caps2 from their schematics.
      - One CD per side, switched from vcm to refp or refn.
      - Model block bench that measures both steps; row sndr.
      - Built. The model bench measures both steps of each integrator at
-       every corner (integrator 1: -287 to -949 ppm in the clean-clone CI
-       of f80e977, resolved to about 1,000 ppm) and applies them. In the
-       model at that run's tt blocks 0.1% of asymmetry costs 0.6 dB and 1%
-       costs 12.3 dB at bin 17; the sndr row is met at every corner (63.3 to
-       66.7 dB).
+       every corner (integrator 1: -177 to -806 ppm in the clean-clone CI
+       of 458916a) and applies them. In the model at the tt blocks of the
+       clean-clone CI of f80e977, 0.1% of asymmetry costs 0.6 dB and 1%
+       costs 12.3 dB at bin 17; the sndr row is met at every corner (62.5 to
+       65.6 dB in the CI of 458916a).
    * - R5
      - One 336-clock sine run was estimated at 17.5 CPU-minutes, which
        would break the CI budget.
@@ -81,7 +82,9 @@ StrongARM and caps2 from their schematics.
        on 8 cores and 123.5 CPU-minutes, within the 30-minute aim and the
        200 CPU-minutes (C7). With the model and agreement benches the
        clean-clone CI took 326 and 414 CPU-minutes in two runs of the same
-       benches (README, CPU time): the budget is missed, listed as ci_time.
+       benches, and the clean-clone CI of 458916a, with the guards and the
+       merged extraction, 523 (README, CPU time): the budget is missed,
+       listed as ci_time.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.

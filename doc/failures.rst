@@ -658,7 +658,14 @@ Symptom
    354 CPU-minutes, that of a712325, whose sign-off failed only on the
    flow bench's crash below, 326 CPU-minutes, and that of f80e977, with the
    same benches, 414 CPU-minutes (``/usr/bin/time``), against the 200
-   CPU-minutes that let CI finish within 120 minutes on two cores.
+   CPU-minutes that let CI finish within 120 minutes on two cores. The
+   first whole passing run with the guards and the merged extraction, the
+   clean-clone ``.ci/run`` of 458916a, took 80 minutes of wall time and
+   523 CPU-minutes (``/usr/bin/time``); its benches printed 518.6, of which
+   the agreement bench took 255 and the sine bench 178. Its sine run at
+   +0.7 mV DC took 1,660 CPU-seconds there and 1,332 alone on the idle
+   machine afterwards: the eight-wide CI costs about a fifth more CPU time
+   a run, and the whole CI alone would still need about 415 CPU-minutes.
 
 Cause
    The transistor runs. The benches of the a712325 run printed 19,546 CPU

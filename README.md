@@ -58,30 +58,21 @@ conditions, every figure with its source and the main curves.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of 280a8fa
-(2026-12-24), with two cells from runs after it, as the table marks. Every
+The figures below come from one `.ci/run` on a clean clone of 458916a
+(2026-12-24), which passed: both configurations gave SIGNOFF PASS. Every
 whole-circuit run and every OTA bench simulates the drawn cells (ota,
 switches, caps1 and bias) from Magic's extraction with parallel fingers
 merged (capacitance only), with the StrongARM, the guards, their reference
 and caps2 from their schematics; signoff labels such mixed runs "met on the
 schematic". The comparator and guard offsets come from their schematics.
-
-That `.ci/run` failed. At ss_cold the integrator transient of the model and
-agreement benches ended a warm-up clock of integrator 2 in its common-mode
-settling, the settling fit of that clock found 18 points in its tail where it
-needs 20, and both benches stopped, so the sndr and agreement rows had no
-value there (`doc/failures.rst`). The warm-up clocks now keep the level at
-their window's end, which changes no figure at the other three corners
-(the same raw files give the same time constants and drifts), and the two
-cells marked † come from `signoff sim signoff/ishvane.toml model` and
-`agreement --corner ss_cold` on the fixed revision. The whole `.ci/run` has
-not been repeated on it.
+The clean-clone run before it, of 280a8fa, stopped on a settling fit at
+ss_cold (`doc/failures.rst`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| residue (peak held residue, % of VR) | ≤ 110 | 98.6 | 90.7 | 92.7 | 98.6 | met |
-| residue_small_dc (+0.7 mV DC, % of VR) | ≤ 110 | 100.9 | | | | met |
-| match (% of full scale) | ≤ 1.5 | 0.221 | 0.364 | 0.645 | 0.179 | met |
+| residue (peak held residue, % of VR) | ≤ 110 | 98.6 | 92.0 | 92.7 | 98.9 | met |
+| residue_small_dc (+0.7 mV DC, % of VR) | ≤ 110 | 100.8 | | | | met |
+| match (% of full scale) | ≤ 1.5 | 0.221 | 0.358 | 0.645 | 0.179 | met |
 | power (mW) | ≤ 8 at tt | 1.76 | 1.60 | 1.66 | 1.87 | met |
 | dac_select_lead (ns) | ≥ 0 | 1.68 | 1.67 | 1.68 | 1.68 | met |
 | wrong_decisions, sine (clocks) | ≤ 0 | 0 | 0 | 0 | 0 | met |
@@ -99,26 +90,28 @@ not been repeated on it.
 | flow_violations | ≤ 0 | 0 | | | | met |
 | setup_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.075 | | | | met |
 | hold_slack (ns, worst of the flow's slow and fast) | ≥ 0 | 0.338 | | | | met |
-| sndr (model, dB) | ≥ 62 | 65.5 | 65.9 † | 63.3 | 65.6 | met |
-| agreement (% of full scale) | ≤ 0.5 | 0.124 | 0.080 † | 0.028 | 0.201 | met |
+| sndr (model, dB) | ≥ 62 | 65.5 | 65.6 | 62.5 | 65.5 | met |
+| agreement (% of full scale) | ≤ 0.5 | 0.124 | 0.078 | 0.028 | 0.201 | met |
 
 The residue stays inside the span at +0.7 mV DC, where the revision without
 guards ended the same run at 265.6% of VR. The DAC-select lead is now
 1.7 ns at every corner, because the t2 terms change at p3's fall, 2 ns
 before p4. The stretch row (model SNDR at least 66 dB) is missed at every
-corner. The planted faults of that run (the PMOS cascode gates on the load
-bias, the NMOS cascodes at minimum length, t1p and t1n exchanged, and the
-guard terms dropped from the logic) were planted in that run. The PMOS
-cascode fault failed the ota_gain row, and t1p and t1n exchanged and the
-guard terms dropped (1140 differing samples in the logic bench on their
-first run) failed logic_failures. The NMOS cascode fault gave a model SNDR
-of 52.8 to 54.6 dB at the four corners, under the 62 dB row, but signoff
-could not count it as caught, because the sndr row had no value at ss_cold
-without the fault in that run; it has not been rerun on the fixed revision.
-`signoff/integrator1.toml` did not run in it, because `make test` stops at
-the first failing configuration; `signoff run signoff/integrator1.toml` on
-bcc7a6e gives SIGNOFF PASS (DRC clean, LVS match, the merged extraction accepted,
-its layout fault caught, phase margin 63.7 to 65.6 deg).
+corner. The model's SNDR at ss_hot, 62.5 dB, is 0.5 dB above its row and
+0.8 dB under the 63.3 dB of the run of 280a8fa. Between the two runs the
+circuit and decks are the same; the model bench changed only in how it
+treats the warm-up clocks, which gave the same time constants and drifts
+on 280a8fa's raw files at ss_hot. At ss_cold the model bench gave 65.9 dB
+on bcc7a6e and 65.6 dB here, with DAC step asymmetries of -803.5 and
+-805.7 ppm. The cause of these differences has not been found; the margin
+at ss_hot is small. All four planted faults of the
+run were caught: the PMOS cascode gates on the load bias by ota_gain (53.9
+to 56.9 dB), the NMOS cascodes at minimum length by sndr (52.8 to 54.6 dB),
+and t1p and t1n exchanged (5472 differing samples) and the guard terms
+dropped from the logic (1140) by logic_failures. `signoff/integrator1.toml`
+gave SIGNOFF PASS in the same run (DRC clean, LVS match, the merged
+extraction accepted, its layout fault caught, phase margin 63.7 to 65.6
+deg).
 
 The match error is three to twelve times the schematic's (0.041 to
 0.055% of full scale before the layout), and the mean decimated error of
@@ -207,32 +200,32 @@ same `.ci/run` as the table above.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sndr (model, lower of bins 17 and 255, dB; row ≥ 62) | 65.9 | 65.5 | 63.3 | 66.7 |
-| sndr_bin255_db (model) | 67.0 | 67.9 | 67.2 | 67.4 |
-| sndr_stretch (≥ 66, printed only) | missed | missed | missed | met |
-| residue_pct (model) | 98.7 | 98.5 | 96.8 | 99.3 |
+| sndr (model, lower of bins 17 and 255, dB; row ≥ 62) | 65.5 | 65.6 | 62.5 | 65.5 |
+| sndr_bin255_db (model) | 68.0 | 67.4 | 66.8 | 67.3 |
+| sndr_stretch (≥ 66, printed only) | missed | missed | missed | missed |
+| residue_pct (model) | 99.1 | 98.3 | 95.8 | 99.8 |
 | gain1_db (extracted OTA1, least over ±VR) | 65.7 | 65.9 | 62.2 | 66.4 |
-| tau1_ns (integrator 1, effective, from its transient) | 3.38 | 3.83 | 4.97 | 2.55 |
-| noise_estimate_dbfs (in band, kT/C plus the OTA estimate) | −72.5 | −74.3 | −72.2 | −72.6 |
-| agreement (% of full scale; row ≤ 0.5) | 0.114 | 0.040 | 0.060 | 0.193 |
+| tau1_ns (integrator 1, effective, from its transient) | 3.48 | 3.92 | 5.10 | 2.64 |
+| noise_estimate_dbfs (in band, kT/C plus the OTA estimate) | −72.6 | −74.4 | −72.3 | −72.7 |
+| agreement (% of full scale; row ≤ 0.5) | 0.124 | 0.078 | 0.028 | 0.201 |
 
-The sndr row is met at every corner, and the stretch row at ff_cold only.
+The sndr row is met at every corner, and the stretch row at none.
 Bin 17 is the lower at every corner, because the residue leak of integrator
 1, (CS + CD)/(CI A), enters unshaped and its harmonics fall in band for a
 low tone. The agreement row is met at every corner. The largest errors are
-at ±0.8 FS (at tt +0.114% at −0.8 FS, −0.006% at +0.01 FS, −0.110% at
+at ±0.8 FS (at tt +0.105% at −0.8 FS, −0.014% at +0.01 FS, −0.124% at
 +0.8 FS), so what remains is mostly a gain difference of about 0.14% at tt
 and 0.21% at ff_cold. The first agreement bench missed the row at tt and
 ff_cold (0.562 and 0.672%), because the block bench's fit had no term for
 the input step that couples into a holding integrator;
 `doc/failures.rst` gives the analysis.
 
-The model now carries the overrange guards, each integrator's input offset
+The model carries the overrange guards, each integrator's input offset
 and the x comparator's unchopped error (see Model parameters), and the
-figures above predate them. The model bench at tt with them (`signoff sim
-signoff/ishvane.toml model --corner tt --out build/signoff/model_tt`,
-extracted integrator 1, 2026-12-23) gave an sndr of 65.1 dB. The same
-blocks give 65.9 dB without the guards. The guards change t1 in 170 of
+figures above are with them. An earlier model bench at tt with them
+(`signoff sim signoff/ishvane.toml model --corner tt --out
+build/signoff/model_tt`, extracted integrator 1, 2026-12-23) gave an sndr
+of 65.1 dB, and its blocks give 65.9 dB without the guards. The guards change t1 in 170 of
 the 16384 clocks at bin 17, which moves the residues and so the noise
 record, but not the output. Over twelve noise seeds the mean is 65.2 dB
 with the guards and 65.1 dB without, each with a spread of about 0.4 dB.
@@ -657,39 +650,43 @@ block benches inside the model and agreement benches are counted once, and
 it leaves out signoff's own netlisting, extraction, DRC and LVS, the build
 and pytest.
 
-The clean-clone `.ci/run` of 280a8fa stopped after 68 minutes of wall time (22,936 s user and 101 s system,
-`/usr/bin/time`),
-when `signoff run signoff/ishvane.toml` failed on the ss_cold settling fit
-(Results). A niced `make dc_mismatch` ran beside it on the same eight cores.
-Its benches printed these CPU-seconds, without the agreement and model runs
-at ss_cold and the nmos fault's model run at ff_cold, which did not finish,
-and without `signoff/integrator1.toml`, which did not run:
+The clean-clone `.ci/run` of 458916a passed after 80 minutes of wall time
+(31,258 s user and 125 s system, `/usr/bin/time`), with nothing else
+running on the eight cores. Its benches printed these CPU-seconds:
 
 | Bench | tt | ff_cold | ss_cold | ss_hot | tt at +0.7 mV DC | Sum |
 |---|---:|---:|---:|---:|---:|---:|
-| ishvane agreement | 2806 | 3270 |  | 3364 |  | 9439 |
-| ishvane comparator | 117 (30 runs) |  |  |  |  | 117 |
-| ishvane fault logic_guards_dropped: logic | 111 |  |  |  |  | 111 |
-| ishvane fault logic_t1_swapped: logic | 115 |  |  |  |  | 115 |
-| ishvane fault nmos_cascode_minimum_length: model | 226 |  | 224 | 248 |  | 698 |
-| ishvane fault pmos_cascode_on_load_bias: ota_gain | 24 | 33 | 26 | 30 |  | 114 |
-| ishvane flow | 117 |  |  |  |  | 117 |
-| ishvane guard | 116 (31 runs) | 3 | 4 | 4 |  | 128 |
-| ishvane logic | 110 |  |  |  |  | 110 |
-| ishvane model | 238 | 219 |  | 230 |  | 687 |
-| ishvane ota_gain | 34 | 30 | 31 | 31 |  | 125 |
-| ishvane ota_loop | 46 | 42 | 42 | 40 |  | 170 |
-| ishvane sine | 1584 | 1581 | 1556 | 1461 | 1592 | 7775 |
-| ishvane startup | 249 | 258 | 252 | 282 |  | 1041 |
+| integrator1 ota_loop | 57 | 48 | 46 | 48 |  | 198 |
+| ishvane agreement | 4477 | 3096 | 4456 | 3251 |  | 15279 |
+| ishvane comparator | 168 (30 runs) |  |  |  |  | 168 |
+| ishvane fault logic_guards_dropped: logic | 110 |  |  |  |  | 110 |
+| ishvane fault logic_t1_swapped: logic | 113 |  |  |  |  | 113 |
+| ishvane fault nmos_cascode_minimum_length: model | 254 | 262 | 243 | 254 |  | 1014 |
+| ishvane fault pmos_cascode_on_load_bias: ota_gain | 27 | 27 | 24 | 31 |  | 109 |
+| ishvane flow | 143 |  |  |  |  | 143 |
+| ishvane guard | 145 (31 runs) | 5 | 6 | 6 |  | 163 |
+| ishvane logic | 154 |  |  |  |  | 154 |
+| ishvane model | 328 | 315 | 332 | 302 |  | 1277 |
+| ishvane ota_gain | 37 | 45 | 41 | 42 |  | 165 |
+| ishvane ota_loop | 67 | 53 | 53 | 57 |  | 229 |
+| ishvane sine | 2325 | 2334 | 2250 | 2090 | 1660 | 10658 |
+| ishvane startup | 329 | 347 | 331 | 331 |  | 1338 |
 
-They add up to 20,747 s (345.8 CPU-minutes); with the missing runs the
-whole CI needs about 400 CPU-minutes, twice the 200 CPU-minutes that let it
-finish within 120 minutes on a 2-core machine. The miss is listed as
-ci_time in `signoff/pending`, with four attempts in `doc/failures.rst`. The
-merged extraction took a 40-clock tt sine run from 143.3 to 104.4
-CPU-seconds on its own (`signoff sim ... sine --corner tt --at clocks=40`,
-both runs together), but the four guards' latches and the load of the
-make target beside the CI kept the sine runs near 1,500 CPU-seconds.
+They add up to 31,118 s (518.6 CPU-minutes), 2.6 times the 200
+CPU-minutes that let CI finish within 120 minutes on a 2-core machine. The
+miss is listed as ci_time in `signoff/pending`, with four attempts in
+`doc/failures.rst`. The same decks printed up to a third less in the
+clean-clone `.ci/run` of 280a8fa, beside a niced make target: 1,461 to
+1,584 CPU-seconds a sine run with the tone against 2,090 to 2,334 here, and
+2,806 for the agreement at tt against 4,477, while the agreement at ff_cold
+and ss_hot took about the same (3,270 and 3,364). The CPU-seconds of one
+run spread that much on this machine from one CI to the next. Alone on the idle machine
+after that CI (`signoff sim signoff/ishvane.toml sine --corner tt -j 1` on
+458916a), the sine run at +0.7 mV DC took 1,332 CPU-seconds against 1,660
+in the CI, a fifth less; at that rate the whole CI would still need about
+415 CPU-minutes. The merged
+extraction took a 40-clock tt sine run from 143.3 to 104.4 CPU-seconds
+(`signoff sim ... sine --corner tt --at clocks=40`, both runs together).
 
 The agreement bench runs one corner at a time (a lock file in `build/`),
 with its five DC runs in parallel. A corner's wait counts against its
