@@ -57,8 +57,9 @@ StrongARM and caps2 from their schematics.
        (at least 0 ns at every corner); the flow's max-delay constraint.
      - Built. 1.68 ns at tt, 1.67 ns at ss_cold and 1.68 ns at ss_hot and
        ff_cold in the clean-clone CI of 458916a, where the t2 terms change
-       at p3's fall (2.09 to 2.67 ns before the guards). The flow times the comparator-to-DAC-select paths at 0.54 to 0.55 ns
-       at its slow corner, within the 0.6 ns bound.
+       at p3's fall (2.09 to 2.67 ns before the guards). The flow times
+       the comparator-to-DAC-select paths at 0.54 to 0.55 ns at its slow
+       corner, within the 0.6 ns bound.
    * - R4
      - A 1% difference between the +1 and -1 steps of integrator 1 costs
        19 dB, because it enters unshaped.

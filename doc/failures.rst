@@ -731,6 +731,29 @@ Fix
    that it used itself. ``signoff sim`` on the flow and logic benches then
    gave their rows and CPU figures.
 
+Model SNDR moving between runs (open)
+-------------------------------------
+
+Symptom
+   The model bench's SNDR at ss_hot was 63.3 dB in the clean-clone
+   ``.ci/run`` of 280a8fa and 62.5 dB in that of 458916a, 0.5 dB above the
+   62 dB row. At ss_cold it gave 65.9 dB on bcc7a6e (``signoff sim``) and
+   65.6 dB in the CI of 458916a, with integrator 1's DAC step asymmetry at
+   -803.5 and -805.7 ppm and its tau2 at 4.058 and 4.055 ns.
+
+Cause
+   Not found. The circuit and decks are the same in these runs; the model
+   bench changed only in how it treats the warm-up clocks, which gave the
+   same time constants and drifts on 280a8fa's raw files at ss_hot. The
+   model's SNDR at tt spreads by about 0.4 dB over twelve noise seeds
+   (README, Model and agreement), so small changes of the fitted blocks can
+   move it by that much.
+
+Fix
+   None yet. ss_hot is where integrator 1 settles slowest (effective tau
+   5.10 ns in the CI of 458916a), over its budget (ota1_settling in
+   ``signoff/pending``).
+
 Integrator input offsets over their budget (open)
 -------------------------------------------------
 

@@ -279,7 +279,9 @@ the start-up and phase-margin rows hold there.
 `make dc_mismatch` runs the whole modulator with the guards at tt, 16 clocks
 of reset and 320 clocks, at 0 and at +0.7 mV DC, once without mismatch and
 on eight fixed-seed mismatch samples of every transistor at each input, with
-the cells as in the Results. The runs at 0 mV and the run without mismatch
+the cells as in the Results (integrator 1's drawn cells extracted, the
+comparators, guards, their reference and integrator 2 from their
+schematics). The runs at 0 mV and the run without mismatch
 at +0.7 mV were made niced beside the clean-clone `.ci/run` of 280a8fa
 (2026-12-24); the eight mismatch samples at +0.7 mV were made on e94d0aa,
 whose circuit and benches are the same, with `signoff sim
