@@ -739,7 +739,7 @@ Symptom
    ``.ci/run`` of 280a8fa and 62.5 dB in that of 458916a, 0.5 dB above the
    62 dB row. At ss_cold it gave 65.9 dB on bcc7a6e (``signoff sim``) and
    65.6 dB in the CI of 458916a, with integrator 1's DAC step asymmetry at
-   -803.5 and -805.7 ppm and its tau2 at 4.058 and 4.055 ns.
+   -803.5 and -805.7 ppm and integrator 2's tau at 4.058 and 4.055 ns.
 
 Cause
    Not found. The circuit and decks are the same in these runs; the model
