@@ -36,6 +36,8 @@ T {cip_bot} 95 24 0 1 0.15 0.15 {}
 L 4 100 50 120 50 {}
 T {cin_bot} 95 44 0 1 0.15 0.15 {}
 T {@symname} -90 -95 0 0 0.25 0.25 {}
+L 4 0 70 0 90 {}
+T {vss} -8 55 0 0 0.15 0.15 {}
 T {@name} -90 75 0 0 0.2 0.2 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=csp_top dir=inout}
 B 5 117.5 -52.5 122.5 -47.5 {name=csp_bot dir=inout}
@@ -49,3 +51,4 @@ B 5 -122.5 27.5 -117.5 32.5 {name=cip_top dir=inout}
 B 5 117.5 27.5 122.5 32.5 {name=cip_bot dir=inout}
 B 5 -122.5 47.5 -117.5 52.5 {name=cin_top dir=inout}
 B 5 117.5 47.5 122.5 52.5 {name=cin_bot dir=inout}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}

@@ -325,8 +325,8 @@ set pitch_y [expr {2 * $plate_y + 1.6}]
 
 set matrix {
     {csp csn cdp cdn cip cin}
-    {cdn cdp cin cip csp csn}
     {csn csp cip cin cdp cdn}
+    {cdn cdp cin cip csp csn}
     {cin cip cdn cdp csn csp}
 }
 set capnets {csp csn cdp cdn cip cin}
@@ -335,8 +335,9 @@ start caps1
 
 # Every net has exactly one unit in each row, and its units are point symmetric
 # about the array centre, so linear gradients cancel and every net gets the
-# same length of vertical track. The ring of dummies gives the edge units the
-# same neighbours as the inner ones.
+# same length of vertical track. Neighbouring top tracks in a channel never
+# pair a DAC top plate with the opposite summing node. The ring of dummies gives
+# the edge units the same neighbours as the inner ones.
 set array_top [expr {5 * $pitch_y + $plate_y}]
 set array_bottom [expr {-$plate_y}]
 for {set row 0} {$row < 6} {incr row} {
@@ -345,8 +346,9 @@ for {set row 0} {$row < 6} {incr row} {
         set y [expr {(5 - $row) * $pitch_y}]
         place $capcell $x $y
         if {$row == 0 || $row == 5 || $col == 0 || $col == 7} {
-            # dummies tie the top plate to the bottom plate's metal4 strip
+            # dummy plates to vss through the metal5 ring above them
             rect metal4 [expr {$x + $top_left + 1}] [expr {$y - 0.3}] [expr {$x + $strip_right}] [expr {$y + 0.3}]
+            via via4 $x $y
             continue
         }
         set net [lindex $matrix [expr {$row - 1}] [expr {$col - 1}]]
@@ -366,13 +368,55 @@ for {set row 0} {$row < 6} {incr row} {
     }
 }
 
-# buses: top plates on metal5 above the array, bottom plates on metal3 below it,
-# clear of the dummy row's capacitor edge
+# dummy ring, shields and substrate taps on vss
+set ring_left [expr {-$plate_x - 2.4}]
+set ring_right [expr {7 * $pitch_x}]
+set ring_bottom 0
+set ring_top [expr {5 * $pitch_y}]
+rect metal5 [expr {$ring_left - 0.8}] [expr {$ring_top - 0.8}] [expr {$ring_right + 0.8}] [expr {$ring_top + 0.8}]
+rect metal5 [expr {$ring_left - 0.8}] [expr {$ring_bottom - 0.8}] [expr {$ring_right + 0.8}] [expr {$ring_bottom + 0.8}]
+rect metal5 [expr {$ring_right - 0.8}] [expr {$ring_bottom - 0.8}] [expr {$ring_right + 0.8}] [expr {$ring_top + 0.8}]
+rect metal5 -0.8 [expr {$ring_bottom - 0.8}] 0.8 [expr {$ring_top + 0.8}]
+
+proc substrate_tap {x y} {
+    rect psubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    square psubdiffcont $x $y 0.17
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.6}]
+    set y [expr {$y + 0.43}]
+    square viali $x $y 0.17
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+    foreach type {via1 via2 via3 via4} {
+        via $type $x $y
+    }
+    square metal3 $x $y 0.5
+}
+
+# Every bus has a vss shield on each side, and the summing nodes' buses lie
+# nearest the array, so a DAC top plate couples to neither summing node
+# through its neighbour and every other riser crosses both summing buses.
 set bus_left [expr {-$plate_x}]
 set bus_right [expr {7 * $pitch_x + $plate_x}]
+set bus_order {cip cin csp csn cdp cdn}
+set shield_base [expr {$array_top + 1.6}]
+set shield_pitch 6.4
+set shield_count [expr {[llength $bus_order] + 1}]
+set shield_top [expr {$shield_base + ($shield_count - 1) * $shield_pitch}]
+for {set index 0} {$index < $shield_count} {incr index} {
+    set y [expr {$shield_base + $index * $shield_pitch}]
+    rect metal5 [expr {$ring_left - 0.8}] [expr {$y - 0.8}] $bus_right [expr {$y + 0.8}]
+}
+rect metal5 [expr {$ring_left - 0.8}] [expr {$ring_bottom - 0.8}] [expr {$ring_left + 0.8}] [expr {$shield_top + 0.8}]
+for {set row 0} {$row < 6} {incr row} {
+    substrate_tap $ring_left [expr {$row * $pitch_y}]
+}
+pin vss metal5 $ring_left $shield_top
+set bus(vss) [list metal5 $shield_top $bus_right]
+
+# buses: top plates on metal5 above the array between the shields, bottom
+# plates on metal3 below it, clear of the dummy row's capacitor edge
 set index 0
-foreach net $capnets {
-    set y [expr {$array_top + 1.5 + $index * 3.4}]
+foreach net $bus_order {
+    set y [expr {$shield_base + ($index + 0.5) * $shield_pitch}]
     rect metal5 $bus_left [expr {$y - 0.8}] $bus_right [expr {$y + 0.8}]
     foreach x $top_tracks($net) {
         rect metal4 [expr {$x - 0.2}] $array_top [expr {$x + 0.2}] $y
@@ -380,7 +424,11 @@ foreach net $capnets {
     }
     pin ${net}_top metal5 [expr {$bus_left + 1}] $y
     set bus(${net}_top) [list metal5 $y $bus_right]
+    incr index
+}
 
+set index 0
+foreach net $capnets {
     set y [expr {$array_bottom - 2.0 - $index * 1.0}]
     rect metal3 $bus_left [expr {$y - 0.25}] $bus_right [expr {$y + 0.25}]
     foreach x $bottom_tracks($net) {
@@ -655,6 +703,7 @@ set core_nets {
     botdp  cdp_bot  botdp  {}
     topdn  cdn_top  topdn  {}
     botdn  cdn_bot  botdn  {}
+    vss    vss      vss    vss
 }
 
 proc rise {x y band_y column_x} {

@@ -3,7 +3,7 @@
 
 .subckt integrator1 ph_s ph_se ph_i ph_ie pos neg sigp sign refp refn vcm vcmi ibias ph_cm ph_cmb outp outn vdd vss
 xswitches ph_s ph_se ph_i ph_ie pos neg sigp sign refp refn vcm vcmi botsp botsn botdp botdn topsp topsn topdp topdn sump sumn vdd vss switches
-xcaps topsp botsp topsn botsn topdp botdp topdn botdn sump outp sumn outn caps1
+xcaps topsp botsp topsn botsn topdp botdp topdn botdn sump outp sumn outn vss caps1
 xota sumn sump outp outn vcm ibias ph_cm ph_cmb vdd vss ota
 .ends
 
