@@ -70,13 +70,9 @@ def check(folder, status):
         raise BenchError(f"ngspice exited with {status}; see {folder / 'run.log'}")
     lines = (folder / "run.log").read_text(errors="replace").lower().splitlines()
 
-    # the floating dummy plates of caps1 fail the stepped operating point, and ngspice then
-    # takes it from a transient, as in the sine bench; anything else that fails voids the run
-    stepping = [line for line in lines if "stepping failed" in line]
-    if stepping and "note: transient op finished successfully" not in lines:
-        raise BenchError(f"{folder / 'run.log'}: no operating point ({stepping[-1].strip()})")
+    # a failed stepping means ngspice fell back to a transient operating point
     for line in lines:
-        if "stepping failed" not in line and any(word in line for word in LOG_FAILURES):
+        if any(word in line for word in LOG_FAILURES):
             raise BenchError(f"{folder / 'run.log'}: {line.strip()}")
 
 

@@ -57,7 +57,8 @@ NOISE_FLAT_BELOW = 3e6
 AC_FREQUENCY = 10e6
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
-LOG_FAILURES = re.compile(r"^\s*error|error:|cannot open|timestep too small|aborted|ota_gain failed", re.IGNORECASE)
+# an operating point must converge as one; the transient fallback is not accepted
+LOG_FAILURES = re.compile(r"^\s*error|error:|cannot open|timestep too small|aborted|ota_gain failed|stepping failed", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -510,7 +511,8 @@ def transfers(path, correction=0.0):
 
 # capacitors, feedback factor and OTA noise
 
-NOISE_STAGES = {1: ("integrator1", "caps1", "ib1"), 2: ("integrator2", "caps2", "ib2")}
+# caps1 has a substrate pin, caps2 none
+NOISE_STAGES = {1: ("integrator1", "0 caps1", "ib1"), 2: ("integrator2", "caps2", "ib2")}
 CAPACITORS = ("cs", "cd", "ci")
 
 
@@ -528,7 +530,7 @@ rsig{k}p vcm sig{k}p {INPUT_OHMS}
 rsig{k}n vcm sig{k}n {INPUT_OHMS}
 iout{k}p 0 o{k}p dc 0 ac 0.5
 iout{k}n 0 o{k}n dc 0 ac 0.5 180
-* each capacitor of a spare {caps} array from its own source
+* each capacitor of a spare {caps.split()[-1]} array from its own source
 vcs{k} cs{k}_source 0 dc 0 ac 1
 vcd{k} cd{k}_source 0 dc 0 ac 1
 vci{k} ci{k}_source 0 dc 0 ac 1

@@ -63,11 +63,20 @@ def figures(waves):
     }
 
 
+def converged(log_path):
+    """False where ngspice fell back to a transient operating point."""
+    with open(log_path, errors="replace") as log:
+        return not any("stepping failed" in line.lower() for line in log)
+
+
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sine.raw")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        values = figures(rawfile.read(path))
-    except (rawfile.RawFileError, measure.MeasureError) as error:
+        if not converged(os.path.join(folder, "run.log")):
+            print("sine: the operating point did not converge; the transient fallback is not accepted", file=sys.stderr)
+            return 1
+        values = figures(rawfile.read(os.path.join(folder, "sine.raw")))
+    except (OSError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

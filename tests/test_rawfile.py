@@ -42,7 +42,22 @@ def test_missing_vector(tmp_path):
 
 def test_sine_post_fails_without_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     assert sine_post.main() == 1
     output = capsys.readouterr()
     assert "=" not in output.out
     assert "sine.raw" in output.err
+
+
+def test_sine_post_refuses_transient_operating_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n")
+    write_raw(tmp_path / "sine.raw", {"time": np.arange(3.0)})
+    assert sine_post.main() == 1
+    assert "operating point" in capsys.readouterr().err
+
+
+def test_sine_post_needs_the_run_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sine_post.main() == 1
+    assert "run.log" in capsys.readouterr().err
