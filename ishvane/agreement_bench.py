@@ -70,9 +70,12 @@ def check(folder, status):
         raise BenchError(f"ngspice exited with {status}; see {folder / 'run.log'}")
     lines = (folder / "run.log").read_text(errors="replace").lower().splitlines()
 
-    # a failed stepping means ngspice fell back to a transient operating point
+    # a stepping that fails may be followed by one that converges; only the
+    # transient fallback after the last one voids the run
     for line in lines:
-        if any(word in line for word in LOG_FAILURES):
+        if "transient op" in line:
+            raise BenchError(f"{folder / 'run.log'}: no operating point ({line.strip()})")
+        if "stepping failed" not in line and any(word in line for word in LOG_FAILURES):
             raise BenchError(f"{folder / 'run.log'}: {line.strip()}")
 
 

@@ -57,8 +57,8 @@ NOISE_FLAT_BELOW = 3e6
 AC_FREQUENCY = 10e6
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
-# an operating point must converge as one; the transient fallback is not accepted
-LOG_FAILURES = re.compile(r"^\s*error|error:|cannot open|timestep too small|aborted|ota_gain failed|stepping failed", re.IGNORECASE)
+# ngspice falls back to a transient operating point when every stepping fails; that is refused
+LOG_FAILURES = re.compile(r"^\s*error|error:|cannot open|timestep too small|aborted|ota_gain failed|transient op", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

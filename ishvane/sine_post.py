@@ -66,7 +66,7 @@ def figures(waves):
 def converged(log_path):
     """False where ngspice fell back to a transient operating point."""
     with open(log_path, errors="replace") as log:
-        return not any("stepping failed" in line.lower() for line in log)
+        return not any("transient op" in line.lower() for line in log)
 
 
 def main():

@@ -42,7 +42,7 @@ def test_missing_vector(tmp_path):
 
 def test_sine_post_fails_without_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    (tmp_path / "run.log").write_text("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
     assert sine_post.main() == 1
     output = capsys.readouterr()
     assert "=" not in output.out
@@ -51,7 +51,7 @@ def test_sine_post_fails_without_figures(tmp_path, monkeypatch, capsys):
 
 def test_sine_post_refuses_transient_operating_point(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n")
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
     write_raw(tmp_path / "sine.raw", {"time": np.arange(3.0)})
     assert sine_post.main() == 1
     assert "operating point" in capsys.readouterr().err
