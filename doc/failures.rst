@@ -822,3 +822,53 @@ Fix
    the failed run then give the same time constants and drifts as before at
    tt, ss_hot and ff_cold, and ss_cold fits (tau 3.92 and 4.06 ns).
 
+
+Operating point lost on caps1's floating substrate and dummies
+--------------------------------------------------------------
+
+Symptom
+   Every deck with the extracted caps1 failed its operating point ("singular
+   matrix: check node xmod.xint1.xcaps.n_m4_3401_9700_", then gmin and source
+   stepping failed), and ngspice fell back to a transient operating point.
+   The sine, agreement and noise decks then started from a state that moved
+   with the solver's tolerances, and the noise estimate came from that
+   state too.
+
+Cause
+   caps1 had no substrate tap, so its 210 fF of plate-to-substrate
+   capacitance (16.2 fF from cin_top and 9.4 fF from cip_top) ended on a
+   floating node, and each of its 24 dummies shorted its own plates and
+   floated on its own.
+
+Fix
+   caps1 has a vss pin. A metal5 ring over the dummies ties both plates of
+   every dummy to vss, six substrate taps beside the array tie the substrate
+   to it, and the schematic carries the 24 dummies. The op-only copy of the
+   tt sine deck and every deck of the model bench at tt converge without the
+   transient fallback, and the sine post-processor, the block benches and the
+   agreement bench now refuse a run whose log shows it.
+
+DAC top plates coupled to the opposite summing node in caps1
+------------------------------------------------------------
+
+Symptom
+   The extraction of caps1 coupled cdn_top to cip_top by 16.7 fF and cdp_top
+   to cin_top by 5.9 fF, against 1.3 fF and 1.4 fF to their own sides. With
+   the DAC top plate floating between p2e and p1e, about 12 mV of a1 per unit
+   of t1 moved between p2's end and p3e and came back in p1.
+
+Cause
+   The metal5 buses above the array ran in the order csp, csn, cdp, cdn, cip,
+   cin at 1.8 um spacing, so cdn's bus lay beside cip's over the array's whole
+   width. In two columns of the matrix a DAC top track ran beside the
+   opposite summing node's top track in the metal4 channel.
+
+Fix
+   Every top-plate bus has a vss shield on each side, and the summing nodes'
+   buses lie nearest the array, so every other riser crosses both of them.
+   Rows 2 and 3 of the matrix trade places (still one unit of each net in
+   every row, point symmetric about the centre), so no channel pairs a DAC top
+   track with the opposite summing node. The extraction gives 0.75 fF from
+   cdn_top to cip_top and 1.33 fF from cdp_top to cin_top; the couplings to
+   the own side (10.0 and 11.7 fF) are shorted in p2 and see two driven
+   plates in the other phases.
