@@ -65,11 +65,17 @@ def parameters(words):
     return values
 
 
+# Magic writes large values with a SPICE scale suffix (ps=1.06992k)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALED = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", re.IGNORECASE)
+
+
 def number(values, key, line):
-    try:
-        return float(values[key])
-    except (KeyError, ValueError):
-        raise ExtractionError(f"device without a numeric {key}: {line}") from None
+    match = SCALED.fullmatch(values.get(key, ""))
+    if not match:
+        raise ExtractionError(f"device without a numeric {key}: {line}")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def read(text):
@@ -89,7 +95,7 @@ def read(text):
         elif head[0] == "x" and len(words) >= 6 and MOS.match(words[5]):
             values = parameters(words[6:])
             for key in ("w", "l", "ad", "as", "pd", "ps"):
-                number(values, key, line)
+                values[key] = number(values, key, line)
             if "m" in values or float(values.get("nf", 1)) != 1:
                 raise ExtractionError(f"a finger is already multiplied: {line}")
             fingers.append(Finger(*words[1:6], values))

@@ -66,9 +66,17 @@ def test_a_missing_port_fails():
         extraction.write("pair", ["inp", "vdd"], devices, others)
 
 
+def test_scaled_values_read_as_numbers():
+    fingers, _ = extraction.read(MAGIC.replace("ps=24.29", "ps=1.06992k").replace("ad=6.96", "ad=6960m"))
+    assert fingers[0].values["ps"] == pytest.approx(1069.92)
+    assert fingers[0].values["ad"] == pytest.approx(6.96)
+
+
 def test_a_garbled_or_multiplied_device_fails():
     with pytest.raises(extraction.ExtractionError):
         extraction.read(MAGIC.replace("w=24 l=0.6\nX1", "w=24\nX1"))
+    with pytest.raises(extraction.ExtractionError):
+        extraction.read(MAGIC.replace("ps=24.29", "ps=24.29x"))
     with pytest.raises(extraction.ExtractionError):
         extraction.read(MAGIC.replace("w=12 l=0.6", "w=12 l=0.6 M=2"))
     with pytest.raises(extraction.ExtractionError):
