@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 220 -170 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=l4 lab=vss}
-T {input mirror, sink density} 230 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink mirror input, l 2 for fold resistance} 230 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M2 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l5 lab=vbp}
 C {lab_pin.sym} 440 -200 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 480 -170 0 1 {name=l7 lab=vss}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 700 -200 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 740 -230 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 740 -200 0 1 {name=l12 lab=vdd}
 T {pmos reference, low vdsat for load headroom} 750 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -200 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -200 0 0 {name=M4 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l13 lab=vbpc}
 C {lab_pin.sym} 960 -200 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1000 -170 0 1 {name=l15 lab=vss}
@@ -45,68 +45,68 @@ C {lab_pin.sym} 1780 -230 0 1 {name=l25 lab=vbnc}
 C {lab_pin.sym} 1740 -200 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} 1780 -170 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1780 -200 0 1 {name=l28 lab=vss}
-T {puts fold 0.1 v above sink vdsat} 1790 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 -200 0 0 {name=M8 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {puts fold 0.08 v above sink vdsat at ss_hot} 1790 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -200 0 0 {name=M8 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -170 0 1 {name=l29 lab=vcmref}
 C {lab_pin.sym} 2000 -200 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 2040 -230 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2040 -200 0 1 {name=l32 lab=vdd}
-T {half ibias} 2050 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=M9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1x ibias into the cmfb replica} 2050 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=M9 L=1 W=3.13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -450 0 1 {name=l33 lab=vcmref}
 C {lab_pin.sym} 180 -420 0 0 {name=l34 lab=vcmref}
 C {lab_pin.sym} 220 -390 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 220 -420 0 1 {name=l36 lab=vss}
-T {cmfb reference, sink density} 230 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -420 0 0 {name=M10 L=1 W=360 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cmfb replica, m15 fingers, ratio centres the common mode over corners} 230 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -420 0 0 {name=M10 L=1 W=576 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -390 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 440 -420 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 480 -450 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 480 -420 0 1 {name=l40 lab=vdd}
-T {15x ibias} 490 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -420 0 0 {name=M11 L=0.6 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {24x ibias} 490 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -420 0 0 {name=M11 L=0.7 W=168 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -390 0 1 {name=l41 lab=foldn}
 C {lab_pin.sym} 700 -420 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 740 -450 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 740 -420 0 1 {name=l44 lab=tail}
-T {gm/id 9.4 at ss_hot, l 0.6 for fold resistance} 750 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=M12 L=0.6 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/id 8.4 at ss_hot, l 0.7 for fold resistance} 750 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=M12 L=0.7 W=168 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -390 0 1 {name=l45 lab=foldp}
 C {lab_pin.sym} 960 -420 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 1000 -450 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 1000 -420 0 1 {name=l48 lab=tail}
-T {gm/id 9.4 at ss_hot, l 0.6 for fold resistance} 1010 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=M13 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gm/id 8.4 at ss_hot, l 0.7 for fold resistance} 1010 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=M13 L=2 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -450 0 1 {name=l49 lab=foldn}
 C {lab_pin.sym} 1220 -420 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 1260 -390 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1260 -420 0 1 {name=l52 lab=vss}
-T {7x ibias, low vdsat} 1270 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -420 0 0 {name=M14 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12x ibias, high vdsat for low noise} 1270 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -420 0 0 {name=M14 L=2 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l53 lab=foldp}
 C {lab_pin.sym} 1480 -420 0 0 {name=l54 lab=ibias}
 C {lab_pin.sym} 1520 -390 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 -420 0 1 {name=l56 lab=vss}
-T {7x ibias, low vdsat} 1530 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -420 0 0 {name=M15 L=1 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12x ibias, high vdsat for low noise} 1530 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -420 0 0 {name=M15 L=1 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -450 0 1 {name=l57 lab=foldn}
 C {lab_pin.sym} 1740 -420 0 0 {name=l58 lab=vctrl}
 C {lab_pin.sym} 1780 -390 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1780 -420 0 1 {name=l60 lab=vss}
-T {cmfb share, 6.5x at vctrl = vcmref} 1790 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -420 0 0 {name=M16 L=1 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cmfb share, 6.7x at vctrl = vcmref} 1790 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -420 0 0 {name=M16 L=1 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -450 0 1 {name=l61 lab=foldp}
 C {lab_pin.sym} 2000 -420 0 0 {name=l62 lab=vctrl}
 C {lab_pin.sym} 2040 -390 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2040 -420 0 1 {name=l64 lab=vss}
-T {cmfb share, 6.5x at vctrl = vcmref} 2050 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -640 0 0 {name=M17 L=0.8 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cmfb share, 6.7x at vctrl = vcmref} 2050 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -640 0 0 {name=M17 L=1 W=150 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -670 0 1 {name=l65 lab=outn}
 C {lab_pin.sym} 180 -640 0 0 {name=l66 lab=vbnc}
 C {lab_pin.sym} 220 -610 0 1 {name=l67 lab=foldn}
 C {lab_pin.sym} 220 -640 0 1 {name=l68 lab=vss}
 T {low vdsat at the swing edge, fold pole above crossover} 230 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -640 0 0 {name=M18 L=0.8 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -640 0 0 {name=M18 L=1 W=150 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -670 0 1 {name=l69 lab=outp}
 C {lab_pin.sym} 440 -640 0 0 {name=l70 lab=vbnc}
 C {lab_pin.sym} 480 -610 0 1 {name=l71 lab=foldp}
@@ -124,18 +124,18 @@ C {lab_pin.sym} 960 -640 0 0 {name=l78 lab=vbpc}
 C {lab_pin.sym} 1000 -670 0 1 {name=l79 lab=srcp}
 C {lab_pin.sym} 1000 -640 0 1 {name=l80 lab=vdd}
 T {low vdsat at the swing edge} 1010 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=M21 L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=M21 L=1 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -610 0 1 {name=l81 lab=srcn}
 C {lab_pin.sym} 1220 -640 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1260 -670 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1260 -640 0 1 {name=l84 lab=vdd}
-T {5x ibias} 1270 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M22 L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {6x ibias} 1270 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M22 L=1 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -610 0 1 {name=l85 lab=srcp}
 C {lab_pin.sym} 1480 -640 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 1520 -670 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1520 -640 0 1 {name=l88 lab=vdd}
-T {5x ibias} 1530 -720 0 0 0.2 0.2 {}
+T {6x ibias} 1530 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -640 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1760 -670 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 1760 -610 0 1 {name=l90 lab=vctrl}

@@ -517,28 +517,28 @@ finish switches
 
 # name model W L nf drain gate source body
 set ota_devices {
-    M1   nfet_01v8       8     1    1   ibias    ibias    vss     vss
-    M2   nfet_01v8       8     1    1   vbp      ibias    vss     vss
-    M4   nfet_01v8       4     1    1   vbpc     ibias    vss     vss
+    M1   nfet_01v8       6     2    1   ibias    ibias    vss     vss
+    M2   nfet_01v8       6     2    1   vbp      ibias    vss     vss
+    M4   nfet_01v8       3     2    1   vbpc     ibias    vss     vss
     M3   pfet_01v8       24    1    1   vbp      vbp      vdd     vdd
     M5   pfet_01v8       4     2    1   vbpc     vbpc     vdd     vdd
     M6   pfet_01v8       12    1    1   vbnc     vbp      vdd     vdd
     M7   nfet_01v8       1.1   2    1   vbnc     vbnc     vss     vss
-    M8   pfet_01v8       12    1    1   vcmref   vbp      vdd     vdd
-    M9   nfet_01v8       4     1    1   vcmref   vcmref   vss     vss
-    M10  pfet_01v8       360   1    12  tail     vbp      vdd     vdd
-    M11  pfet_01v8_lvt   144   0.6  6   foldn    inp      tail    tail
-    M12  pfet_01v8_lvt   144   0.6  6   foldp    inn      tail    tail
-    M13  nfet_01v8       56    1    2   foldn    ibias    vss     vss
-    M14  nfet_01v8       56    1    2   foldp    ibias    vss     vss
-    M15  nfet_01v8       52    1    2   foldn    vctrl    vss     vss
-    M16  nfet_01v8       52    1    2   foldp    vctrl    vss     vss
-    M17  nfet_01v8       64    0.8  2   outn     vbnc     foldn   vss
-    M18  nfet_01v8       64    0.8  2   outp     vbnc     foldp   vss
+    M8   pfet_01v8       24    1    1   vcmref   vbp      vdd     vdd
+    M9   nfet_01v8       3.13  1    1   vcmref   vcmref   vss     vss
+    M10  pfet_01v8       576   1    24  tail     vbp      vdd     vdd
+    M11  pfet_01v8_lvt   168   0.7  6   foldn    inp      tail    tail
+    M12  pfet_01v8_lvt   168   0.7  6   foldp    inn      tail    tail
+    M13  nfet_01v8       72    2    12  foldn    ibias    vss     vss
+    M14  nfet_01v8       72    2    12  foldp    ibias    vss     vss
+    M15  nfet_01v8       21    1    7   foldn    vctrl    vss     vss
+    M16  nfet_01v8       21    1    7   foldp    vctrl    vss     vss
+    M17  nfet_01v8       150   1    5   outn     vbnc     foldn   vss
+    M18  nfet_01v8       150   1    5   outp     vbnc     foldp   vss
     M19  pfet_01v8       150   0.6  6   outn     vbpc     srcn    vdd
     M20  pfet_01v8       150   0.6  6   outp     vbpc     srcp    vdd
-    M21  pfet_01v8       120   1    4   srcn     vbp      vdd     vdd
-    M22  pfet_01v8       120   1    4   srcp     vbp      vdd     vdd
+    M21  pfet_01v8       144   1    6   srcn     vbp      vdd     vdd
+    M22  pfet_01v8       144   1    6   srcp     vbp      vdd     vdd
     M23  nfet_01v8_lvt   1     0.15 1   shp      ph_cmb   outp    vss
     M24  pfet_01v8       1     0.15 1   shp      ph_cmb_b outp    vdd
     M25  nfet_01v8_lvt   1     0.15 1   shn      ph_cmb   outn    vss
