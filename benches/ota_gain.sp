@@ -9,7 +9,7 @@ Ishvane OTA DC gain over the output swing, both OTAs holding a switched-capacito
 .param release={6*period}
 .param start={20*period}
 .param hold={2*period}
-.param step=0.1
+.param step=0.11
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 * supplies and references
@@ -36,7 +36,7 @@ vramp ramp 0 pwl(0 0 {release+period} 0 {release+5*period} 1)
 bcm vcm_source 0 v={vsum} + v(ramp)*({vdd/2}-{vsum})
 rcm vcm_source vcm 50
 
-* differential staircase on the sampling plates, -0.6 V to +0.6 V of output in 0.1 V steps
+* differential staircase on the sampling plates, -0.66 V to +0.66 V of output (1.1 VR) in 0.11 V steps
 bstair stair 0 v=(time < {start}) ? 0 : {step}*min(12, floor((time-{start})/{hold})) - {6*step}
 bbp bp_source 0 v={vdd/2} - v(ramp)*({vdd/2}-{vsum}) - v(stair)/2
 bbn bn_source 0 v={vdd/2} - v(ramp)*({vdd/2}-{vsum}) + v(stair)/2
@@ -117,7 +117,7 @@ while k < levels
   let k = k + 1
 end
 
-* least gain over each 0.1 V segment of the swing
+* least gain over each 0.11 V segment of the swing
 let g1 = 1e9
 let g2 = 1e9
 let k = 0
@@ -154,7 +154,7 @@ if vecmax(m2) > sumhi
 end
 echo output span ota1 $&span1 V, ota2 $&span2 V
 echo worst output common-mode error $&cmerr mV, summing nodes $&sumlo to $&sumhi V
-if span1 < 1.15 or span2 < 1.15 or cmerr > 50 or sumlo < 0.3 or sumhi > 0.7 or g1 <= 0 or g2 <= 0
+if span1 < 1.26 or span2 < 1.26 or cmerr > 50 or sumlo < 0.3 or sumhi > 0.7 or g1 <= 0 or g2 <= 0
   set failed = 1
 end
 

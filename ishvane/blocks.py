@@ -23,7 +23,7 @@ INPUT_OHMS = 1000
 VCMI = 0.5
 BIAS_CURRENT = 20e-6
 
-# the OTA gain deck covers plus and minus VR only, so the limit is the budget's linear swing
+# the budget's linear swing, which the OTA gain deck covers
 SWING = 1.1
 
 # integrate windows, from the phase's rise to its early phase's fall

@@ -45,7 +45,7 @@ def describe(corner, blocks, details):
                  f"input at the s1 strobe, {pins.least * VR * 1e3:+.3f} to {pins.most * VR * 1e3:+.3f} mV over the measured "
                  f"clocks, plus {pins.gain:+.2e} of the input; the offset is its unchopped error")
     lines.append(f"model: guards at plus and minus {blocks.guard_threshold} VR, nominal and with no offset")
-    lines.append(f"model: swing {SWING} VR, the budget's linear swing; the OTA gain bench covers plus and minus VR only")
+    lines.append(f"model: swing {SWING} VR, the budget's linear swing, which the OTA gain bench covers in both directions")
     return "\n".join(lines)
 
 
