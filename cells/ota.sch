@@ -242,11 +242,11 @@ C {lab_pin.sym} 480 -1270 0 1 {name=l157 lab=ph_cmb_b}
 C {lab_pin.sym} 440 -1300 0 0 {name=l158 lab=ph_cmb}
 C {lab_pin.sym} 480 -1330 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 480 -1300 0 1 {name=l160 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -1300 0 0 {name=C5 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -1300 0 0 {name=C5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -1330 0 1 {name=l161 lab=outp}
 C {lab_pin.sym} 720 -1270 0 1 {name=l162 lab=vss}
 T {fixed load for hold phase margin} 750 -1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -1300 0 0 {name=C6 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -1300 0 0 {name=C6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 -1330 0 1 {name=l163 lab=outn}
 C {lab_pin.sym} 980 -1270 0 1 {name=l164 lab=vss}
 T {fixed load for hold phase margin} 1010 -1380 0 0 0.2 0.2 {}

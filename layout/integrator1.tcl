@@ -561,8 +561,8 @@ set ota_devices {
 set ota_capacitors {
     C1   7    7    outp     vctrl
     C2   7    7    outn     vctrl
-    C5   6    6    outp     vss
-    C6   6    6    outn     vss
+    C5   11   11   outp     vss
+    C6   11   11   outn     vss
     C3   7    7    shp      shbp
     C4   7    7    shn      shbn
     C9   22   22   vcmref   vss
