@@ -5,7 +5,7 @@ Ishvane comparator kickback onto the input pins and both OTA outputs
 .param period=62.5n
 .param edge=0.1n
 .param dc=0.001
-.param clocks=4
+.param clocks=8
 .csparam period={period}
 .csparam clocks={clocks}
 
@@ -25,7 +25,7 @@ rcm vcm_source vcm 50
 rcmi vcmi_source vcmi 50
 ibias ibias 0 20u
 
-* 1 mV DC through the sense network keeps every comparator near its trip point
+* 1 mV DC through the sense network
 vinp inp_source 0 {vdd/2+dc/2}
 vinn inn_source 0 {vdd/2-dc/2}
 rinp inp_source inp 1k
@@ -68,86 +68,79 @@ xg2n a2n a2p gp gn s1 g2n g2nb vdd 0 guard
 
 .control
 set num_threads=1
-save inp inn a1p a1n a2p a2n cx cxb ca1 ca1b ca2 ca2b
+save inp inn a1p a1n a2p a2n cx ca1 ca2
 
-* Run twice, strobed and with both strobes held low, and read the kickback as the difference
-* at each input's next sampling instant in the last clock, so that the switched-capacitor
-* transients common to both runs drop out.
+* Run twice, strobed and with both strobes held low. The kickback is the difference between the
+* runs in what each input moves from just before its strobe to its next sampling instant, in the
+* last clock but one: the switched-capacitor transients common to both runs drop out, and so do
+* the residue errors that earlier clocks left on a1 and a2. Eight clocks let OTA2's start-up
+* drift settle; at four, its several mV of drift over a hold made the difference ten times larger.
 let t0 = (clocks - 2)*period
 let tx = t0 + period + 11.7n
 let ta1 = t0 + 44.2n
 let ta2 = t0 + 46.4n
-let tend = clocks*period
-tran 0.05n $&tend 0 0.1n
-let dx = v(inp) - v(inn)
-let da1 = v(a1p) - v(a1n)
-let da2 = v(a2p) - v(a2n)
-let qx = -1
-let qa1 = -1
-let qa2 = -1
-meas tran qx find v(cx) at=$&ta1
-meas tran qa1 find v(ca1) at=$&ta1
-meas tran qa2 find v(ca2) at=$&ta1
-let sx1 = -1e30
-let sa11 = -1e30
-let sa21 = -1e30
-meas tran sx1 find dx at=$&tx
-meas tran sa11 find da1 at=$&ta1
-meas tran sa21 find da2 at=$&ta2
-
-* peaks in the quiet windows after each strobe, before the next phase starts
 let ts1 = t0 + 12.2n
 let ts1end = t0 + 15.7n
 let ts2 = t0 + 30.7n
 let ts2end = t0 + 31.4n
-let bx = 0
-let ba1 = 0
-let ba2 = 0
-meas tran bx find dx at=$&ts1
-meas tran ba1 find da1 at=$&ts2
-meas tran ba2 find da2 at=$&ts1
+let tend = clocks*period
+set runs = ( strobed held )
+foreach r $runs
+  tran 0.05n $&tend 0 0.1n
+  let dx = v(inp) - v(inn)
+  let da1 = v(a1p) - v(a1n)
+  let da2 = v(a2p) - v(a2n)
+  let bx = -1e30
+  let ba1 = -1e30
+  let ba2 = -1e30
+  let sx = -1e30
+  let sa1 = -1e30
+  let sa2 = -1e30
+  meas tran bx find dx at=$&ts1
+  meas tran ba1 find da1 at=$&ts2
+  meas tran ba2 find da2 at=$&ts1
+  meas tran sx find dx at=$&tx
+  meas tran sa1 find da1 at=$&ta1
+  meas tran sa2 find da2 at=$&ta2
+  if bx < -1e29 or ba1 < -1e29 or ba2 < -1e29 or sx < -1e29 or sa1 < -1e29 or sa2 < -1e29
+    echo kickback failed: a measure found no value
+    quit 1
+  end
+  let mx = sx
+  let ma1 = sa1 - ba1
+  let ma2 = sa2 - ba2
+  alter @vs1[pulse] = [ 0 0 12.3n 0.1n 0.1n 15.6n 62.5n ]
+  alter @vs2[pulse] = [ 0 0 30.8n 0.1n 0.1n 15.1n 62.5n ]
+end
+
+* peaks in the quiet windows after each strobe, before the next phase starts
+setplot tran1
 let ex = abs(dx - bx)
 let ea1 = abs(da1 - ba1)
 let ea2 = abs(da2 - ba2)
 let px = -1
 let pa1 = -1
 let pa2 = -1
+let qx = -1
+let qa1 = -1
+let qa2 = -1
 meas tran px max ex from=$&ts1 to=$&ts1end
 meas tran pa1 max ea1 from=$&ts2 to=$&ts2end
 meas tran pa2 max ea2 from=$&ts1 to=$&ts1end
-
-alter @vs1[pulse] = [ 0 0 12.3n 0.1n 0.1n 15.6n 62.5n ]
-alter @vs2[pulse] = [ 0 0 30.8n 0.1n 0.1n 15.1n 62.5n ]
-tran 0.05n $&tend 0 0.1n
-let dx = v(inp) - v(inn)
-let da1 = v(a1p) - v(a1n)
-let da2 = v(a2p) - v(a2n)
-let sx2 = -1e30
-let sa12 = -1e30
-let sa22 = -1e30
-meas tran sx2 find dx at=$&tx
-meas tran sa12 find da1 at=$&ta1
-meas tran sa22 find da2 at=$&ta2
-
-if tran1.sx1 < -1e29 or tran1.sa11 < -1e29 or tran1.sa21 < -1e29 or sx2 < -1e29 or sa12 < -1e29 or sa22 < -1e29
-  echo kickback failed: a measure found no value
-  quit 1
-end
-let kx = 1e3*abs(tran1.sx1 - sx2)
-let ka1 = 1e3*abs(tran1.sa11 - sa12)
-let ka2 = 1e3*abs(tran1.sa21 - sa22)
-let qx = tran1.qx
-let qa1 = tran1.qa1
-let qa2 = tran1.qa2
-let a1mv = 1e3*sa12
-let a2mv = 1e3*sa22
-echo decisions in the last clock, x a1 a2: $&qx $&qa1 $&qa2 V; a1 and a2 unstrobed: $&a1mv $&a2mv mV
-let px = 1e3*tran1.px
-let pa1 = 1e3*tran1.pa1
-let pa2 = 1e3*tran1.pa2
+meas tran qx find v(cx) at=$&ta1
+meas tran qa1 find v(ca1) at=$&ta1
+meas tran qa2 find v(ca2) at=$&ta1
+echo decisions x a1 a2: $&qx $&qa1 $&qa2 V
+let px = 1e3*px
+let pa1 = 1e3*pa1
+let pa2 = 1e3*pa2
 echo kickback_peak_x_mv = $&px
 echo kickback_peak_a1_mv = $&pa1
 echo kickback_peak_a2_mv = $&pa2
+
+let kx = 1e3*abs(tran1.mx - tran2.mx)
+let ka1 = 1e3*abs(tran1.ma1 - tran2.ma1)
+let ka2 = 1e3*abs(tran1.ma2 - tran2.ma2)
 echo kickback_x_mv = $&kx
 echo kickback_a1_mv = $&ka1
 echo kickback_a2_mv = $&ka2
