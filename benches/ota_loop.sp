@@ -13,10 +13,6 @@ Ishvane OTA loop gain in the integrate and hold configurations
 .param edge=0.1n
 .csparam supply={vdd}
 
-* caps1's dummies and substrate plate reach nothing but capacitors; 1 Tohm from every node gives
-* them a DC path without loading any node that the loops see.
-.option rshunt=1e12
-
 * One OTA with its loop broken at the output pins. vtp/vtn and itp/itn break the differential
 * loop (voltage and current injection); the load side is opb/onb. The common-mode probes reach
 * only the nets that the layout labels (foldp, foldn, vctrl): if* inject at the fold nodes while
@@ -94,7 +90,7 @@ rp4e p4e_source p4e 50
 
 * integrator 1 with its DAC at mid scale
 xswitches1 p1 p1e p2 p2e vss vss inp inn refp refn vcm vcmi bsp1 bsn1 bdp1 bdn1 tsp1 tsn1 tdp1 tdn1 sp1 sn1 vdd vss switches
-xcaps1 tsp1 bsp1 tsn1 bsn1 tdp1 bdp1 tdn1 bdn1 sp1 op1 sn1 on1 caps1
+xcaps1 tsp1 bsp1 tsn1 bsn1 tdp1 bdp1 tdn1 bdn1 sp1 op1 sn1 on1 vss caps1
 xrp1 sp1 sumdc1 vss sky130_fd_pr__res_high_po_0p35 L=50 mult=1
 xrn1 sn1 sumdc1 vss sky130_fd_pr__res_high_po_0p35 L=50 mult=1
 
