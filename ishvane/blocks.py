@@ -33,6 +33,13 @@ INPUT_CHANGE = 40e-9
 INPUT_EDGE = 0.5e-9
 SELECT_CHANGE = {1: 13.5e-9, 2: 35e-9}
 
+# integrator 1's bottom plates, timed from p2's rise to within 10% of their move
+BOTTOM_PLATES = {"sampling": ("botsp", "botsn"), "dac": ("botdp", "botdn")}
+SETTLED_SHARE = 0.1
+# a plate that moves less than this in a phase (V) is not timed
+LEAST_MOVE = 0.05
+RISE_SEARCH = (-0.5e-9, 1.0e-9)
+
 # Input x (VR), t1 and t2 of each clock. The output common modes settle from the operating
 # point in the seven quiet clocks. The second half mirrors the first, so that settling, which
 # is odd in the step, cannot pass for a difference between the DAC steps, and each shift starts
@@ -248,6 +255,7 @@ xg2n a2n a2p gp gn s1 g2n g2nb vdd 0 guard
 set num_threads=1
 set filetype=binary
 save v(a1p) v(a1n) v(a2p) v(a2n) v(inp) v(inn) v(inp_source) v(inn_source)
+save v(p2) {' '.join(f'v(xint1.{node})' for plates in BOTTOM_PLATES.values() for node in plates)}
 tran 0.1n {ns(clocks * PERIOD)} 0 0.1n
 write integrators.raw
 quit 0
@@ -480,6 +488,77 @@ def pin_error(path, correction=0.0):
     return PinError(float(offset), float(gain), float(errors.min()), float(errors.max()))
 
 
+@dataclass(frozen=True)
+class BottomDelays:
+    sampling: float
+    dac: float
+
+    @property
+    def lag(self):
+        return self.dac - self.sampling
+
+
+def rise_instant(time, clock, start):
+    """Where a phase crosses half its swing on the way up, searched about its nominal start."""
+    low, high = float(np.min(clock)), float(np.max(clock))
+    if high - low < 0.5:
+        raise BlockError(f"phase swings {high - low:.3f} V only")
+    keep = np.flatnonzero((time >= start + RISE_SEARCH[0]) & (time <= start + RISE_SEARCH[1]))
+    above = np.flatnonzero(clock[keep] > (low + high) / 2)
+    if not len(above) or above[0] == 0:
+        raise BlockError(f"no rise near {start * 1e9:.2f} ns")
+    k = keep[above[0]]
+    half = (low + high) / 2
+    return float(time[k - 1] + (time[k] - time[k - 1]) * (half - clock[k - 1]) / (clock[k] - clock[k - 1]))
+
+
+def settling_time(time, value, start, end):
+    """Time from start until value stays within SETTLED_SHARE of its move to its level at end,
+    or None for a move below LEAST_MOVE."""
+    initial, final = at(time, value, start), at(time, value, end)
+    move = abs(final - initial)
+    if move < LEAST_MOVE:
+        return None
+    keep = np.flatnonzero((time >= start) & (time <= end))
+    excess = np.abs(value[keep] - final) - SETTLED_SHARE * move
+    outside = np.flatnonzero(excess > 0)
+    if not len(outside):
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= len(keep):
+        raise BlockError(f"a bottom plate has not settled by {end * 1e9:.2f} ns")
+    before, after = keep[k], keep[k + 1]
+    crossing = time[before] + (time[after] - time[before]) * excess[k] / (excess[k] - excess[k + 1])
+    return float(crossing - start)
+
+
+def bottom_delays(path):
+    """Slowest delay from p2's rise to a sampling and to a DAC bottom plate of integrator 1 settling
+    within 10% of its move, over the measured clocks."""
+    try:
+        waves = rawfile.read(path)
+        time = rawfile.signal(waves, "time")
+        clock = rawfile.signal(waves, "v(p2)")
+        plates = {group: [rawfile.signal(waves, f"v(xint1.{node})") for node in nodes]
+                  for group, nodes in BOTTOM_PLATES.items()}
+    except rawfile.RawFileError as error:
+        raise BlockError(str(error)) from None
+
+    delays = {group: [] for group in BOTTOM_PLATES}
+    for n in range(WARM_UP, len(SEQUENCE)):
+        start = rise_instant(time, clock, n * PERIOD + WINDOWS[1][0])
+        end = n * PERIOD + WINDOWS[1][1]
+        for group, values in plates.items():
+            for value in values:
+                delay = settling_time(time, value, start, end)
+                if delay is not None:
+                    delays[group].append(delay)
+    for group, found in delays.items():
+        if not found:
+            raise BlockError(f"no {group} bottom plate moved by {LEAST_MOVE} V in an integrate phase")
+    return BottomDelays(max(delays["sampling"]), max(delays["dac"]))
+
+
 def transfers(path, correction=0.0):
     time, a1, a2 = differential(path, ("a1p", "a1n"), ("a2p", "a2n"))
 
@@ -670,7 +749,9 @@ def characterize(folder, header, netlist, corner):
             swing=SWING,
         ))
     offset = offset_mv * 1e-3 / VR
-    details = {"transfers": transfers, "pins": pins, "networks": network, "gains_db": gains, "offset_mv": offset_mv}
+    delays = bottom_delays(folder / "integrators.raw")
+    details = {"transfers": transfers, "pins": pins, "networks": network, "gains_db": gains, "offset_mv": offset_mv,
+               "bottom_delays": delays}
     # no guard block bench feeds the model yet, so the guards sit at the nominal threshold with no offset
     blocks = Blocks(stages[0], stages[1], (offset, offset, offset), guard_threshold=GUARD_THRESHOLD, x_error=pins.offset)
     return blocks, details

@@ -44,6 +44,9 @@ def describe(corner, blocks, details):
     lines.append(f"model: the x comparator reads the input pins {pins.offset * VR * 1e3:+.3f} mV from the source at zero "
                  f"input at the s1 strobe, {pins.least * VR * 1e3:+.3f} to {pins.most * VR * 1e3:+.3f} mV over the measured "
                  f"clocks, plus {pins.gain:+.2e} of the input; the offset is its unchopped error")
+    delays = details["bottom_delays"]
+    lines.append(f"model: integrator 1's bottom plates settle within 10% of their move {delays.sampling * 1e9:.3f} ns "
+                 f"(sampling) and {delays.dac * 1e9:.3f} ns (DAC) after p2's rise, the slowest of each over the measured clocks")
     lines.append(f"model: guards at plus and minus {blocks.guard_threshold} VR, nominal and with no offset")
     lines.append(f"model: swing {SWING} VR, the budget's linear swing; the OTA gain bench covers plus and minus VR only")
     return "\n".join(lines)
@@ -96,6 +99,10 @@ def main():
     print(f"input_offset1_mv = {first.drift * VR * 1e3:.4f}")
     print(f"input_offset2_mv = {second.drift * VR * 1e3:.4f}")
     print(f"noise_estimate_dbfs = {inband_dbfs(first.noise):.2f}")
+    delays = details["bottom_delays"]
+    print(f"bottom_sampling1_ns = {delays.sampling * 1e9:.3f}")
+    print(f"bottom_dac1_ns = {delays.dac * 1e9:.3f}")
+    print(f"dac_lag1_ns = {delays.lag * 1e9:.3f}")
     print(f"cpu_s = {cpu.used_seconds():.1f}")
     return 0
 

@@ -288,3 +288,70 @@ def test_pin_error_fails_on_swapped_or_missing_nodes(tmp_path):
     path.write_bytes(path.read_bytes()[:-4000])
     with pytest.raises(BlockError):
         blocks.pin_error(path)
+
+
+def plates_raw(path, sampling, dac, slow=None, names=None):
+    """p2 pulses, and bottom plates that ramp linearly from (start, end) after p2's rise (seconds) in each
+    measured clock: the sampling plates by 0.15 V, the DAC plates by 0.3 V in clocks with a shift only.
+    slow = (node, clock, (start, end)) gives one plate of one clock a ramp of its own."""
+    count = len(blocks.SEQUENCE)
+    time = np.arange(0, count * PERIOD + STEP, STEP)
+    rise = blocks.WINDOWS[1][0]
+    phase = np.mod(time, PERIOD)
+    clock = np.clip((phase - rise) / 0.1e-9, 0, 1) * np.clip((30.5e-9 - phase) / 0.1e-9, 0, 1) * 1.8
+    waves = {"time": time, "v(p2)": clock}
+    for node, ramp, size, sign in (("botsp", sampling, 0.15, 1), ("botsn", sampling, 0.15, -1),
+                                   ("botdp", dac, 0.3, 1), ("botdn", dac, 0.3, -1)):
+        value = np.full_like(time, 0.9)
+        for n in range(count):
+            if node.startswith("botd") and blocks.SEQUENCE[n][1] == 0:
+                continue
+            start, end = slow[2] if slow and slow[:2] == (node, n) else ramp
+            within = (time >= n * PERIOD) & (time < (n + 1) * PERIOD)
+            # half the rise's 0.1 ns edge, so that the delay counts from the 50% point
+            local = time[within] - n * PERIOD - rise - 0.05e-9
+            share = np.clip((local - start) / (end - start), 0, 1)
+            value[within] = 0.9 + sign * size * (share - 1)
+        waves[f"v(xint1.{node})"] = value
+    if names:
+        waves = {names.get(name, name): value for name, value in waves.items()}
+    write_raw(path, waves)
+    return path
+
+
+def test_bottom_delays_count_from_p2s_rise_to_90_percent(tmp_path):
+    delays = blocks.bottom_delays(plates_raw(tmp_path / "plates.raw", (0.2e-9, 0.6e-9), (0.3e-9, 1.3e-9)))
+    assert delays.sampling == pytest.approx(0.56e-9, abs=0.02e-9)
+    assert delays.dac == pytest.approx(1.2e-9, abs=0.02e-9)
+    assert delays.lag == pytest.approx(0.64e-9, abs=0.03e-9)
+
+    # a DAC faster than the sampling plates gives a negative lag
+    early = blocks.bottom_delays(plates_raw(tmp_path / "early.raw", (0.5e-9, 2.5e-9), (0.1e-9, 0.5e-9)))
+    assert early.lag == pytest.approx(0.46e-9 - 2.3e-9, abs=0.03e-9)
+
+
+@pytest.mark.parametrize("node", ["botsp", "botsn"])
+def test_bottom_delays_keep_the_slowest_sampling_plate_of_either_side(tmp_path, node):
+    path = plates_raw(tmp_path / f"{node}.raw", (0.2e-9, 0.6e-9), (0.3e-9, 1.3e-9), slow=(node, 9, (0.2e-9, 2.2e-9)))
+    delays = blocks.bottom_delays(path)
+    assert delays.sampling == pytest.approx(2.0e-9, abs=0.02e-9)
+    assert delays.dac == pytest.approx(1.2e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("node", ["botdp", "botdn"])
+def test_bottom_delays_keep_the_slowest_dac_plate_of_either_side(tmp_path, node):
+    path = plates_raw(tmp_path / f"{node}.raw", (0.2e-9, 0.6e-9), (0.3e-9, 1.3e-9), slow=(node, 8, (0.3e-9, 3.3e-9)))
+    assert blocks.bottom_delays(path).dac == pytest.approx(3.0e-9, abs=0.02e-9)
+
+
+def test_bottom_delays_fail_on_missing_cut_or_unsettled_plates(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.bottom_delays(plates_raw(tmp_path / "missing.raw", (0.2e-9, 0.6e-9), (0.3e-9, 1.3e-9),
+                                        names={"v(xint1.botdn)": "v(xint1.topdn)"}))
+    with pytest.raises(BlockError):
+        blocks.bottom_delays(plates_raw(tmp_path / "noclock.raw", (0.2e-9, 0.6e-9), (0.3e-9, 1.3e-9),
+                                        names={"v(p2)": "v(p1)"}))
+    path = plates_raw(tmp_path / "cut.raw", (0.2e-9, 0.6e-9), (0.3e-9, 1.3e-9))
+    path.write_bytes(path.read_bytes()[:-4000])
+    with pytest.raises(BlockError):
+        blocks.bottom_delays(path)
