@@ -92,6 +92,7 @@ def main():
     print(f"gain2_db = {20 * math.log10(second.gain):.2f}")
     print(f"tau1_ns = {first.tau * 1e9:.4f}")
     print(f"tau2_ns = {second.tau * 1e9:.4f}")
+    print(f"tail_tau1_ns = {details['transfers'][0].tail_tau * 1e9:.4f}")
     print(f"dac1_asymmetry_ppm = {asymmetry_ppm(first):.1f}")
     print(f"dac2_asymmetry_ppm = {asymmetry_ppm(second):.1f}")
     print(f"offset_mv = {blocks.offsets[0] * VR * 1e3:.3f}")
