@@ -7,7 +7,8 @@ C1 to C3, the review of the logic change after the first transistor
 run added R12 to R15, the review of the corner work added C4 to C7, and the
 model's own runs added C8 and C9. The review of the overrange guards, which
 the plan gained after the model and small-DC transistor runs, added R16 to
-R21. Each finding below gives the failing case, its
+R21. A review of the extracted first integrator, run on the CI's extracted
+netlists and waveforms, added C10 to C17. Each finding below gives the failing case, its
 severity, the fix or the reason for none, what covers it, and its state in
 this revision.
 "Open" means the covering bench or model is not built yet, or the row or
@@ -373,3 +374,97 @@ StrongARM and caps2 from their schematics.
      - Open. Systematic +0.12% FS at tt; mismatch sigma 4.42 mV
        (integrator 1) and 4.12 mV (integrator 2) over 8 samples; listed as
        integrator_offset_systematic and integrator_offset_mismatch.
+   * - C10
+     - The DAC charge reached integrator 1's summing node about 3 ns after
+       the input charge: ph_i reached pos_on through NAND, NAND, NOR3 and six
+       inverters, and pos_on_b drove about 120 fF from a 4/2 um inverter. At
+       tt botdp floated from 17.0 to 18.7 ns and reached refp near 20 ns.
+     - serious
+     - Each DAC select is ph_i AND its enable through one NAND2 and two sized
+       inverters; mid opens at p1's fall. Each driver sits beside its
+       switches in the layout.
+     - Row dac_bottom_settle (DAC bottom plate within 10% of its move at
+       most 1.88 ns after p2's rise, every corner), its planted weak driver.
+     - Closed. dac_bottom_settle 1.28, 1.75, 1.86 and 0.90 ns at tt, ss_cold,
+       ss_hot and ff_cold (``signoff sim`` of the model bench before CI,
+       extracted); the weak driver gives 3.70 ns at tt.
+   * - C11
+     - Integrator 1 settled slower than its budget: effective tau 4.97 ns
+       at ss_hot with 2.6% of VR missing at the window's end, a slew rate of
+       0.17 to 0.20 V/ns, and a DAC step asymmetry of 0.042 to 0.095%
+       against 0.03%.
+     - serious
+     - The DAC arrives with the input charge (C10); the OTA's tail current
+       rose from 15 to 24 times ibias and its loads from 5 to 6 times.
+     - Rows ota1_settling (tail tau at most 1.7 ns) and dac1_asymmetry (at
+       most 300 ppm) at every corner.
+     - Open. Tail tau 2.40, 2.40, 3.14 and 1.99 ns at tt, ss_cold, ss_hot and
+       ff_cold; DAC step asymmetry +174, +169, +243 and +142 ppm (met).
+       ota1_settling is listed in ``signoff/pending``.
+   * - C12
+     - The DAC top plate floated from p2e's fall to p1e's rise while its
+       bottom plate returned to vcm, and caps1 coupled it to the opposite
+       summing node (16.7 and 5.9 fF): about 12 mV of a1 per unit of t1
+       moved between p2's end and p3e.
+     - serious
+     - The top plate is reset to vcmi from p2e's fall to the next p1, and
+       the bottom plate returns at p2's fall. caps1's top-plate buses have
+       vss shields and no channel pairs a DAC top track with the opposite
+       summing node (0.75 and 1.33 fF left).
+     - The model bench's transfer fit and the sine rows (residue, match).
+     - Closed. The t1-dependent a1 move from p2e to p3e fell from -14.8 to -2.4
+       mV per unit of t1 at tt and from -26.9 to -7.1 mV at ss_hot
+       (model bench transient); match error at ss_hot 0.108% FS against
+       0.645% before.
+   * - C13
+     - caps1's extraction left 210 fF of plate-to-substrate capacitance and
+       24 dummies floating, so every deck with caps1 failed its operating
+       point and fell back to a transient one, the noise estimate included.
+     - serious
+     - caps1 has a vss pin, substrate taps and its dummies on vss.
+     - The sine post-processor, the block benches and the agreement bench
+       fail a run whose log shows the transient fallback.
+     - Closed. Every deck of the model bench and the sine bench at ss_hot
+       converges by gmin stepping, with no transient fallback.
+   * - C14
+     - OTA1's noise was 70% its NMOS sinks, which carried 270 uA at low
+       overdrive; the estimate missed the -74 dBFS budget.
+     - serious
+     - Longer sinks (L = 2 um) at higher overdrive, a narrower input pair.
+     - Row noise_budget at every corner.
+     - Open. -73.93, -75.58, -73.58 and -73.94 dBFS at tt, ss_cold, ss_hot and
+       ff_cold; listed as noise_budget.
+   * - C15
+     - Integrator 1 had a systematic input offset of +0.11% FS from the
+       layout's asymmetric couplings, and a mismatch sigma near 0.7% FS.
+     - serious
+     - The couplings of C12 removed; no trim.
+     - Row integrator_offset_systematic at every corner; ``make
+       integrator_mismatch`` (8 samples at tt) for the sigma.
+     - Open. +0.367, +0.285, +0.314 and +0.443 mV at tt, ss_cold, ss_hot and
+       ff_cold against 0.3 mV; listed as integrator_offset_systematic,
+       with the sigma as integrator_offset_mismatch.
+   * - C16
+     - OTA1's gain over the top tenth of a 1.1 VR swing was 60.7 dB at
+       ss_hot while the gain bench stopped at VR, and the CMFB replica set
+       the output common mode 12 to 22 mV low at the ss corners.
+     - serious
+     - The gain bench covers plus and minus 1.1 VR; wider NMOS cascodes, a
+       lower fold node and a finger-matched replica.
+     - Row ota_gain over plus and minus 1.1 VR at every corner.
+     - Closed. ota_gain over plus and minus 1.1 VR 60.44 dB at ss_hot, 64.2 to
+       65.1 dB elsewhere; output common-mode error within 31 mV.
+   * - C17
+     - The loop-gain bench stood plain resistors in for the switches and
+       kit MIMs in for caps1 and the comparators, and no bench measured the
+       comparators' resolution time or kickback.
+     - serious
+     - The loop-gain bench hangs the modulator's own switches, caps1, caps2,
+       comparators and guards on each OTA, each switch as in its phase; a
+       comparator resolution figure and a kickback bench.
+     - Rows ota_phase_margin, comparator_resolve (1 mV within 1.5 ns) and
+       comparator_kickback (within 1 mV at the next sample), every corner;
+       the planted weak comparator tail.
+     - Closed. Phase margin 67.0 deg at ss_hot on the real loads; resolution
+       1.00, 1.41, 1.38 and 0.70 ns; kickback within 0.17 mV; the weak
+       tail gives 2.33 ns at ss_hot.
