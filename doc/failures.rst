@@ -872,3 +872,133 @@ Fix
    cdn_top to cip_top and 1.33 fF from cdp_top to cin_top; the couplings to
    the own side (10.0 and 11.7 fF) are shorted in p2 and see two driven
    plates in the other phases.
+
+DAC charge three nanoseconds behind the input charge
+----------------------------------------------------
+
+Symptom
+   In the integrator transient at tt (clock 7, t1 = +1, x = +0.25 VR) p2
+   crossed 50% at 15.86 ns, i_on at 16.12 ns, mid_on fell at 17.04 ns and
+   pos_on rose at 18.72 ns. botdp floated from 17.0 to 18.7 ns and reached
+   refp near 20 ns, and a1 first rose by 89 mV before it fell toward
+   -441 mV. The effective tau of integrator 1 was 3.48 ns at tt and 5.10 ns
+   at ss_hot against a tail of 2.5 and 3.3 ns.
+
+Cause
+   The select path ran NAND, NAND, a NOR3 with three series PMOS, three
+   inverters, another NOR3 and three more inverters, and pos_on_b drove
+   about 120 fF from a 4/2 um inverter. With the drivers placed apart from
+   their switches and the tracks in alphabetical order across the 1.1 mm
+   row, pos_on carried 152 fF, i_on 143 fF and s_on 178 fF.
+
+Fix
+   Each DAC select is ph_i AND its enable through one NAND2 and two sized
+   inverters (6/3 and 8/4 um). The enable is decoded in the gap before p2,
+   mid opens at p1's fall, and each driver sits beside its switches (pos_on
+   53 fF, i_on 29 fF, s_on 57 fF). The DAC bottom plates now reach 90% of
+   their move 1.28 ns after p2's rise at tt and 1.86 ns at ss_hot, and the
+   effective tau at tt fell to 2.10 ns.
+
+Top-plate reset racing its switch
+---------------------------------
+
+Symptom
+   The first version of the DAC top-plate reset left 4 ps between the reset
+   opening and ie_on closing at ff_cold, and the +1 and -1 DAC steps of
+   integrator 1 differed by -1,505 ppm at ss_hot.
+
+Cause
+   The reset opened at p2e's rise and raced ie_on and the bottom plate, and
+   its gate coupled to pos_on_b.
+
+Fix
+   The reset opens at p1e's fall, and a latch set by ph_i and cleared by
+   ph_s holds it off from p2 until the next p1. The least gap between the
+   reset and ie_on is 0.27 ns at ff_cold, and the asymmetry is within
+   +243 ppm at every corner.
+
+Model bench failed at ff_cold with the new switches
+---------------------------------------------------
+
+Symptom
+   With the new switches and the old caps1, the model bench stopped at
+   ff_cold with "input gain of 0.4808 VR is not a working integrator's":
+   a1 started at -374 mV, jumped about -100 mV at p4's rise in the first
+   clock only, and stayed near -200 mV, so a2 ran off.
+
+Cause
+   Not isolated. The run started from the transient operating point that
+   caps1's floating nodes forced, and the new latch in the switches has no
+   defined state while every phase is low at t = 0.
+
+Fix
+   With caps1's substrate and dummies tied to vss the same deck converges as
+   an operating point and the model bench passes at ff_cold (65.87 dB). The
+   latch still has no reset of its own; the first p1 of every run clears it.
+
+OTA output common mode and gain at the 1.1 VR edge
+--------------------------------------------------
+
+Symptom
+   Over plus and minus 1.1 VR the gain of the first rebalanced OTA fell to
+   56 dB at ss_hot, and its output common mode sat up to 20 mV off at the
+   ss corners.
+
+Cause
+   Too little drain-source voltage across the NMOS cascode M17 at the low
+   output edge, short input devices and sinks, and a replica mirror whose
+   3 um unit did not match the 18 to 28 um fingers of the sinks (about
+   20 uA of width-dependent error at ss_hot), plus charge injection into
+   the lighter vctrl node.
+
+Fix
+   Longer sinks and input pair, a lower fold node through M7, a wider M17,
+   and a replica with the sinks' own 3 um fingers. The gain over plus and
+   minus 1.1 VR is 60.44 dB at ss_hot and at least 64.2 dB elsewhere; the
+   wider M17 cost phase margin in the lightest hold (55.4 deg at ff_cold on
+   the resistor-loaded bench), which the 11 um output loads restore.
+
+Effective settling tau of the block bench degenerates where slewing fits alone
+------------------------------------------------------------------------------
+
+Symptom
+   On the merged design the model bench gives an effective tau1 of
+   0.2057 ns at both ss_cold and ff_cold, while the tail of the same
+   transient settles with 2.40 and 1.99 ns, and the fit misses the
+   shortfall at the window's end by 3,595 and 2,444 ppm of VR.
+
+Cause
+   The settling law is slewing followed by an exponential. Where the
+   fastest output rate (219 and 327 V/us) brings every phase close to its
+   level, the cost of the fit is nearly flat in tau and its minimum lands
+   on a value with no physical meaning.
+
+Fix
+   None yet. The settling budget row (ota1_settling) reads the tail tau,
+   not the effective one. The model's settling at those two corners is
+   optimistic by up to the fit's misfit.
+
+Integrator 1 settling, noise and offset budgets (open)
+-------------------------------------------------------
+
+Symptom
+   The tail tau of integrator 1 is over 1.7 ns at every corner, the
+   in-band noise estimate over -74 dBFS at three corners, and the
+   systematic input offset over 0.3 mV at three corners.
+
+Cause
+   Settling is slew-limited near 200 V/us with a feedback factor of about
+   0.24 and 1.2 pF of load, within the OTA's power and the phase margin of
+   its lightest hold. The sinks still make about 57% of the OTA's noise, and
+   their overdrive has no room left at the low edge of the swing at ss_hot.
+   The offset comes from the layout's remaining asymmetric couplings.
+
+Fix
+   Three attempts, all on the extracted cells with the model bench:
+   the first layout (tail tau 3.28 ns at ss_hot, noise -72.3 dBFS,
+   offset +0.64 mV), the OTA's rebalanced currents with the old switches
+   (effective tau 4.61 ns, noise -73.73 dBFS, offset +0.64 mV at ss_hot),
+   and the DAC driven from p2 with the top plate held and caps1 shielded
+   (tail tau 3.14 ns, noise -73.58 dBFS, offset +0.314 mV at ss_hot). The
+   rows stay in ``signoff/pending`` with their best figures; the sndr row
+   holds.
