@@ -44,10 +44,7 @@ the output is unchanged. The divider's noise on gp - gn is 20 uV rms
 Integrator 1 (its OTA with CMFB, its switches and caps1) and the bias mirrors
 are drawn in Magic and simulated from their extracted netlists
 (capacitance only). caps1 is a common-centroid array of 7.76 um units inside
-a ring of dummies.
-
-.. image:: integrator1_layout.png
-   :alt: Layout of integrator 1
+a ring of dummies on vss.
 
 Interface
 ---------
@@ -136,22 +133,24 @@ Operating conditions
 
 The corners signed off are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, passives
 high), ss_hot (1.7 V, 110 C, passives high) and ff_cold (1.9 V, -20 C,
-passives low). The crossings of these ranges were run once outside CI and
-are listed in the README.
+passives low). The crossings of these ranges were run once outside CI (Records outside
+CI).
 
 Performance
 -----------
 
-Every figure below comes from one ``.ci/run`` on a clean clone of 458916a
-(2026-12-24), which passed, and whose ``signoff run signoff/ishvane.toml``
-runs every bench at the four corners, unless the table names another run.
-"Extracted" means that integrator 1's cells
-and the bias mirrors are simulated from Magic's extraction with parallel
-fingers merged (capacitance only) and the StrongARM, the guards, their
-reference, caps2 and integrator 2 from their schematics. "Model" figures come from ``ishvane/model.py`` with
-the parameters that the model bench measured on those netlists at the same
-corner. The noise figures are estimates, because ngspice has no periodic
-noise analysis and its devices are silent in a transient.
+Every figure below comes from the ``.ci/run`` of b042abf on a clean clone
+(2026-12-24), whose ``signoff run signoff/ishvane.toml`` runs every bench at
+the four corners, unless the table names another run. That run failed: the
+start-up bench at ss_cold did not finish within its 30-minute time-out, so
+the start-up rows have no value there. "Extracted" means that integrator 1's
+cells and the bias mirrors are simulated from Magic's extraction with
+parallel fingers merged (capacitance only) and the StrongARM, the guards,
+their reference, caps2 and integrator 2 from their schematics. "Model"
+figures come from ``ishvane/model.py`` with the parameters that the model
+bench measured on those netlists at the same corner. The noise figures are
+estimates, because ngspice has no periodic noise analysis and its devices
+are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -167,43 +166,35 @@ noise analysis and its devices are silent in a transient.
    * - Residue peak, -1 dBFS 250 kHz sine, 320 clocks
      - % of VR
      - <= 110
-     - 98.6
-     - 92.0
-     - 92.7
-     - 98.9
+     - 92.6
+     - 99.4
+     - 94.9
+     - 99.2
      - extracted
    * - Match of sinc3 output and sinc3 input
      - % FS
      - <= 1.5
-     - 0.221
-     - 0.358
-     - 0.645
-     - 0.179
+     - 0.117
+     - 0.108
+     - 0.108
+     - 0.127
      - extracted
    * - Mean decimated error of the sine run
      - % FS
-     - 
-     - 0.115
-     - 0.119
-     - 0.158
-     - 0.120
+     -
+     - 0.054
+     - 0.045
+     - 0.043
+     - 0.065
      - extracted
    * - Power, analog
      - mW
      - <= 8 at tt
-     - 1.76
-     - 1.60
-     - 1.66
-     - 1.87
+     - 2.39
+     - 2.18
+     - 2.25
+     - 2.54
      - extracted
-   * - Power, logic at the sine run's activity
-     - uW
-     - 
-     - 
-     - 
-     - 
-     - 
-     - flow, 80.5 slow and 114.5 fast
    * - DAC select ahead of its phase
      - ns
      - >= 0
@@ -216,65 +207,153 @@ noise analysis and its devices are silent in a transient.
      - clocks
      - 0
      - 0
-     - 0
+     - 0 (sine)
      - 0
      - 0
      - extracted
    * - Start-up from a supply ramp
      - clocks
      - <= 32
+     - 3
+     - timed out
      - 4
-     - 6
-     - 4
-     - 4
-     - extracted
-   * - OTA phase margin, least of six configurations
-     - deg
-     - >= 60
-     - 65.3
-     - 63.7
-     - 65.6
-     - 64.9
-     - extracted
-   * - CMFB phase margin
-     - deg
-     - >= 45
-     - 82.7
-     - 79.5
-     - 79.8
-     - 86.8
-     - extracted
-   * - OTA DC gain, least over +-VR
-     - dB
-     - >= 60
-     - 65.3
-     - 65.7
-     - 62.2
-     - 65.4
+     - 3
      - extracted
    * - Residue peak at +0.7 mV DC, 320 clocks
      - % of VR
      - <= 110
-     - 100.8
-     - 
-     - 
-     - 
+     - 89.3
+     -
+     -
+     -
      - extracted
-   * - Residue peak with mismatch at 0 and +0.7 mV DC, 8 samples each
-     - % of VR
-     - <= 110
-     - 78.2 to 102.3
-     - 
-     - 
-     - 
-     - extracted, make dc_mismatch
+   * - OTA phase margin, least of eight loops on their real loads
+     - deg
+     - >= 60
+     - 66.9
+     - 64.4
+     - 67.0
+     - 67.0
+     - extracted
+   * - CMFB phase margin
+     - deg
+     - >= 45
+     - 88.3
+     - 83.3
+     - 86.3
+     - 90.1
+     - extracted
+   * - OTA1 integrate crossover tau, loop-gain bench
+     - ns
+     -
+     - 2.71
+     - 2.38
+     - 3.22
+     - 2.40
+     - extracted
+   * - OTA DC gain, least over +-1.1 VR
+     - dB
+     - >= 60
+     - 64.2
+     - 65.1
+     - 60.4
+     - 64.6
+     - extracted
+   * - DAC bottom plate within 10% of its move after p2
+     - ns
+     - <= 1.88
+     - 1.28
+     - 1.75
+     - 1.86
+     - 0.90
+     - extracted
+   * - Sampling bottom plate within 10% of its move after p2
+     - ns
+     -
+     - 1.17
+     - 4.71
+     - 1.93
+     - 0.79
+     - extracted
+   * - Integrator 1 output tail time constant
+     - ns
+     - budget 1.7
+     - 2.40
+     - 2.40
+     - 3.14
+     - 1.99
+     - extracted
+   * - Integrator 1 effective settling time constant
+     - ns
+     -
+     - 2.11
+     - 0.21
+     - 3.37
+     - 0.21
+     - extracted
+   * - Integrator 1 DAC step asymmetry
+     - ppm
+     - +-300
+     - +177
+     - +168
+     - +243
+     - +140
+     - extracted
+   * - Integrator 1 systematic input offset
+     - mV
+     - +-0.3
+     - +0.367
+     - +0.285
+     - +0.314
+     - +0.443
+     - extracted
+   * - Integrator 1 input offset mismatch sigma, 8 samples
+     - mV
+     - budget 2
+     - SIGMA1
+     -
+     -
+     -
+     - extracted, make integrator_mismatch
+   * - In-band noise of integrator 1
+     - dBFS
+     - budget -74
+     - -73.9
+     - -75.6
+     - -73.6
+     - -73.9
+     - model, estimate
+   * - Comparator offset sigma, 30 samples
+     - mV
+     - <= 8
+     - 4.45
+     -
+     -
+     -
+     - schematic
+   * - Comparator decision, 1 mV past the trip point
+     - ns
+     - <= 1.5
+     - 1.00
+     - 1.41
+     - 1.38
+     - 0.70
+     - schematic
+   * - Comparator kickback left at the next sample
+     - mV
+     - <= 1
+     - 0.018
+     - 0.015
+     - 0.011
+     - 0.029
+     - extracted
    * - Guard offset sigma against 0.9 VR, 30 samples
      - mV
      - <= 8
      - 6.40
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - schematic
    * - Guard threshold, nominal sample
      - VR
@@ -292,121 +371,199 @@ noise analysis and its devices are silent in a transient.
      - 2.31
      - 0.97
      - schematic
-   * - Integrator input offset at tt, systematic and mismatch sigma
-     - mV
-     - budget 0.3, 2
-     - 0.72, 4.42
-     - 
-     - 
-     - 
-     - extracted, model bench and make integrator_mismatch
-   * - Comparator offset sigma, 30 samples
-     - mV
-     - <= 8
-     - 4.45
-     - 
-     - 
-     - 
-     - schematic
    * - SNDR, -1 dBFS, lower of bins 17 and 255
      - dB
-     - >= 62
-     - 65.5
-     - 65.6
-     - 62.5
-     - 65.5
+     - >= 62 (stretch 66)
+     - 66.1
+     - 64.9
+     - 62.8
+     - 65.8
      - model
    * - SNDR, -1 dBFS, bin 255
      - dB
-     - 
-     - 68.0
-     - 67.4
-     - 66.8
-     - 67.3
+     -
+     - 67.5
+     - 68.4
+     - 66.9
+     - 68.5
      - model
-   * - SNDR stretch
-     - dB
-     - >= 66
-     - 65.5
-     - 65.6
-     - 62.5
-     - 65.5
-     - model, missed at every corner
-   * - In-band noise of integrator 1
-     - dBFS
-     - budget -74
-     - -72.6
-     - -74.4
-     - -72.3
-     - -72.7
-     - model, estimate
-   * - Integrator 1 settling time constant, effective
-     - ns
-     - 
-     - 3.48
-     - 3.92
-     - 5.10
-     - 2.64
-     - extracted
    * - Agreement of model and transistors, five DC inputs
      - % FS
      - <= 0.5
-     - 0.124
-     - 0.078
-     - 0.028
-     - 0.201
+     - 0.041
+     - 0.038
+     - 0.052
+     - 0.032
      - model and extracted
    * - Logic bench differences, 2000 clocks
-     - 
+     -
      - 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - logic in d_cosim
    * - Unknown outputs after reset
-     - 
+     -
      - 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - logic in Icarus
    * - Flow violations
-     - 
+     -
      - 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - flow
    * - Setup and hold slack, slow and fast with 5% derate
      - ns
      - >= 0
      - 0.075, 0.338
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - flow
 
 The logic's power comes from the flow's power report of the routed netlist
 at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners, with
 the comparator outputs toggling at the rates of a difference-equation run
 of the sine input (0.97, 0.45 and 0.40 times a period). The analog power
-row does not include it, so the total at tt is at most about 1.84 mW.
+row does not include it, so the total at tt is at most about 2.51 mW.
 
-The drawn core of integrator 1 (caps1, switches and OTA, placed for the plot
-and the area only) has a bounding box of 1,018 x 169 um. The cells alone
-take 12,740 um2 (caps1), 55,393 um2 (switches), 33,711 um2 (ota) and
-741 um2 (bias), as drawn by ``layout/integrator1.tcl``. Area is reported
-only.
+Logic and flow
+--------------
+
+The figures of this section come from the ``.ci/run`` of the Performance
+section unless a sentence names another run. violations counts routing DRC, antenna nets,
+KLayout DRC, and slew, capacitance and fanout violations.
+
+The setup slack is set by the four comparator-to-DAC-select paths, which the
+constraints bound to 0.6 ns. Each select is a NAND-NAND mux whose select
+input is the comparator output. Its data inputs are the decision for either
+comparator level, with the chop bit, the held sign and the overrange guards
+already folded in, so they settle before the strobe. The t1 terms are
+registered on the fall of p4 with the chop, s(a1) and a1 guards of the next
+period. The t2 terms are registered whole on the fall of p3, from the chop,
+the a2 reading and a2 guards held on p2's rise, and the a1 guards, so an a1
+guard reaches its select through the mux alone. In a ``signoff sim
+signoff/ishvane.toml flow`` of the logic with the
+guards, the worst of the four paths leaves 0.075 ns of the 0.6 ns at the
+flow's slow corner (ss, 1.60 V, 100 C, with the 5% derate), driven by the
+nand2_2 that stands for the comparator's SR latch. Every other path meets at
+both corners.
+
+The t2 terms change at p3's fall, 2 ns before p4 rises. The switch driver
+gates each DAC select with its integrate phase, so a select that settles
+before p4 rises loses no time, and the constraints bound the path from p3
+to the selects to 1.8 ns, which keeps the clocks' 0.2 ns setup uncertainty
+as margin. In the same flow run that path took 1.65 ns at the slow corner
+(0.15 ns of slack, read with OpenROAD's report_checks from the run's routed
+database): 0.60 ns of p3 clock tree, 0.67 ns of term register and the mux.
+Between the a1 decision and p3's fall the t2 selects decode the new reading
+with the terms of the period before, which no switch acts on before p4.
+
+The select's NAND gates and inverter are modules marked keep_hierarchy, so
+that synthesis cannot merge them into a slower XOR or kit mux, and s(a1) is
+read behind the select's own inverter so that the t1 term registers add no
+load to ca1. The SR latch's NANDs are 1.68 um, and the constraints drive the
+comparator inputs from a nand2_2.
+
+In the same flow run the logic's power at the sine run's activity is 80.5 µW
+at the slow corner and 114.5 µW at the fast corner (1.95 V, −40 C), from the
+flow's power report of the routed netlist with parasitics. The comparator outputs toggle
+0.97 (cx), 0.45 (ca1) and 0.40 (ca2) times per period in a run of the
+difference equations on the sine bench's input (336 clocks of the −1 dBFS
+250 kHz sine, with its reset clocks run as normal ones). The guards, read
+as residues beyond 0.9 VR in that run, toggle 0.012 times per period (g1n,
+g2p, g2n) or never (g1p). p2, p3 and p4 toggle twice per period and rst_n
+stays high. The bench prints the higher figure as power_uw, which no row
+judges.
+
+Both planted logic faults were run by the ``.ci/run``'s fault check on a
+patched copy of the tree. With the terms of t1p and t1n exchanged the logic bench read
+5472 differing samples, and with the guard terms dropped it read 1140, so
+the row logic_failures catches both. The reset test read no unknown output
+in either copy.
+
+Layout
+------
+
+Integrator 1's leaf cells and the bias mirrors are drawn in Magic by one script,
+``layout/integrator1.tcl``, from the kit's own device generators. ``ota`` and
+``switches`` serve integrator 2 as well; ``caps2`` stays schematic. Each cell is a
+row of devices under a channel of metal4 tracks, one track per net, and every
+terminal rises to its track on metal3 from a slot of its own. ``caps1`` keeps the
+schematic's common-centroid matrix of 7.76 um units inside a ring of dummies,
+and each of CS, CD and CI has one unit in every row. A metal5 ring ties both
+plates of every dummy to vss, six taps beside the array tie the substrate to
+it, and the top-plate buses run between vss shields with the summing nodes
+nearest the array. No channel of the matrix pairs a DAC top track with the
+opposite summing node. In ``switches`` each driver sits beside the switches
+it drives, and each DAC select reaches its switches from p2 through one NAND
+and two inverters. The OTA's input
+pair is split into single fingers in ABBA order. The OTA's tracks are ordered
+by hand so that the CMFB clocks run beside vdd, with the wide vss track between
+them and the refresh capacitors' plates. Every port is labelled on metal, and
+so are the OTA's nets ``foldp``, ``foldn`` and ``vctrl``. The large OTA devices have
+few, long fingers (up to 32 um), because every drawn finger is a device of
+its own in the extracted netlist.
+``signoff/integrator1.toml`` holds these cells to DRC (KLayout and Magic), LVS
+and the extracted phase-margin row, and plants one layout fault (a CI unit
+wired to the wrong side), which LVS catches. ``signoff/ishvane.toml`` gives the
+same cells their layouts, extracted with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+     - Wiring (fF)
+     - DRC
+     - LVS
+   * - caps1
+     - 16,356
+     - 643
+     - clean
+     - match
+   * - switches
+     - 88,953
+     - 3,052
+     - clean
+     - match
+   * - ota
+     - 38,633
+     - 1,913
+     - clean
+     - match
+   * - bias
+     - 741
+     - 49
+     - clean
+     - match
+
+Areas and wiring (the sum of the extracted capacitances) come from the build
+of b042abf in the ``.ci/run`` of the Performance section. That run failed before
+``signoff run signoff/integrator1.toml``; DRC, LVS and extraction come from
+``signoff run signoff/integrator1.toml --only drc,lvs,pex`` on the same tree.
+``integrator1_core`` places caps1,
+the switches and the OTA and draws the wires between them. It is drawn for the
+plot and the area only, and is not checked by signoff; its bounding box is
+1,301 x 182 um.
+
+.. image:: integrator1_layout.png
+   :alt: Layout of integrator 1 with caps1 and the bias mirrors
 
 Spectra and level
 -----------------
 
 The model's spectra at -1 dBFS at bin 255 of a 16384-point Hann FFT, one
-for each corner's measured blocks (``make model_spectra``, drawn here from
-the model benches of the ``.ci/run``):
+for each corner's measured blocks (``scripts/model_sweeps.py spectra``, as
+``make model_spectra`` runs it, drawn here from the model benches of the
+``.ci/run`` of b042abf; 66.1, 64.9, 62.8 and 65.8 dB at the lower tone):
 
 .. image:: model_spectrum.png
    :alt: Model output spectra at the four corners
@@ -414,16 +571,17 @@ the model benches of the ``.ci/run``):
 SNDR against input level with the tt blocks of the same run, with shifting
 and for the conventional loop that keeps its whole state on the OTAs
 (``make model_sweep BLOCKS=.../tt/blocks.json``, model). The shifting loop
-gives 65.2 dB at -2 dBFS and 64.5 dB at 0 dBFS; the conventional loop falls
-from 47.7 dB at -12 dBFS to 16.5 dB at -2 dBFS. Below about -50 dBFS idle
+gives 64.6 dB at -2 dBFS and 66.7 dB at 0 dBFS; the conventional loop falls
+from 47.2 dB at -12 dBFS to 16.0 dB at -2 dBFS. Below about -50 dBFS idle
 tones make the curve ragged.
 
 .. image:: sndr_vs_level.png
    :alt: SNDR against input level with and without shifting
 
 The transistors' output spectrum of the tt sine run (``make
-transistor_spectrum``, extracted). The 320 codes give 50 kHz bins, so this is
-a check of the tone (-0.98 dBFS at 250 kHz) and of the noise shaping, not a
+transistor_spectrum`` on the tt sine run of the ``.ci/run`` of b042abf,
+extracted). The 320 codes give 50 kHz bins, so this is a check of the tone
+(-1.02 dBFS at 250 kHz) and of the noise shaping, not a
 SNDR figure.
 
 .. image:: transistor_spectrum.png
@@ -440,8 +598,653 @@ comparators the model's residue peak stays at 1.067 VR at bin 3 and
 1.060 VR at +-0.01 FS when the x and a1 offsets share their sign, and runs
 away when they do not (``make model_review``, ideal blocks). A 0.1% step
 asymmetry of integrator 1 costs 0.6 dB and 1% costs 12.3 dB with the tt
-blocks of the same ``.ci/run`` (``make model_review BLOCKS=.../tt/blocks.json``,
-model; 65.3 dB without asymmetry there, with the review's own noise seed).
+blocks of the ``.ci/run`` of 458916a (``make model_review
+BLOCKS=.../tt/blocks.json``, model; 65.3 dB without asymmetry there, with the
+review's own noise seed).
+
+Model and agreement
+-------------------
+
+The model bench (``ishvane/model_bench.py``) measures the blocks at its corner
+on the same netlists as the rows above, writes them to ``blocks.json`` in its
+run folder and runs the model (``ishvane/model.py``) with them. The agreement
+bench runs the sine bench at five DC inputs on the transistors and the model
+with its own block benches at the same inputs. The figures come from the
+same ``.ci/run`` as the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - residue_pct (model, -1 dBFS)
+     - 99.8
+     - 100.1
+     - 98.4
+     - 99.9
+   * - gain1_db (extracted OTA1, least over ±1.1 VR)
+     - 65.0
+     - 65.7
+     - 60.4
+     - 65.6
+   * - gain2_db (OTA2, least over ±1.1 VR)
+     - 64.2
+     - 65.1
+     - 62.4
+     - 64.6
+   * - dac2_asymmetry_ppm (integrator 2)
+     - -439
+     - -265
+     - -300
+     - -250
+   * - input_offset2_mv (integrator 2)
+     - +0.219
+     - +0.048
+     - +0.189
+     - +0.282
+   * - x_error_mv (x comparator's unchopped error)
+     - -0.302
+     - +0.076
+     - -0.038
+     - -0.582
+
+The sndr row is met at every corner, and the stretch row at tt alone
+(66.1 dB). Bin 17 is the lower at every corner, because the residue leak of
+integrator 1, (CS + CD)/(CI A), enters unshaped and its harmonics fall in
+band for a low tone; at ss_hot OTA1's least gain over ±1.1 VR, 60.4 dB, sets
+it. The agreement row is met at every corner, within 0.052% of full scale.
+
+The model carries the overrange guards, each integrator's input offset
+and the x comparator's unchopped error (see Model parameters), and the
+figures above are with them. An earlier model bench at tt with them
+(``signoff sim signoff/ishvane.toml model --corner tt --out
+build/signoff/model_tt``, extracted integrator 1, 2026-12-23) gave an sndr
+of 65.1 dB, and its blocks give 65.9 dB without the guards. The guards change t1 in 170 of
+the 16384 clocks at bin 17, which moves the residues and so the noise
+record, but not the output. Over twelve noise seeds the mean is 65.2 dB
+with the guards and 65.1 dB without, each with a spread of about 0.4 dB.
+
+The residue check in ``tests/test_model.py`` (``ishvane/residue_check.py``)
+runs the difference equations with the guards on 1000 fixed-seed random
+dies. Each die draws the offsets of the three comparators (σ 5 mV about
+−0.25 mV), the four guards (σ 8 mV about zero) and both integrators (σ
+4.42 and 4.12 mV about +0.648 and +0.924 mV), and every die's x comparator
+reads the −0.232 mV unchopped error. The systematic values come from the
+model bench above, except integrator 1's, which is the clean-clone CI of
+f80e977. The inputs are 80 DC levels from 10⁻⁶ to 0.03 FS of each sign
+over 2000 clocks, −1 dBFS tones at bins 1 to 255 over 512 clocks from a
+phase of each die's own, and steps between 0 and ±1 dBFS at 32 instants.
+No die leaves 1.10 VR, and the worst peak is 1.076 VR, at a DC input. DC
+runs of 8000 clocks and tones of 2048 give the same worst die. Without the
+guards 543 of the 1000 dies leave 1.10 VR, and that failure is kept as a
+test. Every sign combination of 3σ on all nine offsets at once reaches
+1.147 VR (83 of the 512 combinations over 1.10 VR), a figure printed
+beside the check that gates nothing. The check takes about 25 s, and ``make
+model_review`` prints it too. The older test of 24 mV on all three
+comparators at every sign stays a listed miss: with the guards it reaches
+1.116 VR at 0.00003 FS.
+
+Records outside CI
+------------------
+
+These runs are made by make targets outside CI, and each names the commit
+it was made on.
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench was run once, outside CI, where the
+specification's ranges cross outside the signed-off corners (``make
+crossings``, extracted cells as above, 2026-12-23). Every row holds there. These runs predate the
+rebuilt selects of the logic and the 1.68 µm NANDs of the comparator's SR
+latch, and were not rerun after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota_phase_margin (deg)
+     - cmfb_phase_margin (deg)
+     - ota_gain (dB)
+     - comparator_offset (sigma, mV)
+     - startup (clocks)
+     - wrong_decisions_startup
+   * - ss, 1.7 V, -20 C, passives low
+     - 62.4
+     - 82.1
+     - 65.8
+     - 4.61
+     - 6
+     - 0
+   * - ff, 1.7 V, 110 C, passives low
+     - 66.3
+     - 85.9
+     - 62.0
+     - 4.50
+     - 4
+     - 0
+   * - ff, 1.9 V, -20 C, passives high
+     - 64.7
+     - 83.1
+     - 65.3
+     - 4.41
+     - 5
+     - 0
+
+At the slow, cold crossing the comparator resolves 1 mV in 1.67 to 1.86 ns,
+over the 1.5 ns that the clock budget allows at ss_hot, and OTA1's
+integrate tau is 1.96 ns at the fast, hot crossing. Neither is a row, and
+the start-up and phase-margin rows hold there.
+
+Mismatch where telemetry idles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make dc_mismatch`` runs the whole modulator with the guards at tt, 16 clocks
+of reset and 320 clocks, at 0 and at +0.7 mV DC, once without mismatch and
+on eight fixed-seed mismatch samples of every transistor at each input, with
+the cells as in the Performance section (integrator 1's drawn cells extracted, the
+comparators, guards, their reference and integrator 2 from their
+schematics). The runs at 0 mV and the run without mismatch
+at +0.7 mV were made niced beside the clean-clone ``.ci/run`` of 280a8fa
+(2026-12-24); the eight mismatch samples at +0.7 mV were made on e94d0aa,
+whose circuit and benches are the same, with ``signoff sim
+benches/dc_mismatch.toml sine --corner tt_dc_small --samples 8 -j 8``
+(2026-12-24, about 2,050 CPU-seconds a run). All 18 runs are recorded.
+The target also repeats the run without mismatch at +0.7 mV once at each
+corner, because the main configuration's residue_small_dc row asks for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Residue peak (% of VR)
+     - Mean decimated error (% of full scale)
+     - Wrong decisions
+   * - 0 mV, no mismatch
+     - 82.5
+     - +0.004
+     - 0
+   * - 0 mV, mismatch seed 1
+     - 101.9
+     - +1.580
+     - 0
+   * - 0 mV, mismatch seed 2
+     - 100.8
+     - +0.885
+     - 0
+   * - 0 mV, mismatch seed 3
+     - 100.2
+     - -0.244
+     - 0
+   * - 0 mV, mismatch seed 4
+     - 101.2
+     - +2.079
+     - 0
+   * - 0 mV, mismatch seed 5
+     - 85.9
+     - +0.191
+     - 0
+   * - 0 mV, mismatch seed 6
+     - 100.1
+     - +0.603
+     - 0
+   * - 0 mV, mismatch seed 7
+     - 78.2
+     - -0.193
+     - 0
+   * - 0 mV, mismatch seed 8
+     - 100.9
+     - -0.146
+     - 0
+   * - +0.7 mV, no mismatch
+     - 100.5
+     - +0.063
+     - 0
+   * - +0.7 mV, mismatch seed 1
+     - 102.3
+     - +1.578
+     - 0
+   * - +0.7 mV, mismatch seed 2
+     - 100.6
+     - +0.886
+     - 0
+   * - +0.7 mV, mismatch seed 3
+     - 100.3
+     - -0.260
+     - 0
+   * - +0.7 mV, mismatch seed 4
+     - 101.8
+     - +2.080
+     - 0
+   * - +0.7 mV, mismatch seed 5
+     - 100.4
+     - +0.172
+     - 0
+   * - +0.7 mV, mismatch seed 6
+     - 100.4
+     - +0.594
+     - 0
+   * - +0.7 mV, mismatch seed 7
+     - 79.8
+     - -0.214
+     - 0
+   * - +0.7 mV, mismatch seed 8
+     - 78.8
+     - -0.142
+     - 0
+
+The residues stay inside the span in all 18 runs (at most 102.3% of VR, no
+wrong decision). The mean errors of the mismatch samples, -0.26 to +2.08% of
+full scale at either input and within 0.03% of each other between the two
+inputs of one seed, are the integrators' input offsets (``make integrator_mismatch``: sigma 4.42
+and 4.12 mV), which nothing chops; they are listed in ``signoff/pending``.
+
+Integrator input offsets
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make integrator_mismatch`` runs the integrator transient alone
+(``ishvane/integrator_bench.py``) on eight fixed-seed mismatch samples at
+tt, with the extracted cells as above (2026-12-23). The bench refuses a
+transfer fit where a residue leaves the 1.1 VR swing or the fit misses by
+more than 1% of VR. Over the open-loop sequence a large offset of
+integrator 1 piles up in a2, so the bench then runs the sequence again
+with integrator 1's offset cancelled at the input. Five of the eight
+samples took that second run, and their offsets moved by at most 0.06 mV
+but one. That one is integrator 2 of seed 7, which an earlier run of the
+same samples, made before the bench refused such fits, read as −72.9 mV
+with a2 at 2.8 VR and a misfit of 0.15 VR; the second run gives +2.34 mV. The input
+offsets spread with σ = 4.42 mV for integrator 1 (−10.41 to +3.82 mV)
+and 4.12 mV for integrator 2 (−4.39 to +8.90 mV), both over the 2 mV
+budget, and the run's two rows report the miss.
+
+Measurement methods
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - ``benches/sine.sp``
+     - modulator, 16 clocks of reset, then 320 clocks of a −1 dBFS 250 kHz sine (parameters amplitude and dc)
+     - residue_pct, match_error_pct, mean_error_pct, power_mw, dac_select_lead_ns, wrong_decisions
+   * - ``benches/startup.sp``
+     - modulator from a 1 µs supply ramp with every node at 0 V, 64 clocks
+     - settle_clocks, wrong_decisions
+   * - ``benches/ota_loop.sp``
+     - loop gain of both OTAs loaded by the modulator's own switches, caps1, caps2, comparators and guards, each switch open or closed as in its phase: integrate, hold with the next stage sampling, and hold with the lightest load, differential and common mode
+     - pm_deg, cm_pm_deg
+   * - ``benches/ota_gain.sp``
+     - DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.11 V steps of a ±0.66 V (±1.1 VR) differential output
+     - ota1_gain_db, ota2_gain_db, gain_db
+   * - ``benches/comparator.sp``
+     - one mismatch sample of the StrongARM, coarse and fine input ramps, then 1 mV past the trip point from 1 kOhm per side
+     - offset_mv, resolve_1mv_ns (strobe to both SR-latch outputs past 90% and 10% of VDD)
+   * - ``benches/kickback.sp``
+     - both integrators, the three comparators and four guards at +1 mV DC for eight clocks, once strobed and once with the strobes held low
+     - kickback_mv (largest difference the strobes leave on the input pins, a1 or a2 at the next instant each is sampled), and the peak kick of each
+   * - ``benches/guard.sp``
+     - one mismatch sample of the guard with its reference divider fed from 50 Ω references, coarse and fine ramps about 0.54 V differential, then 1 mV past the trip point
+     - offset_mv (trip point less the divider's gp − gn), threshold_vr, resolve_1mv_ns
+   * - ``ishvane/logic_bench.py``
+     - the logic through d_cosim for 2002 clocks against the reference in ``ishvane/logic_reference.py``
+     - failures, clocks, and the count of each guard rule (not judged)
+   * - ``benches/logic_reset.sv``, ``ishvane/reset_test.py``
+     - the logic in Icarus for 400 clocks of random comparator and guard bits, with rst_n low at the start and in 12 pulses asserted at random instants
+     - unknown_outputs, reset_checks
+   * - ``ishvane/flow_bench.py``
+     - Verilator lint, then the stock OpenROAD flow on sky130hd from ``flow/config.mk`` and ``flow/constraint.sdc``, and KLayout DRC of the final GDS
+     - violations, route_drc, antenna_nets, klayout_drc, electrical, setup_slack_ns, hold_slack_ns, power_uw
+   * - ``ishvane/model_bench.py``
+     - the ota_gain and comparator decks, a 22-clock transient of both integrators, an AC and ``.noise`` run of both in their integrate configuration, then the model at −1 dBFS on bins 17 and 255
+     - sndr_db, sndr_bin17_db, sndr_bin255_db, residue_pct, gain1_db, gain2_db, tau1_ns, tau2_ns, dac1_asymmetry_ppm, dac2_asymmetry_ppm, offset_mv, noise_estimate_dbfs
+
+The residue is the differential OTA output at the end of every phase of the
+sine run, in percent of VR. The match error is the peak of
+\|sinc3(Y/2) − sinc3(x delayed one clock)\| in percent of full scale, with both
+filters evaluated at every clock after they settle, so all 32 decimation phases
+are compared. Power is the mean over the sine run of the power delivered by
+VDD, the references, VCM and VCMI; the bias current is drawn from VDD. The DAC
+select lead is the least time from the last change of any DAC select to the
+start of its integrate phase. A wrong decision is a clock in which t1 or t2
+differs from dec() of its comparators' analog inputs (x at s1 and a1 at the
+previous s2 for t1, a1 at s2 and a2 at s1 for t2), or, where dec() gives 0,
+from the guards' shift for the same residues at 0.9 VR (the a2 guard held back
+where a1 lies beyond the opposite threshold). A decision is judged only where
+both inputs exceed 50 mV and every residue that a guard of it reads lies more
+than 50 mV from the threshold; t1 is read at 20 ns and t2 at 50 ns of the
+period, and both selects high always counts. The mean error is the mean of the same
+decimated difference as the match error, for DC inputs. The measurement code
+is ``ishvane/``, with its tests in ``tests/``.
+
+The logic bench drives the logic subcircuit of ``spice/logic.spice``, with the
+same bridges, d_cosim model and 0.1 ns delays as the modulator, from seeded
+comparator and guard streams (seed 1). The streams come from a closed-loop run
+of the difference equations with the guard rules, a slow sine of 0.9 VR peak as
+input and 0.02 VR of noise on every comparator reading, so cx toggles with chop
+in most clocks. So that every guard rule acts often, the bench's guards sit at
+±0.4 VR instead of ±0.9 VR with 0.05 VR of reading noise, and in 5% of the
+readings both guards of a residue read high. Every decision falls 0.3 to 1.5 ns
+after its strobe. In about half the clocks the a2 decision and each a2 guard
+decision lie within 0.1 ns of the x decision, and each a1 guard decision
+within 0.1 ns of the a1 decision, as the comparators and guards that share a
+strobe do in the modulator. rst_n is low for the first four clocks, from one
+period start to another at 35% of the run, and from a random instant of a
+clock with chop high at 60 to 80% of the run, each time released at a period
+start. A free-running ring of five kit inverters with MIM loads, sharpened by
+two more, keeps the time steps short and forces rejected steps (240,041
+rejected of 955,275 tried in the ``signoff sim signoff/ishvane.toml logic --out
+build/signoff/logic`` of the logic with the guards). Every output is read at a
+settled instant of every clock and compared with a reference that follows the
+difference equations and decision rules of the plan, guards included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Read at (ns into the period)
+   * - t1p, t1n
+     - 15.5
+   * - t2p, t2n, chop
+     - 46.0
+   * - y3, y2, y1, y0
+     - 62.0
+
+The first two clocks are not compared, because chop and the held a1 reading
+stay unknown until p4 has fallen once in reset (design review R15). The bench
+prints failures, the count of differing samples, and clocks, the count of
+clocks compared. Beside them it prints, without a row, how many compared
+clocks each guard rule decided: a t1 or t2 guarded shift of either sign, an a2
+guard held back by the opposite a1 guard of either sign, and a pair of
+contradicting guards on a1 or a2. That run gave failures 0 over 2000 clocks,
+with 80 and 87 guarded t1 shifts up and down, 91 and 85 guarded t2 shifts, 26
+and 32 held-back a2 guards, and 40 and 32 contradicting pairs on a1 and a2.
+
+The reset test compiles the logic and ``benches/logic_reset.sv`` with Icarus
+(``iverilog -g2012``, seed 1). Every comparator and guard bit changes at a
+random instant 0.6 to 1.8 ns after its strobe, s1 for the x and a2 comparators
+and the a2 guards, s2 for the a1 comparator and the a1 guards. The bench
+drives p2, p3 and p4. rst_n is low from the start to the start of clock 4, and
+then in 12 pulses, each asserted at a random instant and released at a period
+start one to three clocks later. The held signs of a1 and a2 and the guard
+registers have no reset (design review R9 and R15), so the checks start once
+rst_n has been released and p2 has risen, p3 has fallen and p4 has fallen at
+least once. In the logic run above it read no unknown output in 1584 checks.
+From then on every output bit (t1p, t1n, t2p, t2n, chop, y3 to y0) is read at
+15.5, 30.0, 46.0 and 62.0 ns of every clock, through the later reset pulses
+too, and every X or Z is counted. The runner fails when Icarus is missing,
+when either tool exits with an error, when the testbench's end line or a
+figure is missing, or when its log holds a line it does not know. The logic
+bench's command runs it after the d_cosim bench, so both figures come from
+one bench.
+
+The flow runs OpenROAD-flow-scripts from ``$FLOW_HOME`` in the bench's own run
+folder (``build/flow`` when it runs outside signoff) with ``flow/config.mk``,
+reading the RTL through Yosys's slang front end. The SDC is written from the
+clock table. p2, p3 and p4 are clocks on their ports, and p1, s1 and s2 are
+virtual clocks. The s1 and s2 clocks are shifted to the latest comparator
+decision (1.8 ns after the strobe), so that the comparator-to-DAC-select
+paths can be bounded by ``set_max_delay 0.6`` alone. Each guard input has the
+input delays and the nand2_2 driver of the comparator it strobes with. The
+selects' registered terms are bounded to 10 ns from p4 and to 1.8 ns from p3.
+Both corners
+(``sky130_fd_sc_hd__ss_100C_1v60`` and ``sky130_fd_sc_hd__ff_n40C_1v95``) are
+repaired, the SDC sets 5% early and late derates on cells and nets, and it is
+read again before timing repair once the clock tree is built. Port buffers
+are left out, because the comparators' latches drive the logic and the logic
+drives the switch drivers directly. Before the flow, Verilator lints the RTL
+with ``-Wall``. Two warnings are waived in ``flow/lint.vlt``, each for the named
+signal or modules in that file only. SYNCASYNCNET on rst_n is waived because
+rst_n clears the codes at once and chop only at the fall of p4 (design
+review R14), and DECLFILENAME is waived for the select's modules, which share
+the logic's file.
+
+The bench reads the detailed router's DRC report (``5_route_drc.rpt``, checked
+against the router's last count in its log), the last antenna check after
+routing (``drt_antennas.log`` and its count in the routing log), KLayout's DRC
+database of the final GDS (``6_drc.lyrdb``, from the flow's ``drc`` target) and
+``ishvane_final.rpt``, which ``flow/final_report.tcl`` writes at the end of the
+flow with the worst setup and hold slack of each corner over every path
+group, the slew, capacitance and fanout violation counts and the power report
+of each corner. violations is the sum of the routing DRC, antenna nets,
+KLayout DRC and electrical counts. A missing report, a line the parser does
+not know or a missing corner fails the bench.
+
+Model parameters
+~~~~~~~~~~~~~~~~
+
+The model bench writes its decks into the run folder, runs each with a plain
+``ngspice -b`` on one thread, and writes the parameters it found to
+``blocks.json`` there. Every deck includes ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, so the extracted ota, switches, caps1 and bias and the
+schematic StrongARM and caps2 are those of the rows. A deck that exits with
+an error, prints an ngspice error, or leaves a figure unprinted or printed
+twice stops the bench with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - gain
+     - least gain over ±1.1 VR from the body of ``benches/ota_gain.sp``
+   * - sampled
+     - (CS + CD)/CI, from the capacitors measured by AC at the corner; the leak is sampled/gain
+   * - drift
+     - the constant term of the same clock-to-clock fit as the DAC levels, which is the integrator's input offset
+   * - x_error
+     - the input pins less the source at the s1 strobe of the same transient, at zero input
+   * - guard_threshold, guard_offsets
+     - 0.9 VR, the nominal threshold, with no offset; no guard bench feeds the model yet
+   * - tau, slew
+     - integrate phases of the integrator transient (below)
+   * - dac_plus, dac_minus, input_gain, feedthrough
+     - the same transient, clock to clock
+   * - noise
+     - 8kT/C a sample from CS (measured by AC in a spare capacitor array at the corner's temperature), plus the estimate of the OTA's own noise
+   * - swing
+     - 1.1 VR, the budget's linear swing, which the gain bench covers
+   * - offsets
+     - offset of one StrongARM by ``benches/comparator.sp``'s ramps, the same for all three comparators
+
+The integrator transient runs both integrators as in the modulator, with the
+bias cell, the three StrongARMs as loads and the phases, references and DAC
+selects from 50 Ω with 0.1 ns edges. The input steps through 1 kΩ per side.
+After seven quiet clocks, in which the output common modes settle from the
+operating point, fourteen clocks of input steps of ±0.25 and ±0.5 VR and
+shifts of +1, 0 and −1 keep both residues within ±0.75 VR. The second seven
+clocks mirror the first seven, so that settling, which is odd in the step,
+cannot pass for a difference between the DAC steps.
+
+In each integrate phase the output's exponential tail gives the settled
+level. slew is the fastest output rate seen in any phase, and tau is then
+fitted so that the model's settling law (slewing, then exponential) gives
+each phase's shortfall at the end of its window, so tau is an effective
+time constant. The tail's own time constant is printed as tail_tau1_ns. The
+bench also times each bottom plate of integrator 1 from p2's rise to within
+10% of its move (bottom_sampling1_ns, bottom_dac1_ns). The DAC levels and input gain come from a
+least-squares fit of the residue change from one integrate phase's start to
+the next, with the model's own shortfall added back so that it is not
+counted twice. The change therefore includes what the residue picks up
+while it is held, and the fit has a term for the step from one clock's input
+to the next: the input changes at 40 ns, while the stage holds, and a share
+of that step couples into the held residue (feedthrough). The model adds the feedthrough times each stage's
+input change before the stage integrates, so a DC input leaves it out.
+A leak term is fitted with them and printed, but the model
+takes its leak from the gain bench and (CS + CD)/CI. The feedback factor,
+CI over the whole summing-node capacitance from an AC ratio at 10 MHz, is
+printed too.
+
+The OTA noise is an estimate. ngspice has no periodic noise analysis, so
+``.noise`` runs with the integrator held in its integrate phase (static
+phases, summing nodes biased through kit resistors, the CMFB control node
+held by a 1 nS servo). The output noise densities of the OTA's own devices
+are summed and integrated from 100 kHz to 10 GHz, with the density held flat
+below 3 MHz, where the bias resistors raise the noise gain. The result is
+referred to the input through the measured input gain.
+
+The x comparator reads the input pins after the sampling switch has
+opened, and the chopper behind them cannot remove what differs from the
+source. The transient takes pins less source at 12.3 ns in each measured
+clock and fits a line against the input; its intercept is the x_error of
+the Model and agreement table. The comparator's own kickback follows its
+decision and is gone by the next sample (Performance, kickback).
+
+CPU time
+--------
+
+Every ngspice run is single-threaded, and every bench prints its CPU time as
+cpu_s: a deck from its control section (``ishvane/cpu.py`` reads the ngspice
+process's user and system time from /proc), a command bench for itself and
+the simulators it waited for. ``scripts/cpu_table.py`` sums them by bench and
+corner at the end of ``make test``. It reads only each run's own log, so the
+block benches inside the model and agreement benches are counted once, and
+it leaves out signoff's own netlisting, extraction, DRC and LVS, the build
+and pytest.
+
+The clean-clone ``.ci/run`` of 458916a passed after 80 minutes of wall time
+(31,258 s user and 125 s system, ``/usr/bin/time``), with nothing else
+running on the eight cores. Its benches printed these CPU-seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ff_cold
+     - ss_cold
+     - ss_hot
+     - tt at +0.7 mV DC
+     - Sum
+   * - integrator1 ota_loop
+     - 57
+     - 48
+     - 46
+     - 48
+     - 
+     - 198
+   * - ishvane agreement
+     - 4477
+     - 3096
+     - 4456
+     - 3251
+     - 
+     - 15279
+   * - ishvane comparator
+     - 168 (30 runs)
+     - 
+     - 
+     - 
+     - 
+     - 168
+   * - ishvane fault logic_guards_dropped: logic
+     - 110
+     - 
+     - 
+     - 
+     - 
+     - 110
+   * - ishvane fault logic_t1_swapped: logic
+     - 113
+     - 
+     - 
+     - 
+     - 
+     - 113
+   * - ishvane fault nmos_cascode_minimum_length: model
+     - 254
+     - 262
+     - 243
+     - 254
+     - 
+     - 1014
+   * - ishvane fault pmos_cascode_on_load_bias: ota_gain
+     - 27
+     - 27
+     - 24
+     - 31
+     - 
+     - 109
+   * - ishvane flow
+     - 143
+     - 
+     - 
+     - 
+     - 
+     - 143
+   * - ishvane guard
+     - 145 (31 runs)
+     - 5
+     - 6
+     - 6
+     - 
+     - 163
+   * - ishvane logic
+     - 154
+     - 
+     - 
+     - 
+     - 
+     - 154
+   * - ishvane model
+     - 328
+     - 315
+     - 332
+     - 302
+     - 
+     - 1277
+   * - ishvane ota_gain
+     - 37
+     - 45
+     - 41
+     - 42
+     - 
+     - 165
+   * - ishvane ota_loop
+     - 67
+     - 53
+     - 53
+     - 57
+     - 
+     - 229
+   * - ishvane sine
+     - 2325
+     - 2334
+     - 2250
+     - 2090
+     - 1660
+     - 10658
+   * - ishvane startup
+     - 329
+     - 347
+     - 331
+     - 331
+     - 
+     - 1338
+
+They add up to 31,118 s (518.6 CPU-minutes), 2.6 times the 200
+CPU-minutes that let CI finish within 120 minutes on a 2-core machine. The
+miss is listed as ci_time in ``signoff/pending``, with four attempts in
+``doc/failures.rst``. The same decks printed up to a third less in the
+clean-clone ``.ci/run`` of 280a8fa, beside a niced make target: 1,461 to
+1,584 CPU-seconds a sine run with the tone against 2,090 to 2,334 here, and
+2,806 for the agreement at tt against 4,477, while the agreement at ff_cold
+and ss_hot took about the same (3,270 and 3,364). The CPU-seconds of one
+run spread that much on this machine from one CI to the next. Alone on the idle machine
+after that CI (``signoff sim signoff/ishvane.toml sine --corner tt -j 1`` on
+458916a), the sine run at +0.7 mV DC took 1,332 CPU-seconds against 1,660
+in the CI, a fifth less; at that rate the whole CI would still need about
+415 CPU-minutes. The merged
+extraction took a 40-clock tt sine run from 143.3 to 104.4 CPU-seconds
+(``signoff sim ... sine --corner tt --at clocks=40``, both runs together).
+
+The agreement bench runs one corner at a time (a lock file in ``build/``),
+with its five DC runs in parallel. A corner's wait counts against its
+time-out, which is 90 minutes; the sine bench's is 100.
 
 Open items
 ----------

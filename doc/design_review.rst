@@ -386,8 +386,9 @@ StrongARM and caps2 from their schematics.
      - Row dac_bottom_settle (DAC bottom plate within 10% of its move at
        most 1.88 ns after p2's rise, every corner), its planted weak driver.
      - Closed. dac_bottom_settle 1.28, 1.75, 1.86 and 0.90 ns at tt, ss_cold,
-       ss_hot and ff_cold (``signoff sim`` of the model bench before CI,
-       extracted); the weak driver gives 3.70 ns at tt.
+       ss_hot and ff_cold (clean-clone ``.ci/run`` of b042abf,
+       extracted); the planted weak driver gives 3.70 ns at tt
+       (``signoff sim`` on a patched copy).
    * - C11
      - Integrator 1 settled slower than its budget: effective tau 4.97 ns
        at ss_hot with 2.6% of VR missing at the window's end, a slew rate of
@@ -399,8 +400,9 @@ StrongARM and caps2 from their schematics.
      - Rows ota1_settling (tail tau at most 1.7 ns) and dac1_asymmetry (at
        most 300 ppm) at every corner.
      - Open. Tail tau 2.40, 2.40, 3.14 and 1.99 ns at tt, ss_cold, ss_hot and
-       ff_cold; DAC step asymmetry +174, +169, +243 and +142 ppm (met).
-       ota1_settling is listed in ``signoff/pending``.
+       ff_cold; DAC step asymmetry +177, +168, +243 and +141 ppm, met
+       (``.ci/run`` of b042abf). ota1_settling is listed in
+       ``signoff/pending``.
    * - C12
      - The DAC top plate floated from p2e's fall to p1e's rise while its
        bottom plate returned to vcm, and caps1 coupled it to the opposite
@@ -414,8 +416,8 @@ StrongARM and caps2 from their schematics.
      - The model bench's transfer fit and the sine rows (residue, match).
      - Closed. The t1-dependent a1 move from p2e to p3e fell from -14.8 to -2.4
        mV per unit of t1 at tt and from -26.9 to -7.1 mV at ss_hot
-       (model bench transient); match error at ss_hot 0.108% FS against
-       0.645% before.
+       (model bench transient, before CI); match error 0.108 to 0.127%
+       FS against 0.179 to 0.645% before (``.ci/run`` of b042abf).
    * - C13
      - caps1's extraction left 210 fF of plate-to-substrate capacitance and
        24 dummies floating, so every deck with caps1 failed its operating
@@ -424,8 +426,9 @@ StrongARM and caps2 from their schematics.
      - caps1 has a vss pin, substrate taps and its dummies on vss.
      - The sine post-processor, the block benches and the agreement bench
        fail a run whose log shows the transient fallback.
-     - Closed. Every deck of the model bench and the sine bench at ss_hot
-       converges by gmin stepping, with no transient fallback.
+     - Closed. No run log of the ``.ci/run`` of b042abf shows the transient
+       fallback; 15 logs show a gmin stepping that failed before another
+       converged.
    * - C14
      - OTA1's noise was 70% its NMOS sinks, which carried 270 uA at low
        overdrive; the estimate missed the -74 dBFS budget.
@@ -433,7 +436,7 @@ StrongARM and caps2 from their schematics.
      - Longer sinks (L = 2 um) at higher overdrive, a narrower input pair.
      - Row noise_budget at every corner.
      - Open. -73.93, -75.58, -73.58 and -73.94 dBFS at tt, ss_cold, ss_hot and
-       ff_cold; listed as noise_budget.
+       ff_cold (``.ci/run`` of b042abf); listed as noise_budget.
    * - C15
      - Integrator 1 had a systematic input offset of +0.11% FS from the
        layout's asymmetric couplings, and a mismatch sigma near 0.7% FS.
@@ -442,8 +445,9 @@ StrongARM and caps2 from their schematics.
      - Row integrator_offset_systematic at every corner; ``make
        integrator_mismatch`` (8 samples at tt) for the sigma.
      - Open. +0.367, +0.285, +0.314 and +0.443 mV at tt, ss_cold, ss_hot and
-       ff_cold against 0.3 mV; listed as integrator_offset_systematic,
-       with the sigma as integrator_offset_mismatch.
+       ff_cold against 0.3 mV (``.ci/run`` of b042abf); listed as
+       integrator_offset_systematic, with the sigma as
+       integrator_offset_mismatch.
    * - C16
      - OTA1's gain over the top tenth of a 1.1 VR swing was 60.7 dB at
        ss_hot while the gain bench stopped at VR, and the CMFB replica set
@@ -452,8 +456,8 @@ StrongARM and caps2 from their schematics.
      - The gain bench covers plus and minus 1.1 VR; wider NMOS cascodes, a
        lower fold node and a finger-matched replica.
      - Row ota_gain over plus and minus 1.1 VR at every corner.
-     - Closed. ota_gain over plus and minus 1.1 VR 60.44 dB at ss_hot, 64.2 to
-       65.1 dB elsewhere; output common-mode error within 31 mV.
+     - Closed. ota_gain over plus and minus 1.1 VR 64.2, 65.1, 60.4 and 64.6 dB
+       at tt, ss_cold, ss_hot and ff_cold (``.ci/run`` of b042abf).
    * - C17
      - The loop-gain bench stood plain resistors in for the switches and
        kit MIMs in for caps1 and the comparators, and no bench measured the
@@ -465,6 +469,7 @@ StrongARM and caps2 from their schematics.
      - Rows ota_phase_margin, comparator_resolve (1 mV within 1.5 ns) and
        comparator_kickback (within 1 mV at the next sample), every corner;
        the planted weak comparator tail.
-     - Closed. Phase margin 67.0 deg at ss_hot on the real loads; resolution
-       1.00, 1.41, 1.38 and 0.70 ns; kickback within 0.17 mV; the weak
-       tail gives 2.33 ns at ss_hot.
+     - Closed. Phase margin 64.4 to 67.0 deg on the real loads, comparator
+       resolution 1.00, 1.41, 1.38 and 0.70 ns, kickback at most 0.029
+       mV (``.ci/run`` of b042abf); the planted weak tail gives 2.33 ns
+       at ss_hot.

@@ -379,8 +379,8 @@ Fix
    2 um vss track lies between them and the capacitor plates. The extracted
    error is now 12.5 mV.
 
-Extracted OTA1 slower than its settling budget (open)
------------------------------------------------------
+Extracted OTA1 slower than its settling budget
+----------------------------------------------
 
 Symptom
    The integrate-configuration crossover of the loop-gain bench gives
@@ -392,31 +392,33 @@ Cause
    21 fF from inp to the tail, and 18 to 22 fF on each output.
 
 Fix
-   Not made, and listed as ota1_settling in ``signoff/pending``. The residue
-   and match rows still hold at every corner on the extracted cells
-   (``README.md``). A compact two-row placement of the OTA, or more tail
-   current in OTA1, would restore the budget.
+   Not made here. The budget is now the row ota1_settling on the tail
+   time constant of the integrator transient, which the loop-gain bench's
+   resistor loads had understated; its attempts are in the entry on the
+   settling, noise and offset budgets below.
 
-Match error grew on the extracted cells (open)
-----------------------------------------------
+Match error grew on the extracted cells
+---------------------------------------
 
 Symptom
-   With the drawn cells extracted, the sine bench's match error is 0.198,
+   With the drawn cells extracted, the sine bench's match error was 0.198,
    0.332, 0.612 and 0.179% of full scale at tt, ss_cold, ss_hot and ff_cold
    (``.ci/run``), against 0.041 to 0.055% on the schematic. The mean
-   decimated error over the sine run is 0.11 to 0.15% of full scale against
+   decimated error over the sine run was 0.11 to 0.15% of full scale against
    -0.005%, and the residue peak at tt rose from 93.6 to 99.5% of VR.
 
 Cause
-   Not analysed. The largest error is at ss_hot, where the extracted OTA1
-   settles with tau = 2.00 ns against the 1.7 ns budget, so incomplete
-   settling is the first suspect. The mean error points at an offset or an
-   asymmetric charge from the layout as well.
+   The DAC charge reached the summing node about 3 ns after the input
+   charge, the DAC top plate floated while its bottom plate moved, and caps1
+   coupled it to the opposite summing node (the entries on the DAC charge
+   and on caps1's top plates below).
 
 Fix
-   None yet. The rows hold with margin (1.5% of full scale); the model's
-   settling and the agreement bench will have to take these figures into
-   account.
+   With the DAC driven from p2, its top plate held and caps1 shielded, the
+   ``.ci/run`` of b042abf gives 0.117, 0.108, 0.108 and 0.127% of full scale
+   and mean errors of 0.043 to 0.065%. That is within twice the schematic's
+   figure at ss_cold and ss_hot and up to 0.03% over it at tt and ff_cold;
+   the rest has not been analysed.
 
 Loop-gain bench rewrite fed CI to the wrong summing node
 --------------------------------------------------------
@@ -1002,3 +1004,23 @@ Fix
    (tail tau 3.14 ns, noise -73.58 dBFS, offset +0.314 mV at ss_hot). The
    rows stay in ``signoff/pending`` with their best figures; the sndr row
    holds.
+
+Start-up bench over its time-out at ss_cold
+-------------------------------------------
+
+Symptom
+   The clean-clone ``.ci/run`` of b042abf failed: the start-up run at
+   ss_cold did not finish within the bench's 30-minute time-out, so the
+   startup and wrong_decisions_startup rows had no value there. The other
+   corners printed 505 (tt), 1,427 (ss_hot) and 1,724 (ff_cold)
+   CPU-seconds, against 329 to 347 in the run of 458916a.
+
+Cause
+   Not found. The start-up run begins from every node at 0 V (``uic``), and
+   this revision added a latch to the switch drivers, vss-tied dummies and
+   taps to caps1, and larger OTA devices; which of them costs the time steps
+   has not been measured.
+
+Fix
+   None yet. A lone run at ss_cold gives the CPU that the time-out must
+   cover; the time-out is the bench's own and no row depends on it.
