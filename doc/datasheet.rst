@@ -310,7 +310,7 @@ are silent in a transient.
    * - Integrator 1 input offset mismatch sigma, 8 samples
      - mV
      - budget 2
-     - SIGMA1
+     - 4.38
      -
      -
      -
@@ -839,26 +839,24 @@ corner, because the main configuration's residue_small_dc row asks for it.
 The residues stay inside the span in all 18 runs (at most 102.3% of VR, no
 wrong decision). The mean errors of the mismatch samples, -0.26 to +2.08% of
 full scale at either input and within 0.03% of each other between the two
-inputs of one seed, are the integrators' input offsets (``make integrator_mismatch``: sigma 4.42
-and 4.12 mV), which nothing chops; they are listed in ``signoff/pending``.
+inputs of one seed, are the integrators' input offsets, which nothing chops
+(Integrator input offsets below); they are listed in ``signoff/pending``.
 
 Integrator input offsets
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make integrator_mismatch`` runs the integrator transient alone
 (``ishvane/integrator_bench.py``) on eight fixed-seed mismatch samples at
-tt, with the extracted cells as above (2026-12-23). The bench refuses a
+tt, with the extracted cells as above, on the tree of b042abf (2026-12-24,
+two runs at a time, 186 to 465 CPU-seconds a sample). The bench refuses a
 transfer fit where a residue leaves the 1.1 VR swing or the fit misses by
 more than 1% of VR. Over the open-loop sequence a large offset of
 integrator 1 piles up in a2, so the bench then runs the sequence again
-with integrator 1's offset cancelled at the input. Five of the eight
-samples took that second run, and their offsets moved by at most 0.06 mV
-but one. That one is integrator 2 of seed 7, which an earlier run of the
-same samples, made before the bench refused such fits, read as −72.9 mV
-with a2 at 2.8 VR and a misfit of 0.15 VR; the second run gives +2.34 mV. The input
-offsets spread with σ = 4.42 mV for integrator 1 (−10.41 to +3.82 mV)
-and 4.12 mV for integrator 2 (−4.39 to +8.90 mV), both over the 2 mV
-budget, and the run's two rows report the miss.
+with integrator 1's offset cancelled at the input. The input offsets spread
+with σ = 4.38 mV for integrator 1 (−9.33 to +3.74 mV) and 3.47 mV for
+integrator 2 (−3.48 to +5.35 mV), both over the 2 mV budget, and the run's
+two rows report the miss. The systematic offset of integrator 1 is in the
+Performance table (+0.285 to +0.443 mV over the corners).
 
 Measurement methods
 -------------------
@@ -1106,9 +1104,14 @@ block benches inside the model and agreement benches are counted once, and
 it leaves out signoff's own netlisting, extraction, DRC and LVS, the build
 and pytest.
 
-The clean-clone ``.ci/run`` of 458916a passed after 80 minutes of wall time
-(31,258 s user and 125 s system, ``/usr/bin/time``), with nothing else
-running on the eight cores. Its benches printed these CPU-seconds:
+The clean-clone ``.ci/run`` of b042abf ran for 94 minutes of wall time
+(34,775 s user and 135 s system, ``/usr/bin/time``), with three
+single-threaded simulations of other work beside it for its last 15
+minutes, and
+failed on the start-up time-out at ss_cold, so neither ``signoff run
+signoff/integrator1.toml`` nor the CPU table ran in it. Its benches printed
+these CPU-seconds (``scripts/cpu_table.py`` on the run's folders afterwards);
+the start-up run at ss_cold printed none:
 
 .. list-table::
    :header-rows: 1
@@ -1118,140 +1121,150 @@ running on the eight cores. Its benches printed these CPU-seconds:
      - ff_cold
      - ss_cold
      - ss_hot
-     - tt at +0.7 mV DC
+     - tt_amplitude_0_dc_0.0007
      - Sum
-   * - integrator1 ota_loop
-     - 57
-     - 48
-     - 46
-     - 48
-     - 
-     - 198
    * - ishvane agreement
-     - 4477
-     - 3096
-     - 4456
-     - 3251
+     - 3838
+     - 3697
+     - 3295
+     - 2971
      - 
-     - 15279
+     - 13801
    * - ishvane comparator
-     - 168 (30 runs)
-     - 
-     - 
-     - 
-     - 
-     - 168
-   * - ishvane fault logic_guards_dropped: logic
-     - 110
-     - 
-     - 
-     - 
-     - 
-     - 110
-   * - ishvane fault logic_t1_swapped: logic
-     - 113
-     - 
-     - 
-     - 
-     - 
-     - 113
-   * - ishvane fault nmos_cascode_minimum_length: model
-     - 254
-     - 262
-     - 243
-     - 254
-     - 
-     - 1014
-   * - ishvane fault pmos_cascode_on_load_bias: ota_gain
-     - 27
-     - 27
-     - 24
-     - 31
-     - 
-     - 109
-   * - ishvane flow
-     - 143
-     - 
-     - 
-     - 
-     - 
-     - 143
-   * - ishvane guard
-     - 145 (31 runs)
+     - 149 (31 runs)
+     - 4
      - 5
      - 6
-     - 6
      - 
-     - 163
+     - 164
+   * - ishvane fault logic_guards_dropped: logic
+     - 99
+     - 
+     - 
+     - 
+     - 
+     - 99
+   * - ishvane fault logic_t1_swapped: logic
+     - 100
+     - 
+     - 
+     - 
+     - 
+     - 100
+   * - ishvane fault nmos_cascode_minimum_length: model
+     - 263
+     - 239
+     - 277
+     - 240
+     - 
+     - 1019
+   * - ishvane fault pmos_cascode_on_load_bias: ota_gain
+     - 23
+     - 24
+     - 24
+     - 23
+     - 
+     - 94
+   * - ishvane fault weak_comparator_tail: comparator
+     - 4
+     - 4
+     - 4
+     - 4
+     - 
+     - 16
+   * - ishvane fault weak_dac_driver: model
+     - 268
+     - 241
+     - 232
+     - 234
+     - 
+     - 974
+   * - ishvane flow
+     - 121
+     - 
+     - 
+     - 
+     - 
+     - 121
+   * - ishvane guard
+     - 120 (31 runs)
+     - 3
+     - 4
+     - 4
+     - 
+     - 130
+   * - ishvane kickback
+     - 100
+     - 113
+     - 94
+     - 90
+     - 
+     - 397
    * - ishvane logic
-     - 154
+     - 124
      - 
      - 
      - 
      - 
-     - 154
+     - 124
    * - ishvane model
-     - 328
-     - 315
-     - 332
-     - 302
+     - 379
+     - 362
+     - 316
+     - 355
      - 
-     - 1277
+     - 1412
    * - ishvane ota_gain
-     - 37
-     - 45
-     - 41
-     - 42
+     - 26
+     - 24
+     - 25
+     - 28
      - 
-     - 165
+     - 102
    * - ishvane ota_loop
-     - 67
-     - 53
-     - 53
-     - 57
+     - 80
+     - 105
+     - 86
+     - 91
      - 
-     - 229
+     - 362
    * - ishvane sine
-     - 2325
-     - 2334
-     - 2250
-     - 2090
-     - 1660
-     - 10658
+     - 2130
+     - 2236
+     - 2225
+     - 1992
+     - 1793
+     - 10376
    * - ishvane startup
-     - 329
-     - 347
-     - 331
-     - 331
+     - 505
+     - 1724
      - 
-     - 1338
+     - 1427
+     - 
+     - 3656
 
-They add up to 31,118 s (518.6 CPU-minutes), 2.6 times the 200
-CPU-minutes that let CI finish within 120 minutes on a 2-core machine. The
-miss is listed as ci_time in ``signoff/pending``, with four attempts in
-``doc/failures.rst``. The same decks printed up to a third less in the
-clean-clone ``.ci/run`` of 280a8fa, beside a niced make target: 1,461 to
-1,584 CPU-seconds a sine run with the tone against 2,090 to 2,334 here, and
-2,806 for the agreement at tt against 4,477, while the agreement at ff_cold
-and ss_hot took about the same (3,270 and 3,364). The CPU-seconds of one
-run spread that much on this machine from one CI to the next. Alone on the idle machine
-after that CI (``signoff sim signoff/ishvane.toml sine --corner tt -j 1`` on
-458916a), the sine run at +0.7 mV DC took 1,332 CPU-seconds against 1,660
-in the CI, a fifth less; at that rate the whole CI would still need about
-415 CPU-minutes. The merged
-extraction took a 40-clock tt sine run from 143.3 to 104.4 CPU-seconds
-(``signoff sim ... sine --corner tt --at clocks=40``, both runs together).
+They add up to 32,947 s (549.1 CPU-minutes), 2.7 times the 200 CPU-minutes
+that let CI finish within 120 minutes on a 2-core machine. The miss is
+listed as ci_time in ``signoff/pending``, with four attempts in
+``doc/failures.rst``. The sine runs with the tone took 1,992 to 2,236
+CPU-seconds; in the clean-clone ``.ci/run`` of 280a8fa the same decks
+printed 1,461 to 1,584, so one run's CPU-seconds spread by up to a third
+from one CI to the next on this machine.
 
 The agreement bench runs one corner at a time (a lock file in ``build/``),
 with its five DC runs in parallel. A corner's wait counts against its
-time-out, which is 90 minutes; the sine bench's is 100.
+time-out, which is 90 minutes; the sine bench's is 100 and the start-up
+bench's 30.
 
 Open items
 ----------
 
-The integrator settling, the in-band noise estimate and the integrators'
-input offsets exceed their budgets, although the rows hold; the all-signs
-residue case of 3-sigma offsets is a listed miss of the model, whose
-residue check over 1000 random dies holds. The CI takes 523 CPU-minutes
-against an aim of 200. ``signoff/pending`` lists each with its figures, and
-``doc/failures.rst`` gives the causes.
+The clean-clone CI of b042abf failed on the start-up bench's time-out at
+ss_cold. Integrator 1's output tail settles slower than its 1.7 ns budget,
+its in-band noise estimate and systematic input offset miss their budgets at
+three corners, the integrators' offset mismatch exceeds 2 mV, and the match
+error is up to 0.03% FS over twice the schematic's at tt and ff_cold. The
+all-signs residue case of 3-sigma offsets is a listed miss of the model,
+whose residue check over 1000 random dies holds. The CI takes 549
+CPU-minutes against an aim of 200. ``signoff/pending`` lists each with its
+figures, and ``doc/failures.rst`` gives the causes.

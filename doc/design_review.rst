@@ -39,7 +39,7 @@ StrongARM and caps2 from their schematics.
        comparators the model holds 1.067 VR at bin 3 and 1.060 VR at
        +-0.01 FS when the x and a1 offsets have the same sign, but not when
        they have opposite signs (27.7 VR at 0.00003 FS). The agreement point
-       at +0.01 FS and the mismatch run of the README hold: open.
+       at +0.01 FS and the mismatch run of the datasheet hold: open.
    * - R2
      - OTA1 phase margin taken with the next stage as load hides the
        lighter hold load of p4 and p1 (23 to 34 deg where 60 was planned).
@@ -78,15 +78,15 @@ StrongARM and caps2 from their schematics.
        would break the CI budget.
      - serious
      - CI budget set from a measured 32-clock run at ss_hot.
-     - CPU time of each bench and of the 32-clock run in the README.
+     - CPU time of each bench in the datasheet.
      - Measured: 144 CPU-seconds for 32 clocks at ss_hot on the
        schematic. With the extracted cells a whole CI run took 25.6 minutes
        on 8 cores and 123.5 CPU-minutes, within the 30-minute aim and the
        200 CPU-minutes (C7). With the model and agreement benches the
        clean-clone CI took 326 and 414 CPU-minutes in two runs of the same
        benches, and the clean-clone CI of 458916a, with the guards and the
-       merged extraction, 523 (README, CPU time): the budget is missed,
-       listed as ci_time.
+       merged extraction, 523, and that of b042abf 582 before it stopped
+       (datasheet, CPU time): the budget is missed, listed as ci_time.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.
@@ -154,7 +154,7 @@ StrongARM and caps2 from their schematics.
      - Logic bench through d_cosim with jittered decisions (row
        logic_failures); sine bench at every corner (rows residue and match).
      - Built. The sine bench meets residue and match at every corner with
-       no wrong decision (Results in ``README.md``), and the logic bench
+       no wrong decision (Performance in ``doc/datasheet.rst``), and the logic bench
        finds no failure in 2000 clocks; the first landing's logic fails it
        with 34.
    * - R13
@@ -272,7 +272,7 @@ StrongARM and caps2 from their schematics.
      - serious
      - Fewer, longer fingers in the drawn OTA; the CPU time of every bench
        at every corner recorded with the extracted cells.
-     - CPU table and CI wall time in ``README.md``.
+     - CPU table and CI wall time in ``doc/datasheet.rst``.
      - Built. The extracted OTA held 277 transistors drawn finger by
        finger; with fewer, longer fingers it holds 81. A whole CI run took
        25.6 minutes and 123.5 CPU-minutes, and one extracted sine run 1261 to
@@ -317,7 +317,7 @@ StrongARM and caps2 from their schematics.
      - Closed. residue_small_dc: 100.9% of VR at tt with no wrong
        decision (clean-clone ``.ci/run`` of 280a8fa); 265.6% without the
        guards. ``make dc_mismatch``, all 18 runs at 0 and +0.7 mV DC
-       (``README.md``): residue peaks 78.2 to 102.3% of VR, no wrong decision.
+       (``doc/datasheet.rst``): residue peaks 78.2 to 102.3% of VR, no wrong decision.
    * - R17
      - With chop toggling every clock, t1 pairs x and a1 readings of
        opposite chop states; x and a1 offsets of opposite sign with both
@@ -371,9 +371,11 @@ StrongARM and caps2 from their schematics.
        the datasheet.
      - Drift of the model bench at every corner; ``make
        integrator_mismatch`` (8 samples at tt).
-     - Open. Systematic +0.12% FS at tt; mismatch sigma 4.42 mV
-       (integrator 1) and 4.12 mV (integrator 2) over 8 samples; listed as
-       integrator_offset_systematic and integrator_offset_mismatch.
+     - Open. Systematic +0.285 to +0.443 mV over the corners (clean-clone
+       ``.ci/run`` of b042abf); mismatch sigma 4.38 mV (integrator 1) and
+       3.47 mV (integrator 2) over 8 samples (``make integrator_mismatch``
+       on the same tree); listed as integrator_offset_systematic and
+       integrator_offset_mismatch.
    * - C10
      - The DAC charge reached integrator 1's summing node about 3 ns after
        the input charge: ph_i reached pos_on through NAND, NAND, NOR3 and six

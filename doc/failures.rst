@@ -748,7 +748,7 @@ Cause
    bench changed only in how it treats the warm-up clocks, which gave the
    same time constants and drifts on 280a8fa's raw files at ss_hot. The
    model's SNDR at tt spreads by about 0.4 dB over twelve noise seeds
-   (README, Model and agreement), so small changes of the fitted blocks can
+   (datasheet, Model and agreement), so small changes of the fitted blocks can
    move it by that much.
 
 Fix

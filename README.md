@@ -92,7 +92,11 @@ from the clean-clone `.ci/run` of b042abf.
 
 That run failed: the start-up bench at ss_cold did not finish within its
 30-minute time-out, after the start-up runs of this revision grew from about
-330 to 500 to 1,700 CPU-seconds a corner (`doc/failures.rst`). What is not
+330 to 500 to 1,700 CPU-seconds a corner (`doc/failures.rst`). It caught all
+six planted faults, and make stopped before `signoff run
+signoff/integrator1.toml` and the Python tests; those passed on the same tree
+outside CI (DRC, LVS and extraction with `--only drc,lvs,pex`, pytest 191
+passed and 1 listed miss). What is not
 met yet is listed, with its best figure, in `signoff/pending`, which
 `.ci/run` prints at its end.
 
