@@ -143,7 +143,8 @@ Every figure below comes from the ``.ci/run`` of b042abf on a clean clone
 (2026-12-24), whose ``signoff run signoff/ishvane.toml`` runs every bench at
 the four corners, unless the table names another run. That run failed: the
 start-up bench at ss_cold did not finish within its 30-minute time-out, so
-the start-up rows have no value there. "Extracted" means that integrator 1's
+the start-up rows have no value there; the start-up figures at ss_cold come
+from a lone ``signoff sim`` of the same bench on the same tree. "Extracted" means that integrator 1's
 cells and the bias mirrors are simulated from Magic's extraction with
 parallel fingers merged (capacitance only) and the StrongARM, the guards,
 their reference, caps2 and integrator 2 from their schematics. "Model"
@@ -207,7 +208,7 @@ are silent in a transient.
      - clocks
      - 0
      - 0
-     - 0 (sine)
+     - 0
      - 0
      - 0
      - extracted
@@ -215,7 +216,7 @@ are silent in a transient.
      - clocks
      - <= 32
      - 3
-     - timed out
+     - 7
      - 4
      - 3
      - extracted
@@ -1254,7 +1255,7 @@ from one CI to the next on this machine.
 The agreement bench runs one corner at a time (a lock file in ``build/``),
 with its five DC runs in parallel. A corner's wait counts against its
 time-out, which is 90 minutes; the sine bench's is 100 and the start-up
-bench's 30.
+bench's 60 (30 in the run above).
 
 Open items
 ----------

@@ -1022,5 +1022,9 @@ Cause
    has not been measured.
 
 Fix
-   None yet. A lone run at ss_cold gives the CPU that the time-out must
-   cover; the time-out is the bench's own and no row depends on it.
+   A lone run at ss_cold (``signoff sim signoff/ishvane.toml startup
+   --corner ss_cold`` on b042abf) took 1,622 CPU-seconds and met both rows
+   (7 clocks, no wrong decision), so the 30-minute time-out was too short
+   for this revision beside the other benches. The bench's time-out is now
+   60 minutes; no CI has run with it yet. The cause of the longer runs is
+   still open.

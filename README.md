@@ -64,9 +64,9 @@ from the clean-clone `.ci/run` of b042abf.
 | match_typ | the same at the typical corner | ≤ 1.5% FS | tt | extracted | met |
 | power | power from every supply and reference | ≤ 8 mW | tt | extracted | met |
 | wrong_decisions | decisions against their comparators' inputs, sine | 0 | all four | extracted | met |
-| wrong_decisions_startup | the same over start-up | 0 | all four | extracted | no value at ss_cold (time-out) |
+| wrong_decisions_startup | the same over start-up | 0 | all four | extracted | no value at ss_cold in CI (time-out); met there in a lone run |
 | dac_select_lead | DAC select ahead of its integrate phase | ≥ 0 ns | all four | extracted | met |
-| startup | clocks to settle from a supply ramp | ≤ 32 | all four | extracted | no value at ss_cold (time-out) |
+| startup | clocks to settle from a supply ramp | ≤ 32 | all four | extracted | no value at ss_cold in CI (time-out); met there in a lone run |
 | ota_phase_margin | OTA loop phase margin on its real loads | ≥ 60 deg | all four | extracted | met |
 | cmfb_phase_margin | CMFB loop phase margin | ≥ 45 deg | all four | extracted | met |
 | ota_gain | OTA DC gain over ±1.1 VR | ≥ 60 dB | all four | extracted | met |
@@ -92,7 +92,9 @@ from the clean-clone `.ci/run` of b042abf.
 
 That run failed: the start-up bench at ss_cold did not finish within its
 30-minute time-out, after the start-up runs of this revision grew from about
-330 to 500 to 1,700 CPU-seconds a corner (`doc/failures.rst`). It caught all
+330 to 500 to 1,700 CPU-seconds a corner (`doc/failures.rst`). A lone run at
+ss_cold on the same tree met both start-up rows in 1,622 CPU-seconds, and the
+bench's time-out is now 60 minutes; no clean-clone CI has run since. It caught all
 six planted faults, and make stopped before `signoff run
 signoff/integrator1.toml` and the Python tests; those passed on the same tree
 outside CI (DRC, LVS and extraction with `--only drc,lvs,pex`, pytest 191
