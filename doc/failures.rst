@@ -1028,3 +1028,23 @@ Fix
    for this revision beside the other benches. The bench's time-out is now
    60 minutes; no CI has run with it yet. The cause of the longer runs is
    still open.
+
+Drawn-cells configuration left behind by the caps1 and loop-bench changes
+-------------------------------------------------------------------------
+
+Symptom
+   ``signoff run signoff/integrator1.toml`` on a clean clone of d2e8346
+   failed twice: its planted fault (a CI unit of caps1 typed as the other
+   side) no longer applied, and its ota_phase_margin row was "met on the
+   schematic" only.
+
+Cause
+   The fault patch edited the matrix row that caps1 now holds in another
+   place, and the loop-gain bench now hangs the comparators, guards, their
+   reference and caps2 on the OTAs, none of which is drawn. The clean-clone
+   CI of b042abf stopped before this configuration, so neither showed there.
+
+Fix
+   The patch edits the same unit in its new row. The row waits in
+   ``signoff/pending`` for those cells to be drawn; the main configuration
+   holds the same figure at every corner.
