@@ -548,8 +548,11 @@ same cells their layouts, extracted with capacitance only.
 
 Areas and wiring (the sum of the extracted capacitances) come from the build
 of b042abf in the ``.ci/run`` of the Performance section. That run failed before
-``signoff run signoff/integrator1.toml``; DRC, LVS and extraction come from
-``signoff run signoff/integrator1.toml --only drc,lvs,pex`` on the same tree.
+``signoff run signoff/integrator1.toml``; DRC, LVS and extraction come from a
+whole ``signoff run signoff/integrator1.toml`` on a clean clone of the
+revision after it, whose cells are the same (SIGNOFF OPEN, the layout fault
+caught, the phase-margin row pending until the comparators, guards and caps2
+are drawn).
 ``integrator1_core`` places caps1,
 the switches and the OTA and draws the wires between them. It is drawn for the
 plot and the area only, and is not checked by signoff; its bounding box is
