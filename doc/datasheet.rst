@@ -549,8 +549,8 @@ same cells their layouts, extracted with capacitance only.
 Areas and wiring (the sum of the extracted capacitances) come from the build
 of b042abf in the ``.ci/run`` of the Performance section. That run failed before
 ``signoff run signoff/integrator1.toml``; DRC, LVS and extraction come from a
-whole ``signoff run signoff/integrator1.toml`` on a clean clone of the
-revision after it, whose cells are the same (SIGNOFF OPEN, the layout fault
+whole ``signoff run signoff/integrator1.toml`` on a clean clone of 5cd3349,
+whose cells are the same (SIGNOFF OPEN, the layout fault
 caught, the phase-margin row pending until the comparators, guards and caps2
 are drawn).
 ``integrator1_core`` places caps1,

@@ -96,8 +96,8 @@ That run failed: the start-up bench at ss_cold did not finish within its
 ss_cold on the same tree met both start-up rows in 1,622 CPU-seconds, and the
 bench's time-out is now 60 minutes; no clean-clone CI has run since. It caught all
 six planted faults, and make stopped before `signoff run
-signoff/integrator1.toml` and the Python tests. On a clean clone of the
-revision after it, `signoff run signoff/integrator1.toml` gave SIGNOFF OPEN
+signoff/integrator1.toml` and the Python tests. On a clean clone of
+5cd3349, `signoff run signoff/integrator1.toml` gave SIGNOFF OPEN
 (DRC, LVS and extraction clean, its layout fault caught, its phase-margin row
 pending until the comparators, guards and caps2 are drawn), and pytest gave
 191 passed and 1 listed miss. What is not
