@@ -94,13 +94,13 @@ That run failed: the start-up bench at ss_cold did not finish within its
 30-minute time-out, after the start-up runs of this revision grew from about
 330 to 500 to 1,700 CPU-seconds a corner (`doc/failures.rst`). A lone run at
 ss_cold on the same tree met both start-up rows in 1,622 CPU-seconds, and the
-bench's time-out is now 60 minutes; no clean-clone CI has run since. It caught all
-six planted faults, and make stopped before `signoff run
+bench's time-out is now 60 minutes; no clean-clone CI has run since. The failed run
+caught all six planted faults, and make stopped before `signoff run
 signoff/integrator1.toml` and the Python tests. On a clean clone of
 5cd3349, `signoff run signoff/integrator1.toml` gave SIGNOFF OPEN
 (DRC, LVS and extraction clean, its layout fault caught, its phase-margin row
-pending until the comparators, guards and caps2 are drawn), and pytest gave
-191 passed and 1 listed miss. What is not
+pending until the comparators, guards and caps2 are drawn), and pytest on a
+clean clone of d2e8346 gave 191 passed and 1 listed miss. What is not
 met yet is listed, with its best figure, in `signoff/pending`, which
 `.ci/run` prints at its end.
 
