@@ -590,14 +590,14 @@ def transfers(path, correction=0.0):
 
 # capacitors, feedback factor and OTA noise
 
-# caps1 has a substrate pin, caps2 none
-NOISE_STAGES = {1: ("integrator1", "0 caps1", "ib1"), 2: ("integrator2", "caps2", "ib2")}
+# cell, spare capacitor array with its substrate pins, bias
+NOISE_STAGES = {1: ("integrator1", ("caps1", " 0"), "ib1"), 2: ("integrator2", ("caps2", ""), "ib2")}
 CAPACITORS = ("cs", "cd", "ci")
 
 
 def noise_deck(header, netlist, vdd):
     stages = []
-    for k, (cell, caps, bias) in NOISE_STAGES.items():
+    for k, (cell, (caps, substrate), bias) in NOISE_STAGES.items():
         stages.append(f"""
 * integrator {k} integrating: p{2 * k} high, its cmfb refreshing, no shift
 xint{k} 0 0 vdd vdd 0 0 sig{k}p sig{k}n refp refn vcm vcmi {bias} vdd 0 o{k}p o{k}n vdd 0 {cell}
@@ -609,14 +609,14 @@ rsig{k}p vcm sig{k}p {INPUT_OHMS}
 rsig{k}n vcm sig{k}n {INPUT_OHMS}
 iout{k}p 0 o{k}p dc 0 ac 0.5
 iout{k}n 0 o{k}n dc 0 ac 0.5 180
-* each capacitor of a spare {caps.split()[-1]} array from its own source
+* each capacitor of a spare {caps} array from its own source
 vcs{k} cs{k}_source 0 dc 0 ac 1
 vcd{k} cd{k}_source 0 dc 0 ac 1
 vci{k} ci{k}_source 0 dc 0 ac 1
 rcs{k} cs{k}_source cs{k} {SOURCE_OHMS}
 rcd{k} cd{k}_source cd{k} {SOURCE_OHMS}
 rci{k} ci{k}_source ci{k} {SOURCE_OHMS}
-xcaps{k} cs{k} 0 0 0 cd{k} 0 0 0 ci{k} 0 0 0 {caps}""")
+xcaps{k} cs{k} 0 0 0 cd{k} 0 0 0 ci{k} 0 0 0{substrate} {caps}""")
     ac_lines = []
     for k in NOISE_STAGES:
         ac_lines.append(f"let beta{k} = 1/real((v(o{k}p) - v(o{k}n))/(v(xint{k}.sump) - v(xint{k}.sumn)))")
