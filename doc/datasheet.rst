@@ -704,7 +704,8 @@ Each block's shortest bench was run once, outside CI, where the
 specification's ranges cross outside the signed-off corners (``make
 crossings``, extracted cells as above, 2026-12-23). Every row holds there. These runs predate the
 rebuilt selects of the logic and the 1.68 µm NANDs of the comparator's SR
-latch, and were not rerun after them.
+latch, and before this revision's switches, caps1 and OTA, and were not
+rerun after them.
 
 .. list-table::
    :header-rows: 1
@@ -746,7 +747,10 @@ the start-up and phase-margin rows hold there.
 Mismatch where telemetry idles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make dc_mismatch`` runs the whole modulator with the guards at tt, 16 clocks
+These runs predate this revision's switches, caps1 and OTA and were not
+rerun after them; the residue at +0.7 mV DC of this revision is the
+residue_small_dc row of the Performance section (transistors, tt, no
+mismatch). ``make dc_mismatch`` runs the whole modulator with the guards at tt, 16 clocks
 of reset and 320 clocks, at 0 and at +0.7 mV DC, once without mismatch and
 on eight fixed-seed mismatch samples of every transistor at each input, with
 the cells as in the Performance section (integrator 1's drawn cells extracted, the

@@ -1026,8 +1026,13 @@ Fix
    --corner ss_cold`` on b042abf) took 1,622 CPU-seconds and met both rows
    (7 clocks, no wrong decision), so the 30-minute time-out was too short
    for this revision beside the other benches. The bench's time-out is now
-   60 minutes; no CI has run with it yet. The cause of the longer runs is
-   still open.
+   60 minutes; no CI has run with it yet. After the last commit, three lone
+   start-up runs at tt took 319 CPU-seconds with the cells of this revision,
+   168 with the switches of 72220e2 put back, and 611 with the OTA of
+   72220e2 put back (``signoff sim signoff/ishvane.toml startup --corner
+   tt`` on copies of a8277ae, all three meeting the rows). The new switches
+   therefore about double the start-up run; which of their nets costs the
+   time steps is still open.
 
 Drawn-cells configuration left behind by the caps1 and loop-bench changes
 -------------------------------------------------------------------------
