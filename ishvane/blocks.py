@@ -1,6 +1,10 @@
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -759,5 +763,52 @@ def characterize(folder, header, netlist, corner):
     return blocks, details
 
 
+# the model and agreement benches characterize the same blocks at each corner; the first of
+# them to get here runs the block benches, and the other waits for it and takes its result
+SHARED = ROOT / "build" / "blocks_shared"
+SOURCES = ("ishvane/*.py", "benches/*", "spice/*")
+
+
+def inputs_key(header, netlist, corner):
+    """A digest of all that the block benches read: this corner, its models and cells, and the
+    project's deck and measurement sources. Comment lines are left out, since signoff heads
+    each bench's copy of the cells with that bench's name."""
+    digest = hashlib.sha256(repr(corner).encode())
+    for path in (header, netlist):
+        text = Path(path).read_text(errors="replace")
+        digest.update("".join(line for line in text.splitlines(True) if not line.startswith("*")).encode())
+    for pattern in SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def characterize_shared(folder, header, netlist, corner):
+    """characterize(), run once for each set of inputs and kept in build/blocks_shared; a later
+    caller gets a copy of the files that the block benches wrote, and a note that says so."""
+    folder = Path(folder)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    key = inputs_key(header, netlist, corner)
+    kept = SHARED / key
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "result.pickle").exists():
+            source, written, blocks, details = pickle.loads((kept / "result.pickle").read_bytes())
+            for name in written:
+                shutil.copy2(kept / name, folder / name)
+            (folder / "blocks_from.txt").write_text(
+                f"the block benches ran in {source}; these are copies of their files (inputs {key})\n")
+            return blocks, details
+        before = {path.name for path in folder.iterdir()}
+        blocks, details = characterize(folder, header, netlist, corner)
+        written = sorted(path.name for path in folder.iterdir() if path.is_file() and path.name not in before)
+        shutil.rmtree(kept, ignore_errors=True)
+        kept.mkdir()
+        for name in written:
+            shutil.copy2(folder / name, kept / name)
+        (kept / "result.pickle").write_bytes(pickle.dumps((str(folder.resolve()), written, blocks, details)))
+        return blocks, details
+
+
 def measure(folder, header, netlist, corner):
-    return characterize(folder, header, netlist, corner)[0]
+    return characterize_shared(folder, header, netlist, corner)[0]

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from ishvane import cpu, model
-from ishvane.blocks import SWING, BlockError, Corner, characterize
+from ishvane.blocks import SWING, BlockError, Corner, characterize_shared
 from ishvane.timing import DECIMATION, VR
 
 SEED = 1
@@ -63,7 +63,7 @@ def main():
 
     try:
         corner = Corner.from_environment()
-        blocks, details = characterize(folder, header, netlist, corner)
+        blocks, details = characterize_shared(folder, header, netlist, corner)
         about = {
             "corner": corner.name,
             "source": "block benches on this corner's netlists: extracted ota, switches, caps1 and bias, "

@@ -355,3 +355,35 @@ def test_bottom_delays_fail_on_missing_cut_or_unsettled_plates(tmp_path):
     path.write_bytes(path.read_bytes()[:-4000])
     with pytest.raises(BlockError):
         blocks.bottom_delays(path)
+
+
+def test_shared_characterization_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
+    runs = []
+
+    def characterize(folder, header, netlist, corner):
+        runs.append(folder)
+        (folder / "integrators.raw").write_text("waves")
+        return ("blocks", len(runs)), {"details": True}
+
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    monkeypatch.setattr(blocks, "characterize", characterize)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".lib models tt\n")
+    netlist.write_text("* The cells of bench model\n.subckt ota a b\n.ends\n")
+    corner = blocks.Corner("tt", 1.8, 27.0)
+    model_folder, agreement_folder, other_folder = (tmp_path / name for name in ("model", "agreement", "other"))
+    for folder in (model_folder, agreement_folder, other_folder):
+        folder.mkdir()
+
+    first = blocks.characterize_shared(model_folder, header, netlist, corner)
+    # signoff heads each bench's copy of the cells with the bench's name
+    netlist.write_text("* The cells of bench agreement\n.subckt ota a b\n.ends\n")
+    second = blocks.characterize_shared(agreement_folder, header, netlist, corner)
+    assert first == second and runs == [model_folder]
+    assert (agreement_folder / "integrators.raw").read_text() == "waves"
+    assert "model" in (agreement_folder / "blocks_from.txt").read_text()
+
+    # another cell netlist, as a planted fault gives, runs the benches again
+    netlist.write_text("* The cells of bench model\n.subckt ota a b c\n.ends\n")
+    blocks.characterize_shared(other_folder, header, netlist, corner)
+    assert runs == [model_folder, other_folder]
