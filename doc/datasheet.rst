@@ -879,7 +879,7 @@ Measurement methods
      - modulator, 16 clocks of reset, then 320 clocks of a −1 dBFS 250 kHz sine (parameters amplitude and dc)
      - residue_pct, match_error_pct, mean_error_pct, power_mw, dac_select_lead_ns, wrong_decisions
    * - ``benches/startup.sp``
-     - modulator from a 1 µs supply ramp with every node at 0 V, 64 clocks
+     - modulator from a 1 µs supply ramp with every node at 0 V, 64 clocks; 1 TΩ from every node to ground (``rshunt``) gives the nets between open switches a DC path while the supply is low
      - settle_clocks, wrong_decisions
    * - ``benches/ota_loop.sp``
      - loop gain of both OTAs loaded by the modulator's own switches, caps1, caps2, comparators and guards, each switch open or closed as in its phase: integrate, hold with the next stage sampling, and hold with the lightest load, differential and common mode
@@ -1262,7 +1262,12 @@ from one CI to the next on this machine.
 The agreement bench runs one corner at a time (a lock file in ``build/``),
 with its five DC runs in parallel. A corner's wait counts against its
 time-out, which is 90 minutes; the sine bench's is 100 and the start-up
-bench's 60 (30 in the run above).
+bench's 30. The model and agreement benches run the block benches once for
+each corner: the first of them to reach them runs them, keeps the result in
+``build/blocks_shared`` under a digest of the corner, its models and cells
+and the project's deck sources, and the other takes a copy
+(``blocks_from.txt`` in its folder says so). A bench that takes the copy
+prints only its own CPU time.
 
 Open items
 ----------

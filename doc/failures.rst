@@ -1013,26 +1013,41 @@ Symptom
    ss_cold did not finish within the bench's 30-minute time-out, so the
    startup and wrong_decisions_startup rows had no value there. The other
    corners printed 505 (tt), 1,427 (ss_hot) and 1,724 (ff_cold)
-   CPU-seconds, against 329 to 347 in the run of 458916a.
+   CPU-seconds, against 329 to 347 in the run of 458916a. A lone run at
+   ss_cold (``signoff sim signoff/ishvane.toml startup --corner ss_cold`` on
+   b042abf) took 1,622 CPU-seconds and met both rows (7 clocks, no wrong
+   decision), and the time-out was raised to 60 minutes in d2e8346; the CI
+   of 717ecef, with that time-out, did not finish within its 120 minutes.
+   Three lone start-up runs at tt on copies of a8277ae took 319
+   CPU-seconds with the cells of this revision, 168 with the switches of
+   72220e2 put back, and 611 with the OTA of 72220e2 put back.
 
 Cause
-   Not found. The start-up run begins from every node at 0 V (``uic``), and
-   this revision added a latch to the switch drivers, vss-tied dummies and
-   taps to caps1, and larger OTA devices; which of them costs the time steps
-   has not been measured.
+   Newton's failures on the supply ramp. The run begins from every node at
+   0 V (``uic``), and while the supply is low the switches barely conduct,
+   so nets between them have no DC path but the devices' gmin. Run beside
+   five other simulations, the ss_cold deck of b042abf took 202 seconds of
+   wall time to reach 3.5 of its 64 clocks, the ff_cold deck 204 seconds to
+   reach 4.6. With a DC path on every node (below) the ramp runs as fast as
+   the rest, so the slow steps came from such nets; which nets they are was
+   not measured. The switches of this revision, which doubled the tt run,
+   are the likely source.
 
 Fix
-   A lone run at ss_cold (``signoff sim signoff/ishvane.toml startup
-   --corner ss_cold`` on b042abf) took 1,622 CPU-seconds and met both rows
-   (7 clocks, no wrong decision), so the 30-minute time-out was too short
-   for this revision beside the other benches. The bench's time-out is now
-   60 minutes; no CI has run with it yet. After the last commit, three lone
-   start-up runs at tt took 319 CPU-seconds with the cells of this revision,
-   168 with the switches of 72220e2 put back, and 611 with the OTA of
-   72220e2 put back (``signoff sim signoff/ishvane.toml startup --corner
-   tt`` on copies of a8277ae, all three meeting the rows). The new switches
-   therefore about double the start-up run; which of their nets costs the
-   time steps is still open.
+   The start-up deck sets ``rshunt=1e12``: 1 Tohm from every node to ground,
+   1.8 pA at 1.8 V, which moves a 10 fF node by about 11 uV in a clock. The
+   first six clocks of the ss_cold deck then took 16.6 CPU-seconds and 4,316
+   Newton iterations. The four whole decks of b042abf with the shunt, run at
+   once beside three other simulations, took 410 (tt), 432 (ss_cold), 392
+   (ss_hot) and 453 (ff_cold) CPU-seconds and gave the same figures as
+   before: 3, 7, 4 and 3 clocks to settle, no wrong decision. A 40-clock tt
+   sine run took 129,002 Newton iterations without the shunt and 129,701
+   with it, so the other decks keep ngspice's defaults. The bench's
+   time-out is back at 30 minutes. Those runs also show that the start-up
+   run at ss_hot judges no decision (its residues stay within the 50 mV
+   that a decision needs to be judged, with a zero input), so its
+   wrong_decisions_startup figure of 0 there says nothing; this is listed
+   in ``signoff/pending``.
 
 Drawn-cells configuration left behind by the caps1 and loop-bench changes
 -------------------------------------------------------------------------
