@@ -417,8 +417,16 @@ Fix
    With the DAC driven from p2, its top plate held and caps1 shielded, the
    ``.ci/run`` of b042abf gives 0.117, 0.108, 0.108 and 0.127% of full scale
    and mean errors of 0.043 to 0.065%. That is within twice the schematic's
-   figure at ss_cold and ss_hot and up to 0.03% over it at tt and ff_cold;
-   the rest has not been analysed.
+   figure at ss_cold and ss_hot and up to 0.03% over it at tt and ff_cold.
+   What is left over is integrator 1's systematic input offset: the model
+   bench of the same run gives +0.367, +0.285, +0.314 and +0.443 mV, which
+   is 0.061, 0.048, 0.052 and 0.074% of full scale; the schematic's 0.041
+   to 0.055% plus that offset spans 0.09 to 0.13%, where the extracted
+   figures lie, and the largest offset (ff_cold) goes with the largest match
+   error. The mean errors of the same runs (0.043 to 0.065%) are close to
+   the offsets too. This is read from the figures of that run, with no run
+   of its own; the match rows wait on the offset, whose three attempts are
+   in the entry on integrator 1's budget rows.
 
 Loop-gain bench rewrite fed CI to the wrong summing node
 --------------------------------------------------------

@@ -1,4 +1,3 @@
-import fcntl
 import os
 import re
 import subprocess
@@ -11,7 +10,6 @@ from ishvane import blocks, cpu, measure, model, rawfile
 from ishvane.timing import CODE_READ_INSTANT, SAMPLE_INSTANT, VR
 
 ROOT = Path(__file__).resolve().parent.parent
-LOCK = ROOT / "build" / "agreement.lock"
 
 # DC inputs, as shares of full scale
 INPUTS = (-0.8, -0.4, 0.01, 0.4, 0.8)
@@ -99,27 +97,21 @@ def main():
         print("agreement: SIGNOFF_HEADER and SIGNOFF_NETLIST must name this corner's models and cells", file=sys.stderr)
         return 1
 
-    # One corner's runs at a time. In .ci/run signoff started the four corners together, 24
-    # processes on eight cores, and sixteen copies of one short run on eight cores each took
-    # 27% more CPU time than eight copies did. A corner that waits here uses no CPU.
-    LOCK.parent.mkdir(parents=True, exist_ok=True)
-    with open(LOCK, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        return judge(folder, header, netlist, vdd)
+    return judge(folder, header, netlist, vdd)
 
 
 def judge(folder, header, netlist, vdd):
     runs = {}
     try:
-        # five single-thread transistor runs in parallel, the block benches beside them
-        for dc in INPUTS:
-            run_folder = folder / f"dc_{name(dc)}"
-            runs[dc] = (run_folder, start(run_folder, deck(dc, header, netlist, vdd)))
+        # one simulator at a time, as signoff counts a bench as one process: with the five
+        # runs in parallel beside the sine runs, each run took 65% more CPU time
         block_folder = folder / "blocks"
         block_folder.mkdir(exist_ok=True)
         measured = blocks.measure(block_folder, header, netlist, blocks.Corner.from_environment())
-        for run_folder, process in runs.values():
-            check(run_folder, process.wait())
+        for dc in INPUTS:
+            run_folder = folder / f"dc_{name(dc)}"
+            runs[dc] = (run_folder, start(run_folder, deck(dc, header, netlist, vdd)))
+            check(run_folder, runs[dc][1].wait())
 
         errors = {}
         wrong = 0
@@ -134,7 +126,7 @@ def judge(folder, header, netlist, vdd):
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     finally:
-        # a failed block bench must not leave the transistor runs behind
+        # an error must not leave a transistor run behind
         for _, process in runs.values():
             if process.poll() is None:
                 process.kill()
