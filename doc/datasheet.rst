@@ -139,12 +139,9 @@ CI).
 Performance
 -----------
 
-Every figure below comes from the ``.ci/run`` of b042abf on a clean clone
+Every figure below comes from the ``.ci/run`` of 5cbb517 on a clean clone
 (2026-12-24), whose ``signoff run signoff/ishvane.toml`` runs every bench at
-the four corners, unless the table names another run. That run failed: the
-start-up bench at ss_cold did not finish within its 30-minute time-out, so
-the start-up rows have no value there; the start-up figures at ss_cold come
-from a lone ``signoff sim`` of the same bench on the same tree. "Extracted" means that integrator 1's
+the four corners, unless the table names another run. "Extracted" means that integrator 1's
 cells and the bias mirrors are simulated from Magic's extraction with
 parallel fingers merged (capacitance only) and the StrongARM, the guards,
 their reference, caps2 and integrator 2 from their schematics. "Model"
@@ -170,7 +167,7 @@ are silent in a transient.
      - 92.6
      - 99.4
      - 94.9
-     - 99.2
+     - 98.8
      - extracted
    * - Match of sinc3 output and sinc3 input
      - % FS
@@ -178,7 +175,7 @@ are silent in a transient.
      - 0.117
      - 0.108
      - 0.108
-     - 0.127
+     - 0.128
      - extracted
    * - Mean decimated error of the sine run
      - % FS
@@ -223,7 +220,7 @@ are silent in a transient.
    * - Residue peak at +0.7 mV DC, 320 clocks
      - % of VR
      - <= 110
-     - 89.3
+     - 89.7
      -
      -
      -
@@ -272,7 +269,7 @@ are silent in a transient.
      - ns
      -
      - 1.17
-     - 4.71
+     - 4.70
      - 1.93
      - 0.79
      - extracted
@@ -289,16 +286,16 @@ are silent in a transient.
      -
      - 2.11
      - 0.21
-     - 3.37
+     - 3.38
      - 0.21
      - extracted
    * - Integrator 1 DAC step asymmetry
      - ppm
      - +-300
-     - +177
-     - +168
-     - +243
-     - +140
+     - +176
+     - +169
+     - +241
+     - +141
      - extracted
    * - Integrator 1 systematic input offset
      - mV
@@ -343,7 +340,7 @@ are silent in a transient.
    * - Comparator kickback left at the next sample
      - mV
      - <= 1
-     - 0.018
+     - 0.023
      - 0.015
      - 0.011
      - 0.029
@@ -375,18 +372,18 @@ are silent in a transient.
    * - SNDR, -1 dBFS, lower of bins 17 and 255
      - dB
      - >= 62 (stretch 66)
-     - 66.1
-     - 64.9
-     - 62.8
-     - 65.8
+     - 65.6
+     - 66.2
+     - 63.0
+     - 65.2
      - model
    * - SNDR, -1 dBFS, bin 255
      - dB
      -
-     - 67.5
      - 68.4
-     - 66.9
-     - 68.5
+     - 68.4
+     - 68.0
+     - 67.0
      - model
    * - Agreement of model and transistors, five DC inputs
      - % FS
@@ -394,7 +391,7 @@ are silent in a transient.
      - 0.041
      - 0.038
      - 0.052
-     - 0.032
+     - 0.029
      - model and extracted
    * - Logic bench differences, 2000 clocks
      -
@@ -547,12 +544,11 @@ same cells their layouts, extracted with capacitance only.
      - match
 
 Areas and wiring (the sum of the extracted capacitances) come from the build
-of b042abf in the ``.ci/run`` of the Performance section. That run failed before
-``signoff run signoff/integrator1.toml``; DRC, LVS and extraction come from a
-whole ``signoff run signoff/integrator1.toml`` on a clean clone of 5cd3349,
-whose cells are the same (SIGNOFF OPEN, the layout fault
-caught, the phase-margin row pending until the comparators, guards and caps2
-are drawn).
+of b042abf, whose drawn cells are those of 5cbb517. In the ``.ci/run`` of
+5cbb517, ``signoff run signoff/integrator1.toml`` passed DRC, LVS and the
+extraction check for all four cells and caught its layout fault, and ended
+SIGNOFF OPEN, with the phase-margin row pending until the comparators, guards
+and caps2 are drawn.
 ``integrator1_core`` places caps1,
 the switches and the OTA and draws the wires between them. It is drawn for the
 plot and the area only, and is not checked by signoff; its bounding box is
@@ -613,7 +609,7 @@ The model bench (``ishvane/model_bench.py``) measures the blocks at its corner
 on the same netlists as the rows above, writes them to ``blocks.json`` in its
 run folder and runs the model (``ishvane/model.py``) with them. The agreement
 bench runs the sine bench at five DC inputs on the transistors and the model
-with its own block benches at the same inputs. The figures come from the
+with the same corner's block figures at the same inputs. The figures come from the
 same ``.ci/run`` as the table above.
 
 .. list-table::
@@ -627,7 +623,7 @@ same ``.ci/run`` as the table above.
    * - residue_pct (model, -1 dBFS)
      - 99.8
      - 100.1
-     - 98.4
+     - 98.1
      - 99.9
    * - gain1_db (extracted OTA1, least over ±1.1 VR)
      - 65.0
@@ -640,23 +636,23 @@ same ``.ci/run`` as the table above.
      - 62.4
      - 64.6
    * - dac2_asymmetry_ppm (integrator 2)
-     - -439
-     - -265
-     - -300
-     - -250
+     - -437
+     - -262
+     - -301
+     - -266
    * - input_offset2_mv (integrator 2)
      - +0.219
      - +0.048
      - +0.189
-     - +0.282
+     - +0.280
    * - x_error_mv (x comparator's unchopped error)
-     - -0.302
+     - -0.303
      - +0.076
-     - -0.038
-     - -0.582
+     - -0.039
+     - -0.576
 
-The sndr row is met at every corner, and the stretch row at tt alone
-(66.1 dB). Bin 17 is the lower at every corner, because the residue leak of
+The sndr row is met at every corner, and the stretch row at ss_cold alone
+(66.2 dB). Bin 17 is the lower at every corner, because the residue leak of
 integrator 1, (CS + CD)/(CI A), enters unshaped and its harmonics fall in
 band for a low tone; at ss_hot OTA1's least gain over ±1.1 VR, 60.4 dB, sets
 it. The agreement row is met at every corner, within 0.052% of full scale.
@@ -1112,14 +1108,9 @@ block benches inside the model and agreement benches are counted once, and
 it leaves out signoff's own netlisting, extraction, DRC and LVS, the build
 and pytest.
 
-The clean-clone ``.ci/run`` of b042abf ran for 94 minutes of wall time
-(34,775 s user and 135 s system, ``/usr/bin/time``), with three
-single-threaded simulations of other work beside it for its last 15
-minutes, and
-failed on the start-up time-out at ss_cold, so neither ``signoff run
-signoff/integrator1.toml`` nor the CPU table ran in it. Its benches printed
-these CPU-seconds (``scripts/cpu_table.py`` on the run's folders afterwards);
-the start-up run at ss_cold printed none:
+The clean-clone ``.ci/run`` of 5cbb517 passed in 98 minutes of wall time
+(31,523 s user and 130 s system, ``/usr/bin/time``) with nothing else
+running. Its benches printed these CPU-seconds:
 
 .. list-table::
    :header-rows: 1
@@ -1131,153 +1122,158 @@ the start-up run at ss_cold printed none:
      - ss_hot
      - tt_amplitude_0_dc_0.0007
      - Sum
+   * - integrator1 ota_loop
+     - 72
+     - 92
+     - 73
+     - 75
+     - 
+     - 312
    * - ishvane agreement
-     - 3838
-     - 3697
-     - 3295
-     - 2971
+     - 3550
+     - 3676
+     - 3731
+     - 3526
      - 
-     - 13801
+     - 14483
    * - ishvane comparator
-     - 149 (31 runs)
-     - 4
+     - 185 (31 runs)
      - 5
-     - 6
+     - 4
+     - 4
      - 
-     - 164
+     - 198
    * - ishvane fault logic_guards_dropped: logic
-     - 99
+     - 104
      - 
      - 
      - 
      - 
-     - 99
+     - 104
    * - ishvane fault logic_t1_swapped: logic
-     - 100
+     - 106
      - 
      - 
      - 
      - 
-     - 100
+     - 106
    * - ishvane fault nmos_cascode_minimum_length: model
-     - 263
-     - 239
-     - 277
-     - 240
+     - 278
+     - 312
+     - 259
+     - 250
      - 
-     - 1019
+     - 1099
    * - ishvane fault pmos_cascode_on_load_bias: ota_gain
-     - 23
-     - 24
-     - 24
-     - 23
-     - 
-     - 94
-   * - ishvane fault weak_comparator_tail: comparator
-     - 4
-     - 4
-     - 4
-     - 4
-     - 
-     - 16
-   * - ishvane fault weak_dac_driver: model
-     - 268
-     - 241
-     - 232
-     - 234
-     - 
-     - 974
-   * - ishvane flow
-     - 121
-     - 
-     - 
-     - 
-     - 
-     - 121
-   * - ishvane guard
-     - 120 (31 runs)
-     - 3
-     - 4
-     - 4
-     - 
-     - 130
-   * - ishvane kickback
-     - 100
-     - 113
-     - 94
-     - 90
-     - 
-     - 397
-   * - ishvane logic
-     - 124
-     - 
-     - 
-     - 
-     - 
-     - 124
-   * - ishvane model
-     - 379
-     - 362
-     - 316
-     - 355
-     - 
-     - 1412
-   * - ishvane ota_gain
-     - 26
-     - 24
      - 25
+     - 25
+     - 25
+     - 25
+     - 
+     - 99
+   * - ishvane fault weak_comparator_tail: comparator
+     - 5
+     - 5
+     - 4
+     - 4
+     - 
+     - 18
+   * - ishvane fault weak_dac_driver: model
+     - 277
+     - 309
+     - 258
+     - 262
+     - 
+     - 1105
+   * - ishvane flow
+     - 127
+     - 
+     - 
+     - 
+     - 
+     - 127
+   * - ishvane guard
+     - 130 (31 runs)
+     - 4
+     - 4
+     - 4
+     - 
+     - 142
+   * - ishvane kickback
+     - 125
+     - 114
+     - 123
+     - 126
+     - 
+     - 488
+   * - ishvane logic
+     - 138
+     - 
+     - 
+     - 
+     - 
+     - 138
+   * - ishvane model
+     - 338
+     - 305
+     - 326
+     - 334
+     - 
+     - 1302
+   * - ishvane ota_gain
+     - 27
+     - 26
      - 28
+     - 29
      - 
-     - 102
+     - 110
    * - ishvane ota_loop
+     - 77
+     - 107
      - 80
-     - 105
-     - 86
-     - 91
+     - 78
      - 
-     - 362
+     - 342
    * - ishvane sine
-     - 2130
-     - 2236
-     - 2225
-     - 1992
-     - 1793
-     - 10376
+     - 1807
+     - 1993
+     - 1949
+     - 1944
+     - 2117
+     - 9810
    * - ishvane startup
-     - 505
-     - 1724
+     - 320
+     - 342
+     - 371
+     - 323
      - 
-     - 1427
-     - 
-     - 3656
+     - 1356
 
-They add up to 32,947 s (549.1 CPU-minutes), 2.7 times the 200 CPU-minutes
+They add up to 31,340 s (522.3 CPU-minutes), 2.6 times the 200 CPU-minutes
 that let CI finish within 120 minutes on a 2-core machine. The miss is
-listed as ci_time in ``signoff/pending``, with four attempts in
-``doc/failures.rst``. The sine runs with the tone took 1,992 to 2,236
-CPU-seconds; in the clean-clone ``.ci/run`` of 280a8fa the same decks
-printed 1,461 to 1,584, so one run's CPU-seconds spread by up to a third
-from one CI to the next on this machine.
+listed as ci_time in ``signoff/pending``, with five attempts in
+``doc/failures.rst``. The agreement and sine runs, 24,293 s, are the runs of
+the whole modulator that the rows ask for.
 
-The agreement bench runs one corner at a time (a lock file in ``build/``),
-with its five DC runs in parallel. A corner's wait counts against its
-time-out, which is 90 minutes; the sine bench's is 100 and the start-up
-bench's 30. The model and agreement benches run the block benches once for
-each corner: the first of them to reach them runs them, keeps the result in
+Each bench is one process, as signoff counts it: the agreement bench runs
+its five DC runs one after another, with the four corners side by side. The
+model and agreement benches run the block benches once for each corner: the
+first of them to reach them runs them, keeps the result in
 ``build/blocks_shared`` under a digest of the corner, its models and cells
 and the project's deck sources, and the other takes a copy
-(``blocks_from.txt`` in its folder says so). A bench that takes the copy
-prints only its own CPU time.
+(``blocks_from.txt`` in its folder says so) and prints only its own CPU
+time. The time-outs are 90 minutes for the agreement bench, 100 for the sine
+bench and 30 for the start-up bench.
 
 Open items
 ----------
 
-The clean-clone CI of b042abf failed on the start-up bench's time-out at
-ss_cold. Integrator 1's output tail settles slower than its 1.7 ns budget,
-its in-band noise estimate and systematic input offset miss their budgets at
+Integrator 1's output tail settles slower than its 1.7 ns budget, its
+in-band noise estimate and systematic input offset miss their budgets at
 three corners, the integrators' offset mismatch exceeds 2 mV, and the match
-error is up to 0.03% FS over twice the schematic's at tt and ff_cold. The
-all-signs residue case of 3-sigma offsets is a listed miss of the model,
-whose residue check over 1000 random dies holds. The CI takes 549
+error is more than twice the schematic's at tt and ff_cold, by about the
+systematic offset. The start-up run at ss_hot judges no decision.
+The all-signs residue case of 3-sigma offsets is a listed miss of the model,
+whose residue check over 1000 random dies holds. The CI takes 522
 CPU-minutes against an aim of 200. ``signoff/pending`` lists each with its
 figures, and ``doc/failures.rst`` gives the causes.

@@ -85,8 +85,9 @@ StrongARM and caps2 from their schematics.
        200 CPU-minutes (C7). With the model and agreement benches the
        clean-clone CI took 326 and 414 CPU-minutes in two runs of the same
        benches, and the clean-clone CI of 458916a, with the guards and the
-       merged extraction, 523, and that of b042abf 582 before it stopped
-       (datasheet, CPU time): the budget is missed, listed as ci_time.
+       merged extraction, 523, that of b042abf 582 before it stopped, and
+       that of 5cbb517 527 in 98 minutes (datasheet, CPU time): the budget
+       is missed, listed as ci_time.
    * - R6
      - 3-sigma offsets of 8 mV on all three comparators and 3% for settling
        give a 1.107 VR residue peak, over the 1.10 row.
@@ -447,9 +448,13 @@ StrongARM and caps2 from their schematics.
      - Row integrator_offset_systematic at every corner; ``make
        integrator_mismatch`` (8 samples at tt) for the sigma.
      - Open. +0.367, +0.285, +0.314 and +0.443 mV at tt, ss_cold, ss_hot and
-       ff_cold against 0.3 mV (``.ci/run`` of b042abf); listed as
-       integrator_offset_systematic, with the sigma as
-       integrator_offset_mismatch.
+       ff_cold against 0.3 mV (``.ci/run`` of b042abf, the same in that of
+       6c3a113); listed as integrator_offset_systematic, with the sigma as
+       integrator_offset_mismatch. Model benches with one cell from its
+       schematic put the offset in the drawn switches (+0.025 mV with the
+       schematic switches); a symmetric switch layout brought it to +0.16
+       to +0.22 mV but broke dac1_asymmetry at ss_hot and was not taken
+       (``doc/failures.rst``).
    * - C16
      - OTA1's gain over the top tenth of a 1.1 VR swing was 60.7 dB at
        ss_hot while the gain bench stopped at VR, and the CMFB replica set

@@ -721,6 +721,24 @@ Fix
    FS (0.198), 1.739 mW (1.74), a DAC-select lead of 2.45 ns (2.45) and no
    wrong decision, in 1,095 CPU-seconds (1,618).
 
+   (5) The runs that cost more than the rows ask for. The start-up deck's
+   node shunts (entry on the start-up time-out below) took the four
+   start-up runs from 505 to 1,724 CPU-seconds a corner, and more than 30
+   minutes at ss_cold, to 320 to 371. The model and agreement benches share
+   their block benches at each corner (``blocks.characterize_shared``), which
+   saves one integrator transient a corner. The clean-clone ``.ci/run`` of
+   6c3a113 then passed in 104 minutes (34,834 s user), with about 80 minutes
+   of model benches of other work beside it; its agreement runs that
+   overlapped the sine runs, five in one signoff slot beside four sine runs,
+   took about 1,040 CPU-seconds each against about 630 for those that did
+   not. The agreement bench now runs its five DC runs one after another, so
+   each bench is one process, and the clean-clone ``.ci/run`` of 5cbb517,
+   with nothing else running, passed in 98 minutes and 527 CPU-minutes
+   (``/usr/bin/time``); its benches printed 522.3 CPU-minutes (agreement
+   14,483 s, sine 9,810 s, start-up 1,356 s). The agreement bench's corners
+   ended last, 3,530 to 3,740 seconds after they started. The aim of 200
+   CPU-minutes is still missed.
+
 Flow bench crashed after printing its figures
 ---------------------------------------------
 
@@ -837,8 +855,8 @@ Operating point lost on caps1's floating substrate and dummies
 --------------------------------------------------------------
 
 Symptom
-   Every deck with the extracted caps1 failed its operating point ("singular
-   matrix: check node xmod.xint1.xcaps.n_m4_3401_9700_", then gmin and source
+   Every deck with the extracted caps1 failed its operating point (``singular
+   matrix: check node xmod.xint1.xcaps.n_m4_3401_9700_``, then gmin and source
    stepping failed), and ngspice fell back to a transient operating point.
    The sine, agreement and noise decks then started from a state that moved
    with the solver's tolerances, and the noise estimate came from that
@@ -1013,6 +1031,72 @@ Fix
    rows stay in ``signoff/pending`` with their best figures; the sndr row
    holds.
 
+Integrator 1's systematic offset comes from the drawn switches
+--------------------------------------------------------------
+
+Symptom
+   Integrator 1's input offset on the extracted cells stayed at +0.285 to
+   +0.443 mV after three attempts (entry above), against +0.0004 mV with
+   every cell from its schematic.
+
+Cause
+   The switch layout. Four model benches at tt on a copy of 6c3a113, each
+   with one drawn cell taken from its schematic and the rest extracted
+   (``signoff sim`` on a copy of ``signoff/ishvane.toml`` without that
+   cell's ``[[cell]]`` entry), gave these input offsets:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cells from their schematics
+        - Input offset (mV)
+        - Tail tau (ns)
+        - In-band noise (dBFS)
+      * - none
+        - +0.367
+        - 2.40
+        - -73.93
+      * - caps1
+        - +0.349
+        - 2.02
+        - -73.58
+      * - OTA
+        - +0.320
+        - 2.16
+        - -73.53
+      * - switches
+        - +0.025
+        - 2.21
+        - -74.06
+      * - all
+        - +0.0004
+        - 1.62
+        - -73.24
+
+   The extracted switches couple the p and n plates unequally. Their
+   channel of metal4 tracks is in alphabetical order, so the track of topsp
+   lies beside those of vcm and vcmi (6.40 and 4.45 fF, against 0.70 and
+   0.92 fF for topsn), topdp couples 4.22 fF to vcm against 0.23 fF for
+   topdn, and the totals of topsp and topsn differ by 5.3 fF.
+
+Fix
+   A fourth attempt, not merged. The switch channel's tracks were put in an
+   order that mirrors each p top plate and summing track about a static
+   track, with the bottom plates at the foot of the channel, and each
+   top-plate switch driver was split about its two switches so that both
+   twins sit beside a driver output. Magic's extraction then gives equal
+   couplings within 0.02 fF for every moving net (topsp and topsn to vcm
+   0.05 and 0.05 fF), DRC, LVS and extraction stay clean, and the model
+   bench gives input offsets of +0.181, +0.162 and +0.222 mV at tt, ss_hot
+   and ff_cold (ss_cold not run). The DAC step asymmetry rose with it, to
+   285, 353 and 253 ppm, past the dac1_asymmetry row's 300 ppm at ss_hot,
+   which the layout in use meets with 242 ppm; the track order alone gave
+   +0.210 mV and 319 ppm at ss_hot. The schematic switches give 251 ppm at
+   tt, so the layout in use seems to cancel part of an asymmetry of the
+   circuit's own, and the offset row stays open until the DAC's own
+   asymmetry is found. Both cuts ran outside CI (``signoff sim
+   signoff/ishvane.toml model --corner C`` on the changed layout).
+
 Start-up bench over its time-out at ss_cold
 -------------------------------------------
 
@@ -1051,7 +1135,10 @@ Fix
    before: 3, 7, 4 and 3 clocks to settle, no wrong decision. A 40-clock tt
    sine run took 129,002 Newton iterations without the shunt and 129,701
    with it, so the other decks keep ngspice's defaults. The bench's
-   time-out is back at 30 minutes. Those runs also show that the start-up
+   time-out is back at 30 minutes. In the clean-clone ``.ci/run`` of
+   6c3a113 the four start-up runs printed 411 to 452 CPU-seconds, 1,738 in
+   all, and met both rows at every corner (3, 7, 4 and 3 clocks at tt,
+   ss_cold, ss_hot and ff_cold). Those runs also show that the start-up
    run at ss_hot judges no decision (its residues stay within the 50 mV
    that a decision needs to be judged, with a zero input), so its
    wrong_decisions_startup figure of 0 there says nothing; this is listed

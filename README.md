@@ -53,7 +53,7 @@ unless the table names a corner. "Extracted" means that integrator 1 (ota,
 switches, caps1) and the bias mirrors are simulated from Magic's extraction,
 with the comparators, guards and integrator 2 from their schematics. The
 states below, and the figures in the datasheet's Performance section, come
-from the clean-clone `.ci/run` of b042abf.
+from the clean-clone `.ci/run` of 5cbb517.
 
 | Row | What it holds | Limit | Corners | Judged on | State |
 |---|---|---|---|---|---|
@@ -64,9 +64,9 @@ from the clean-clone `.ci/run` of b042abf.
 | match_typ | the same at the typical corner | ≤ 1.5% FS | tt | extracted | met |
 | power | power from every supply and reference | ≤ 8 mW | tt | extracted | met |
 | wrong_decisions | decisions against their comparators' inputs, sine | 0 | all four | extracted | met |
-| wrong_decisions_startup | the same over start-up | 0 | all four | extracted | no value at ss_cold in CI (time-out); met there in a lone run |
+| wrong_decisions_startup | the same over start-up | 0 | all four | extracted | met; no decision is judged at ss_hot (listed in `signoff/pending`) |
 | dac_select_lead | DAC select ahead of its integrate phase | ≥ 0 ns | all four | extracted | met |
-| startup | clocks to settle from a supply ramp | ≤ 32 | all four | extracted | no value at ss_cold in CI (time-out); met there in a lone run |
+| startup | clocks to settle from a supply ramp | ≤ 32 | all four | extracted | met |
 | ota_phase_margin | OTA loop phase margin on its real loads | ≥ 60 deg | all four | extracted | met |
 | cmfb_phase_margin | CMFB loop phase margin | ≥ 45 deg | all four | extracted | met |
 | ota_gain | OTA DC gain over ±1.1 VR | ≥ 60 dB | all four | extracted | met |
@@ -78,7 +78,7 @@ from the clean-clone `.ci/run` of b042abf.
 | guard_threshold | guard trip point | 0.85 to 0.95 VR | all four | schematic | met |
 | guard_resolve | guard decision, 1 mV past the trip point | ≤ 3.5 ns | all four | schematic | met |
 | sndr | SNDR at -1 dBFS, lower of bins 17 and 255 | ≥ 62 dB | all four | model | met |
-| sndr_stretch | the stretch SNDR, printed only | ≥ 66 dB | all four | model | met at tt only (stretch, printed) |
+| sndr_stretch | the stretch SNDR, printed only | ≥ 66 dB | all four | model | met at ss_cold only (stretch, printed) |
 | agreement | model against transistors, five DC inputs | ≤ 0.5% FS | all four | model and extracted | met |
 | ota1_settling | integrator 1's output tail tau, switches included | ≤ 1.7 ns | all four | extracted | missed, pending |
 | noise_budget | in-band noise of integrator 1 | ≤ -74 dBFS | all four | model estimate | missed at three corners, pending |
@@ -90,19 +90,14 @@ from the clean-clone `.ci/run` of b042abf.
 | setup_slack | worst setup slack | ≥ 0 ns | the flow's slow and fast | flow | met |
 | hold_slack | worst hold slack | ≥ 0 ns | the flow's slow and fast | flow | met |
 
-That run failed: the start-up bench at ss_cold did not finish within its
-30-minute time-out, after the start-up runs of this revision grew from about
-330 to 500 to 1,700 CPU-seconds a corner (`doc/failures.rst`). A lone run at
-ss_cold on the same tree met both start-up rows in 1,622 CPU-seconds, and the
-bench's time-out is now 60 minutes; no clean-clone CI has run since. The failed run
-caught all six planted faults, and make stopped before `signoff run
-signoff/integrator1.toml` and the Python tests. On a clean clone of
-5cd3349, `signoff run signoff/integrator1.toml` gave SIGNOFF OPEN
-(DRC, LVS and extraction clean, its layout fault caught, its phase-margin row
-pending until the comparators, guards and caps2 are drawn), and pytest on a
-clean clone of d2e8346 gave 191 passed and 1 listed miss. What is not
-met yet is listed, with its best figure, in `signoff/pending`, which
-`.ci/run` prints at its end.
+That run exited 0 after 98 minutes on this machine's 8 cores. `signoff run
+signoff/ishvane.toml` ended SIGNOFF OPEN, with the three budget rows above
+pending and all six planted faults caught. `signoff run
+signoff/integrator1.toml` ended SIGNOFF OPEN with DRC, LVS and extraction
+clean, its layout fault caught and its phase-margin row pending until the
+comparators, guards and caps2 are drawn, and pytest gave 192 passed and one
+listed miss. What is not met yet is listed, with its best figure, in
+`signoff/pending`, which `.ci/run` prints at its end.
 
 ## Interface
 
