@@ -62,7 +62,7 @@ xmod inp inn refp refn vcm vcmi ibias p1 p1e p2 p2e p3 p3e p4 p4e s1 s2 rst_n y3
 
 * KLU: see the sine bench. rshunt: 1 Tohm from every node to ground (1.8 pA at 1.8 V) gives the
 * nets that the open switches leave floating at a low supply a DC path; without it Newton fails
-* at most steps of the ramp at ss and ff, and a run takes three to four times as long
+* at most steps of the ramp at ss and ff, and a run there takes four to five times as long
 .options klu rshunt=1e12
 .tran 1n {64*period} uic
 
