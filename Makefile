@@ -41,18 +41,27 @@ $(LAYOUTS) &: layout/integrator1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl < /dev/null > magic.log 2>&1
 	for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
 
-# Magic's flat extraction of each drawn cell, its parallel fingers merged for the simulator
+# Magic's flat extraction of each drawn cell, its parallel fingers merged for the simulator;
+# the schematic named second gives the port order
 DRAWN := caps1 switches ota bias
-EXTRACTED := $(DRAWN:%=build/extracted_merged/%.spice)
+EXTRACTED := $(DRAWN:%=build/extracted_merged/%.spice) build/extracted_merged/integrator1_core.spice
 
 extracted: $(EXTRACTED)
 
-build/extracted_merged/%.spice: build/layout/%.gds build/cells/%.spice layout/extract.tcl ishvane/extraction.py
+define extract
 	mkdir -p build/extracted_merged/$*
 	cp build/layout/$*.gds build/extracted_merged/$*/
-	cd build/extracted_merged/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl < /dev/null > magic.log 2>&1
+	cd build/extracted_merged/$* && CELL=$* $(EXTRACT_FLAGS) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl < /dev/null > magic.log 2>&1
 	test -s build/extracted_merged/$*/$*.magic.spice || { cat build/extracted_merged/$*/magic.log; exit 1; }
-	$(PYTHON) -m ishvane.extraction $* build/extracted_merged/$*/$*.magic.spice build/cells/$*.spice $@
+	$(PYTHON) -m ishvane.extraction $* build/extracted_merged/$*/$*.magic.spice $(word 2,$^) $@
+endef
+
+build/extracted_merged/%.spice: build/layout/%.gds build/cells/%.spice layout/extract.tcl ishvane/extraction.py
+	$(extract)
+
+build/extracted_merged/integrator1_core.spice: EXTRACT_FLAGS := FLATTEN=1
+build/extracted_merged/integrator1_core.spice: build/extracted_merged/%.spice: build/layout/%.gds spice/integrator.spice layout/extract.tcl ishvane/extraction.py
+	$(extract)
 
 layout_plot: layout deps
 	$(PYTHON) scripts/plot_layout.py build/layout doc/integrator1_layout.png

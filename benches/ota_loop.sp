@@ -1,9 +1,9 @@
 Ishvane OTA loop gain in the integrate and hold configurations
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/extracted_merged/integrator1_core.spice
 .include build/cells/ota.spice
 .include build/cells/bias.spice
 .include build/cells/switches.spice
-.include build/cells/caps1.spice
 .include build/cells/caps2.spice
 .include build/cells/strongarm.spice
 .include build/cells/guard.spice
@@ -13,70 +13,81 @@ Ishvane OTA loop gain in the integrate and hold configurations
 .param edge=0.1n
 .csparam supply={vdd}
 
-* One OTA with its loop broken at the output pins. vtp/vtn and itp/itn break the differential
-* loop (voltage and current injection); the load side is opb/onb. The common-mode probes reach
-* only the nets that the layout labels (foldp, foldn, vctrl): if* inject at the fold nodes while
-* gc* cancel the cmfb sinks' own gm, so the return ratio of those sinks is read at vctrl. bsv
-* gives vctrl a 1 nS path to a servo so that .op has a solution; it is too weak to matter in ac or
-* in the transient.
-.subckt loopstage sp sn opb onb vcm ib ph_cm ph_cmb gsrc vdd vss
-xo sn sp outp outn vcm ib ph_cm ph_cmb vdd vss ota
+* 1 Tohm from every node to ground: the transient of one build of integrator1_core stopped on a
+* time step too small in a guard at p4e's fall without it
+.option rshunt=1e12
 
-vtp opb outp dc 0 ac 0
-itp vss opb dc 0 ac 0
-vtn onb outn dc 0 ac 0
-itn vss onb dc 0 ac 0
-
-ifp xo.foldp vss dc 0 ac 0
-ifn xo.foldn vss dc 0 ac 0
-gcp vss xo.foldp xo.vctrl vh 0
-gcn vss xo.foldn xo.vctrl vh 0
-cfp xo.foldp nfp 1e-21
-vfp nfp vss dc 0
-cfn xo.foldn nfn 1e-21
-vfn nfn vss dc 0
-lh vh xo.vctrl 1e9
-ch vh vss 1
-cg gsrc xo.vctrl 1e-21
-vtg tg vss {vdd/2}
-vcb cb vss 0.8
-bsv xo.vctrl vss i = 1e-9*(v(xo.vctrl) - v(cb) - 100*((v(outp)+v(outn))/2 - v(tg)))
+* Integrator 1 is one flat extraction, so each OTA's loop is broken at its input pair's gates:
+* ishvane.loop_bench gives this deck integrator1_open, a copy of integrator1_core whose input
+* pair gates sit on sump_gate and sumn_gate, and integrator2_open breaks integrator 2 at its
+* OTA's input pins. Both bring out the fold nodes and vctrl too.
+.subckt integrator2_open ph_s ph_se ph_i ph_ie pos neg sigp sign refp refn vcm vcmi ibias ph_cm ph_cmb
++ outp outn vdd vss sump sumn sump_gate sumn_gate foldp foldn vctrl
+xswitches ph_s ph_se ph_i ph_ie pos neg sigp sign refp refn vcm vcmi botsp botsn botdp botdn topsp topsn topdp topdn sump sumn vdd vss switches
+xcaps topsp botsp topsn botsn topdp botdp topdn botdn sump outp sumn outn caps2
+xota sumn_gate sump_gate outp outn vcm ibias ph_cm ph_cmb vdd vss ota
+vfoldp xota.foldp foldp dc 0
+vfoldn xota.foldn foldn dc 0
+vvctrl xota.vctrl vctrl dc 0
 .ends
 
-* Both integrators' switches and capacitors, the comparator and guards on each OTA output, and
-* the references and clock, with the two OTAs left outside. Each phase source runs the clock in
-* the transient and sits at a static DC level for .op and ac, which the control block sets for
-* each configuration. xrp*/xrn* give the summing nodes their DC path, to vcmi in the transient
-* and to the transient's mean summing-node voltage in .op.
-.subckt network sp1 sn1 op1 on1 sp2 sn2 op2 on2 vcm ib1 ib2 p2 p4 vdd vss
+* vtp/vtn and itp/itn break the differential loop (voltage and current injection); the gate side
+* is spg/sng. if* inject at the fold nodes while gc* cancel the cmfb sinks' own gm, so the return
+* ratio of those sinks is read at vctrl. bsv gives vctrl a 1 nS path to a servo so that .op has a
+* solution; it is too weak to matter in ac or in the transient.
+.subckt probes sp sn spg sng op on foldp foldn vctrl gsrc vdd vss
+vtp spg sp dc 0 ac 0
+itp vss spg dc 0 ac 0
+vtn sng sn dc 0 ac 0
+itn vss sng dc 0 ac 0
+
+ifp foldp vss dc 0 ac 0
+ifn foldn vss dc 0 ac 0
+gcp vss foldp vctrl vh 0
+gcn vss foldn vctrl vh 0
+cfp foldp nfp 1e-21
+vfp nfp vss dc 0
+cfn foldn nfn 1e-21
+vfn nfn vss dc 0
+lh vh vctrl 1e9
+ch vh vss 1
+cg gsrc vctrl 1e-21
+vtg tg vss {vdd/2}
+vcb cb vss 0.8
+bsv vctrl vss i = 1e-9*(v(vctrl) - v(cb) - 100*((v(op)+v(on))/2 - v(tg)))
+.ends
+
+* Each phase source runs the clock in the transient and sits at a static DC level for .op and ac,
+* which the control block sets for each configuration. xrp*/xrn* give the summing nodes their DC
+* path, to vcmi in the transient and to the transient's mean summing-node voltage in .op.
 
 * references and input, each from its source resistance
-vrefp refp_source vss {vdd/2+0.3}
-vrefn refn_source vss {vdd/2-0.3}
-vcm vcm_source vss {vdd/2}
-vcmi vcmi_source vss 0.5
+vrefp refp_source 0 {vdd/2+0.3}
+vrefn refn_source 0 {vdd/2-0.3}
+vcm vcm_source 0 {vdd/2}
+vcmi vcmi_source 0 0.5
 rrefp refp_source refp 50
 rrefn refn_source refn 50
 rcm vcm_source vcm 50
 rcmi vcmi_source vcmi 50
-vsumdc1 sumdc1 vss 0.5
-vsumdc2 sumdc2 vss 0.5
+vsumdc1 sumdc1 0 0.5
+vsumdc2 sumdc2 0 0.5
 rinp vcm inp 1k
 rinn vcm inn 1k
-ibias ibias vss 20u
-xbias ibias ib1 ib2 vdd vss bias
+ibias ibias 0 20u
+xbias ibias ib1 ib2 vdd 0 bias
 
 * clock phases, each from 50 ohm
-vp1 p1_source vss dc {vdd} pulse(0 {vdd} 0 {edge} {edge} {12.0n-edge} {period})
-vp1e p1e_source vss dc {vdd} pulse(0 {vdd} 0 {edge} {edge} {11.7n-edge} {period})
-vs1 s1_source vss dc 0 pulse(0 {vdd} 12.3n {edge} {edge} {15.7n-edge} {period})
-vp2 p2_source vss dc 0 pulse(0 {vdd} 15.8n {edge} {edge} {14.7n-edge} {period})
-vp2e p2e_source vss dc 0 pulse(0 {vdd} 15.8n {edge} {edge} {14.4n-edge} {period})
-vs2 s2_source vss dc 0 pulse(0 {vdd} 30.8n {edge} {edge} {15.2n-edge} {period})
-vp3 p3_source vss dc 0 pulse(0 {vdd} 31.5n {edge} {edge} {13.0n-edge} {period})
-vp3e p3e_source vss dc 0 pulse(0 {vdd} 31.5n {edge} {edge} {12.7n-edge} {period})
-vp4 p4_source vss dc 0 pulse(0 {vdd} 46.5n {edge} {edge} {15.0n-edge} {period})
-vp4e p4e_source vss dc 0 pulse(0 {vdd} 46.5n {edge} {edge} {14.7n-edge} {period})
+vp1 p1_source 0 dc {vdd} pulse(0 {vdd} 0 {edge} {edge} {12.0n-edge} {period})
+vp1e p1e_source 0 dc {vdd} pulse(0 {vdd} 0 {edge} {edge} {11.7n-edge} {period})
+vs1 s1_source 0 dc 0 pulse(0 {vdd} 12.3n {edge} {edge} {15.7n-edge} {period})
+vp2 p2_source 0 dc 0 pulse(0 {vdd} 15.8n {edge} {edge} {14.7n-edge} {period})
+vp2e p2e_source 0 dc 0 pulse(0 {vdd} 15.8n {edge} {edge} {14.4n-edge} {period})
+vs2 s2_source 0 dc 0 pulse(0 {vdd} 30.8n {edge} {edge} {15.2n-edge} {period})
+vp3 p3_source 0 dc 0 pulse(0 {vdd} 31.5n {edge} {edge} {13.0n-edge} {period})
+vp3e p3e_source 0 dc 0 pulse(0 {vdd} 31.5n {edge} {edge} {12.7n-edge} {period})
+vp4 p4_source 0 dc 0 pulse(0 {vdd} 46.5n {edge} {edge} {15.0n-edge} {period})
+vp4e p4e_source 0 dc 0 pulse(0 {vdd} 46.5n {edge} {edge} {14.7n-edge} {period})
 rp1 p1_source p1 50
 rp1e p1e_source p1e 50
 rs1 s1_source s1 50
@@ -89,33 +100,28 @@ rp4 p4_source p4 50
 rp4e p4e_source p4e 50
 
 * integrator 1 with its DAC at mid scale
-xswitches1 p1 p1e p2 p2e vss vss inp inn refp refn vcm vcmi bsp1 bsn1 bdp1 bdn1 tsp1 tsn1 tdp1 tdn1 sp1 sn1 vdd vss switches
-xcaps1 tsp1 bsp1 tsn1 bsn1 tdp1 bdp1 tdn1 bdn1 sp1 op1 sn1 on1 vss caps1
-xrp1 sp1 sumdc1 vss sky130_fd_pr__res_high_po_0p35 L=50 mult=1
-xrn1 sn1 sumdc1 vss sky130_fd_pr__res_high_po_0p35 L=50 mult=1
+xi1 p1 p1e p2 p2e 0 0 inp inn refp refn vcm vcmi ib1 p2 p4 op1 on1 vdd 0 sp1 sn1 spg1 sng1 fp1 fn1 ctl1 integrator1_open
+xrp1 sp1 sumdc1 0 sky130_fd_pr__res_high_po_0p35 L=50 mult=1
+xrn1 sn1 sumdc1 0 sky130_fd_pr__res_high_po_0p35 L=50 mult=1
+x1 sp1 sn1 spg1 sng1 op1 on1 fp1 fn1 ctl1 gsrc vdd 0 probes
 
 * integrator 2 sampling integrator 1, DAC at mid scale
-xswitches2 p3 p3e p4 p4e vss vss op1 on1 refp refn vcm vcmi bsp2 bsn2 bdp2 bdn2 tsp2 tsn2 tdp2 tdn2 sp2 sn2 vdd vss switches
-xcaps2 tsp2 bsp2 tsn2 bsn2 tdp2 bdp2 tdn2 bdn2 sp2 op2 sn2 on2 caps2
-xrp2 sp2 sumdc2 vss sky130_fd_pr__res_high_po_0p35 L=50 mult=1
-xrn2 sn2 sumdc2 vss sky130_fd_pr__res_high_po_0p35 L=50 mult=1
+xi2 p3 p3e p4 p4e 0 0 op1 on1 refp refn vcm vcmi ib2 p4 p2 op2 on2 vdd 0 sp2 sn2 spg2 sng2 fp2 fn2 ctl2 integrator2_open
+xrp2 sp2 sumdc2 0 sky130_fd_pr__res_high_po_0p35 L=50 mult=1
+xrn2 sn2 sumdc2 0 sky130_fd_pr__res_high_po_0p35 L=50 mult=1
+x2 sp2 sn2 spg2 sng2 op2 on2 fp2 fn2 ctl2 gsrc vdd 0 probes
 
 * comparator and guards on each OTA output
-xguardref refp refn gp gn vss guard_reference
-xcmpa1 op1 on1 vss s2 ca1 ca1b vdd vss strongarm
-xg1p op1 on1 gp gn s2 g1p g1pb vdd vss guard
-xg1n on1 op1 gp gn s2 g1n g1nb vdd vss guard
-xcmpa2 op2 on2 vss s1 ca2 ca2b vdd vss strongarm
-xg2p op2 on2 gp gn s1 g2p g2pb vdd vss guard
-xg2n on2 op2 gp gn s1 g2n g2nb vdd vss guard
-.ends
+xguardref refp refn gp gn 0 guard_reference
+xcmpa1 op1 on1 0 s2 ca1 ca1b vdd 0 strongarm
+xg1p op1 on1 gp gn s2 g1p g1pb vdd 0 guard
+xg1n on1 op1 gp gn s2 g1n g1nb vdd 0 guard
+xcmpa2 op2 on2 0 s1 ca2 ca2b vdd 0 strongarm
+xg2p op2 on2 gp gn s1 g2p g2pb vdd 0 guard
+xg2n on2 op2 gp gn s1 g2n g2nb vdd 0 guard
 
 vdd vdd 0 {vdd}
 vg gsrc 0 dc 0 ac 0
-
-xn sp1 sn1 opb1 onb1 sp2 sn2 opb2 onb2 cm ib1 ib2 p2 p4 vdd 0 network
-x1 sp1 sn1 opb1 onb1 cm ib1 p2 p4 gsrc vdd 0 loopstage
-x2 sp2 sn2 opb2 onb2 cm ib2 p4 p2 gsrc vdd 0 loopstage
 
 .control
 set num_threads=1
@@ -132,7 +138,7 @@ compose levels_c values 0 0 0 0 0 0 0 0 1 1
 compose levels_d values 1 1 0 0 0 0 0 0 0 0
 
 foreach n 1 2
-  save x{$n}.outp x{$n}.outn opb{$n} onb{$n} sp{$n} x{$n}.xo.vctrl
+  save op{$n} on{$n} sp{$n} sn{$n} spg{$n} sng{$n} ctl{$n}
   save v.x{$n}.vtp#branch v.x{$n}.vtn#branch v.x{$n}.vfp#branch
 end
 tran 0.2n 762n
@@ -151,10 +157,10 @@ foreach c a b c d
     let cmn = -1e30
     let spa = -1e30
     let ctl = -1e30
-    meas tran cmp find v(x{$n}.outp) at=$&t
-    meas tran cmn find v(x{$n}.outn) at=$&t
+    meas tran cmp find v(op{$n}) at=$&t
+    meas tran cmn find v(on{$n}) at=$&t
     meas tran spa avg v(sp{$n}) from=687.5n to=750.0n
-    meas tran ctl find v(x{$n}.xo.vctrl) at=$&t
+    meas tran ctl find v(ctl{$n}) at=$&t
     if cmp < -1e29 or cmn < -1e29 or spa < -1e29 or ctl < -1e29
       set failed = 1
     end
@@ -162,9 +168,9 @@ foreach c a b c d
     let cmq = 0
     let cnq = 0
     let ctq = 0
-    meas tran cmq find v(x{$n}.outp) at=$&tp
-    meas tran cnq find v(x{$n}.outn) at=$&tp
-    meas tran ctq find v(x{$n}.xo.vctrl) at=$&tp
+    meas tran cmq find v(op{$n}) at=$&tp
+    meas tran cnq find v(on{$n}) at=$&tp
+    meas tran ctq find v(ctl{$n}) at=$&tp
     let dcm = 1e3*((cmp+cmn)/2 - (cmq+cnq)/2)
     let dct = 1e3*(ctl - ctq)
     echo settling {$c}{$n}: cm $&dcm mV vctrl $&dct mV in the last clock
@@ -182,7 +188,7 @@ foreach c a b c d
   let j = 0
   foreach p $phases
     let level = supply*levels_{$c}[j]
-    alter v.xn.v{$p} dc = $&level
+    alter v{$p} dc = $&level
     let j = j + 1
   end
   foreach n 1 2
@@ -192,16 +198,16 @@ foreach c a b c d
     let base = tran1.ctlt[i]
     alter v.x{$n}.vcb dc = $&base
     let mean = tran1.spt[i]
-    alter v.xn.vsumdc{$n} dc = $&mean
+    alter vsumdc{$n} dc = $&mean
   end
 
   op
   foreach n 1 2
     let i = 2*$k + $n - 1
-    let e1 = 1e3*abs((v(x{$n}.outp) + v(x{$n}.outn))/2 - tran1.cmt[i])
+    let e1 = 1e3*abs((v(op{$n}) + v(on{$n}))/2 - tran1.cmt[i])
     let e2 = 1e3*abs(v(sp{$n}) - tran1.spt[i])
-    let e3 = 1e3*abs(v(x{$n}.xo.vctrl) - tran1.ctlt[i])
-    let dm = 1e3*(v(x{$n}.outp) - v(x{$n}.outn))
+    let e3 = 1e3*abs(v(ctl{$n}) - tran1.ctlt[i])
+    let dm = 1e3*(v(op{$n}) - v(on{$n}))
     echo op error of stage {$c}{$n} in mV: $&e1 $&e2 $&e3, differential output $&dm mV
     if e1 > 2 or e2 > 5 or e3 > 10
       set failed = 1
@@ -234,7 +240,7 @@ foreach c a b c d
   end
   ac dec 40 10k 10g
   foreach n 1 2
-    let tv{$n} = -(v(x{$n}.outp) - v(x{$n}.outn))/(v(opb{$n}) - v(onb{$n}))
+    let tv{$n} = -(v(sp{$n}) - v(sn{$n}))/(v(spg{$n}) - v(sng{$n}))
     alter v.x{$n}.vtp acmag=0
     alter v.x{$n}.vtn acmag=0
     alter i.x{$n}.itp acmag=0.5
@@ -270,7 +276,7 @@ foreach c a b c d
 
   * margins
   foreach n 1 2
-    let tc = -{$gmplot}.gm{$n}*v(x{$n}.xo.vctrl)
+    let tc = -{$gmplot}.gm{$n}*v(ctl{$n})
     let mag = db({$iplot}.tl{$n})
     let phase = cph({$iplot}.tl{$n})
     let fc = -1
@@ -316,7 +322,5 @@ else
   echo pm_deg = $pm
   echo cm_pm_deg = $cmpm
 end
-* the CPU time of this run, for the table of CI time
-shell python3 $ROOT/ishvane/cpu.py
 .endc
 .end

@@ -4,6 +4,13 @@ drc off
 set cell $::env(CELL)
 gds read $cell.gds
 load $cell
+
+# Magic's hierarchical extraction misses part of the coupling between placed cells and the
+# wiring above them (300 of 7,350 fF in integrator1_core), so an assembly is flattened first
+if {[info exists ::env(FLATTEN)]} {
+    flatten ${cell}_flat
+    load ${cell}_flat
+}
 select top cell
 expand
 

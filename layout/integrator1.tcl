@@ -304,7 +304,8 @@ proc channel {ports} {
         if {$net in $ports || $net in {foldp foldn vctrl}} {
             pin $net metal4 [lindex $xs 0] $y
         }
-        set ::track($::current_cell,$net) [list [lindex $xs 0] $y]
+        set ::track($::current_cell,$net) [list [lindex $xs 0] $y [lindex $xs end] $half]
+        set ::stub_xs($::current_cell,$net) $xs
         set y [expr {$y + $half + 0.4}]
     }
     set ::channel_top($::current_cell) $y
@@ -739,7 +740,11 @@ set core_nets {
     topdn  cdn_top  topdn  {}
     botdn  cdn_bot  botdn  {}
     vss    vss      vss    vss
+    vcm    {}       vcm    vcm
 }
+
+set core_ports {ph_s ph_se ph_i ph_ie pos neg sigp sign refp refn vcm vcmi ibias ph_cm ph_cmb
+    outp outn vdd vss}
 
 proc rise {x y band_y column_x} {
     rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$band_y + 0.19}]
@@ -748,34 +753,44 @@ proc rise {x y band_y column_x} {
     via via3 $column_x $band_y
 }
 
+# instances named as in the schematic, so that the extracted nets read xota/foldp
+proc place_as {name cell x y} {
+    place $cell $x $y
+    identify $name
+}
+
 start integrator1_core
 set caps_y -20
-set column_right [expr {$bus_right + 2 + [llength $core_nets] / 4}]
+set net_count [expr {[llength $core_nets] / 4}]
+set column_right [expr {$bus_right + 2 + $net_count}]
 set leaf_x [expr {$column_right + 2.5}]
-place switches $leaf_x 0
+place_as xswitches switches $leaf_x 0
 set band_a [expr {$channel_top(switches) + 2}]
-set ota_y [expr {$band_a + 12 - [lindex $bbox(ota) 1]}]
-place ota $leaf_x $ota_y
+set ota_y [expr {$band_a + 0.8 * $net_count + 2 - [lindex $bbox(ota) 1]}]
+place_as xota ota $leaf_x $ota_y
 set band_b [expr {$ota_y + $channel_top(ota) + 2}]
-place caps1 0 $caps_y
+place_as xcaps caps1 0 $caps_y
 
 set index 0
 set index_a 0
 set index_b 0
 foreach {net caps_port switch_port ota_port} $core_nets {
     set x [expr {$column_right - $index * 1.0}]
-    lassign $bus($caps_port) layer y end
-    set y [expr {$y + $caps_y}]
-    if {$layer eq "metal5"} {
-        rect metal5 [expr {$end - 1}] [expr {$y - 0.8}] $x [expr {$y + 0.8}]
-        via via4 $x $y
-        via via3 $x $y
-    } else {
-        via via2 [expr {$end - 0.4}] $y
-        rect metal2 [expr {$end - 0.4}] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
-        via via2 $x $y
+    set ys {}
+    if {$caps_port ne ""} {
+        lassign $bus($caps_port) layer y end
+        set y [expr {$y + $caps_y}]
+        if {$layer eq "metal5"} {
+            rect metal5 [expr {$end - 1}] [expr {$y - 0.8}] $x [expr {$y + 0.8}]
+            via via4 $x $y
+            via via3 $x $y
+        } else {
+            via via2 [expr {$end - 0.4}] $y
+            rect metal2 [expr {$end - 0.4}] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+            via via2 $x $y
+        }
+        lappend ys $y
     }
-    set ys [list $y]
     if {$switch_port ne ""} {
         lassign $track(switches,$switch_port) track_x track_y
         set band_y [expr {$band_a + $index_a * 0.8}]
@@ -792,7 +807,54 @@ foreach {net caps_port switch_port ota_port} $core_nets {
     }
     set ys [lsort -real $ys]
     rect metal3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+
+    # the summing nodes keep their names in the extraction, for the loop-gain bench
+    if {$net in {sump sumn}} {
+        box [grid $x] [grid [lindex $ys end]] [grid $x] [grid [lindex $ys end]]
+        label $net c metal3
+    }
     incr index
+}
+
+# vdd: wide metal5 straps from the switches' supply track up to the OTA's,
+# each kept clear of the vias on both tracks
+lassign $track(switches,vdd) low_first low_y low_last
+lassign $track(ota,vdd) high_first high_y high_last
+set high_y [expr {$ota_y + $high_y}]
+set strap_left [expr {$leaf_x + max($low_first, $high_first) + 2}]
+set strap_right [expr {$leaf_x + min($low_last, $high_last) - 2}]
+proc near {x xs clearance} {
+    foreach other $xs {
+        if {abs($other - $x) < $clearance} { return 1 }
+    }
+    return 0
+}
+set vias [lmap via [concat $stub_xs(switches,vdd) $stub_xs(ota,vdd)] {expr {$leaf_x + $via}}]
+foreach share {0.1 0.4 0.7 1.0} {
+    set x [expr {$strap_left + $share * ($strap_right - $strap_left)}]
+    while {[near $x $vias 1.5]} {
+        set x [expr {$x - 0.5}]
+    }
+    rect metal5 [expr {$x - 1}] [expr {$low_y - 0.8}] [expr {$x + 1}] [expr {$high_y + 0.8}]
+    via via4 $x $low_y
+    via via4 $x $high_y
+}
+
+# ports at the right-hand ends of their tracks: the switches' at the edge of
+# the row, the OTA's at its own edge above the switches
+foreach port $core_ports {
+    if {[info exists track(switches,$port)]} {
+        set leaf switches
+        set leaf_y 0
+    } else {
+        set leaf ota
+        set leaf_y $ota_y
+    }
+    lassign $track($leaf,$port) first y last half
+    set y [expr {$leaf_y + $y}]
+    set edge [expr {$leaf_x + [lindex $bbox($leaf) 2] + 1}]
+    rect metal4 [expr {$leaf_x + $last}] [expr {$y - $half}] $edge [expr {$y + $half}]
+    pin $port metal4 [expr {$edge - 0.3}] $y
 }
 finish integrator1_core
 
