@@ -43,8 +43,10 @@ the output is unchanged. The divider's noise on gp - gn is 20 uV rms
 
 Integrator 1 (its OTA with CMFB, its switches and caps1) and the bias mirrors
 are drawn in Magic and simulated from their extracted netlists
-(capacitance only). caps1 is a common-centroid array of 7.76 um units inside
-a ring of dummies on vss.
+(capacitance only). The loop-gain bench takes integrator 1 from the
+extraction of the whole drawn cell, ``integrator1_core``; the other benches
+join the extractions of its three cells through ideal wires. caps1 is a
+common-centroid array of 7.76 um units inside a ring of dummies on vss.
 
 Interface
 ---------
@@ -142,9 +144,14 @@ Performance
 Every figure below comes from the ``.ci/run`` of 5cbb517 on a clean clone
 (2026-12-24), whose ``signoff run signoff/ishvane.toml`` runs every bench at
 the four corners, unless the table names another run. "Extracted" means that integrator 1's
-cells and the bias mirrors are simulated from Magic's extraction with
-parallel fingers merged (capacitance only) and the StrongARM, the guards,
-their reference, caps2 and integrator 2 from their schematics. "Model"
+ota, switches and caps1 and the bias mirrors are simulated from Magic's
+extraction of each cell on its own, with parallel fingers merged
+(capacitance only), joined by the ideal wires of ``spice/integrator.spice``.
+"Extracted core" means that integrator 1 is simulated from Magic's flat
+extraction of ``integrator1_core``, which includes the wiring between its
+cells. Either way integrator 2 uses the same extracted ota and switches, and
+the StrongARM, the guards, their reference and caps2 come from their
+schematics. "Model"
 figures come from ``ishvane/model.py`` with the parameters that the model
 bench measured on those netlists at the same corner. The noise figures are
 estimates, because ngspice has no periodic noise analysis and its devices
@@ -228,27 +235,35 @@ are silent in a transient.
    * - OTA phase margin, least of eight loops on their real loads
      - deg
      - >= 60
-     - 66.9
-     - 64.4
-     - 67.0
-     - 67.0
-     - extracted
+     - 70.0
+     - 66.8
+     - 69.9
+     - 70.1
+     - extracted core
+   * - OTA1 phase margin, least of its four loops
+     - deg
+     -
+     - 75.1
+     - 72.9
+     - 74.8
+     - 75.6
+     - extracted core
    * - CMFB phase margin
      - deg
      - >= 45
-     - 88.3
-     - 83.3
-     - 86.3
+     - 88.2
+     - 82.4
+     - 86.2
      - 90.1
-     - extracted
+     - extracted core
    * - OTA1 integrate crossover tau, loop-gain bench
      - ns
      -
-     - 2.71
-     - 2.38
-     - 3.22
-     - 2.40
-     - extracted
+     - 3.84
+     - 3.32
+     - 4.44
+     - 3.51
+     - extracted core
    * - OTA DC gain, least over +-1.1 VR
      - dB
      - >= 60
@@ -509,10 +524,28 @@ them and the refresh capacitors' plates. Every port is labelled on metal, and
 so are the OTA's nets ``foldp``, ``foldn`` and ``vctrl``. The large OTA devices have
 few, long fingers (up to 32 um), because every drawn finger is a device of
 its own in the extracted netlist.
-``signoff/integrator1.toml`` holds these cells to DRC (KLayout and Magic), LVS
-and the extracted phase-margin row, and plants one layout fault (a CI unit
-wired to the wrong side), which LVS catches. ``signoff/ishvane.toml`` gives the
-same cells their layouts, extracted with capacitance only.
+
+``integrator1_core`` is integrator 1 as drawn, 1,303 x 184 um. caps1 sits on
+the left, the switch row along the bottom and the OTA above it. Between caps1
+and the rows a column of metal3 risers, one per net, carries the summing
+nodes, the outputs, the eight plate nets, vss and vcm, and metal4 bands reach
+each leaf track from above at one of its own stubs. vdd joins the supply
+tracks of the switches and the OTA through four 2 um metal5 straps. Every
+port of integrator1 is labelled on a metal4 extension of its track at the
+right-hand edge of its row: ibias, ph_cm, ph_cmb, outp and outn at the OTA's
+edge, the others at the edge of the switch row.
+
+``signoff/integrator1.toml`` holds these five cells to DRC (KLayout and
+Magic) and LVS, integrator1_core against integrator1 of
+``spice/integrator.spice``, and plants one layout fault (a CI unit wired to
+the wrong side), which LVS catches. Each leaf cell is extracted by Magic on
+its own, capacitance only, with parallel fingers merged. integrator1_core is
+flattened before it is extracted, because Magic's hierarchical extraction
+leaves out part of the coupling between the placed cells and the wiring
+above them (7,050 against 7,347 fF); the leaves read 0.7 to 2.8% more when
+flattened too, which ``signoff/pending`` lists. The loop-gain bench simulates
+integrator 1 from the extraction of integrator1_core, and every other bench
+joins the extractions of its leaf cells through ideal wires.
 
 .. list-table::
    :header-rows: 1
@@ -542,20 +575,24 @@ same cells their layouts, extracted with capacitance only.
      - 49
      - clean
      - match
+   * - integrator1_core
+     - 239,190
+     - 7,347
+     - clean
+     - match
 
-Areas and wiring (the sum of the extracted capacitances) come from the build
-of b042abf, whose drawn cells are those of 5cbb517. In the ``.ci/run`` of
-5cbb517, ``signoff run signoff/integrator1.toml`` passed DRC, LVS and the
-extraction check for all four cells and caught its layout fault, and ended
-SIGNOFF OPEN, with the phase-margin row pending until the comparators, guards
-and caps2 are drawn.
-``integrator1_core`` places caps1,
-the switches and the OTA and draws the wires between them. It is drawn for the
-plot and the area only, and is not checked by signoff; its bounding box is
-1,301 x 182 um.
+Areas, wiring (the sum of the extracted capacitances), DRC and LVS come from
+``signoff run signoff/integrator1.toml`` in the ``.ci/run`` of c51e3e8, which
+also caught the layout fault. The wiring of integrator1_core exceeds the sum
+of its cells' flat extractions (5,686 fF) by 1,661 fF, the wiring between
+them and its coupling to the cells. That wiring puts sump beside sumn and
+outp beside outn in the column and the bands, 97 and 96 fF between them
+against 14 and 32 fF inside the cells, and sumn beside topsp (49 fF).
 
 .. image:: integrator1_layout.png
    :alt: Layout of integrator 1 with caps1 and the bias mirrors
+
+The plot is drawn by ``make layout_plot`` from the GDS of c51e3e8.
 
 Spectra and level
 -----------------
@@ -877,9 +914,9 @@ Measurement methods
    * - ``benches/startup.sp``
      - modulator from a 1 µs supply ramp with every node at 0 V, 64 clocks; 1 TΩ from every node to ground (``rshunt``) gives the nets between open switches a DC path while the supply is low
      - settle_clocks, wrong_decisions
-   * - ``benches/ota_loop.sp``
-     - loop gain of both OTAs loaded by the modulator's own switches, caps1, caps2, comparators and guards, each switch open or closed as in its phase: integrate, hold with the next stage sampling, and hold with the lightest load, differential and common mode
-     - pm_deg, cm_pm_deg
+   * - ``ishvane/loop_bench.py`` with ``benches/ota_loop.sp``
+     - loop gain of both OTAs loaded by the modulator's own switches, caps1, caps2, comparators and guards, each switch open or closed as in its phase: integrate, hold with the next stage sampling, and hold with the lightest load, differential and common mode. Integrator 1 comes from the extraction of integrator1_core with its input pair's gates moved onto nodes of their own, and each differential loop is broken at its OTA's input pair; 1 TΩ from every node to ground (``rshunt``)
+     - pm_deg, cm_pm_deg, tau_integrate_ota1_ns, tau_integrate_ota2_ns
    * - ``benches/ota_gain.sp``
      - DC gain of both OTAs with the bias cell, holding a switched-capacitor charge, over 0.11 V steps of a ±0.66 V (±1.1 VR) differential output
      - ota1_gain_db, ota2_gain_db, gain_db

@@ -8,7 +8,8 @@ run added R12 to R15, the review of the corner work added C4 to C7, and the
 model's own runs added C8 and C9. The review of the overrange guards, which
 the plan gained after the model and small-DC transistor runs, added R16 to
 R21. A review of the extracted first integrator, run on the CI's extracted
-netlists and waveforms, added C10 to C17. Each finding below gives the failing case, its
+netlists and waveforms, added C10 to C17, and the check of the drawn
+top cell added C18. Each finding below gives the failing case, its
 severity, the fix or the reason for none, what covers it, and its state in
 this revision.
 "Open" means the covering bench or model is not built yet, or the row or
@@ -46,9 +47,11 @@ StrongARM and caps2 from their schematics.
      - serious
      - pm_deg is the least over both OTAs in three configurations.
      - ``ota_loop`` bench, rows ota_phase_margin and cmfb_phase_margin.
-     - Built. Least margins on the extracted cells: 62.9 to 64.9 deg
-       differential and 79.5 to 86.6 deg common mode over the four corners,
-       also held by ``signoff/integrator1.toml``.
+     - Built. Least margins with integrator 1 from the extraction of
+       integrator1_core: 66.8 to 70.1 deg differential and 82.4 to 90.1 deg
+       common mode over the four corners (clean-clone ``.ci/run`` of
+       c51e3e8). The row of ``signoff/integrator1.toml`` waits for the
+       comparators, guards and caps2 to be drawn.
    * - R3
      - The DAC select arrived after its integrate phase had begun, because
        d_cosim's default 1 ns delay was not budgeted.
@@ -480,3 +483,11 @@ StrongARM and caps2 from their schematics.
        resolution 1.00, 1.41, 1.38 and 0.70 ns, kickback at most 0.029
        mV (``.ci/run`` of b042abf); the planted weak tail gives 2.33 ns
        at ss_hot.
+   * - C18
+     - integrator1_core had no port labels and vdd and vcm unwired, so it was
+       never extracted or matched.
+     - minor
+     - Ports labelled, both nets wired.
+     - DRC and LVS in ``signoff/integrator1.toml``; the loop-gain bench on its
+       extraction.
+     - Closed (``doc/failures.rst``).

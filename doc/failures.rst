@@ -1163,3 +1163,84 @@ Fix
    The patch edits the same unit in its new row. The row waits in
    ``signoff/pending`` for those cells to be drawn; the main configuration
    holds the same figure at every corner.
+
+Drawn integrator 1 never extracted or matched
+---------------------------------------------
+
+Symptom
+   ``integrator1_core``, the drawn first integrator (caps1, the switches
+   and the OTA with the wiring between them), had been drawn for the layout
+   plot and the area only. Named in ``signoff/integrator1.toml`` with
+   integrator1 as its schematic (``signoff run signoff/integrator1.toml
+   --only drc,lvs,pex`` on 48cfefe), it passed DRC, but LVS and extraction
+   stopped at its first port: no port of integrator1 had a label on a shape
+   of the top cell. vdd and vcm also ran unconnected between the OTA and the
+   switches. Every extracted figure, the phase margins included, joined the
+   extractions of ota, switches and caps1 through the ideal wires of
+   ``spice/integrator.spice``.
+
+Cause
+   The configuration of drawn cells listed the leaf cells only, so no check
+   read the top cell, and the script wired only the nets that caps1 shares
+   with the other two cells.
+
+Fix
+   Each port is labelled on a metal4 extension of its track at the
+   right-hand edge of the switch row or of the OTA. vcm joins the switches
+   and the OTA through the metal3 column and bands that the summing nodes
+   use, and vdd through four 2 um metal5 straps placed clear of the vias on
+   both supply tracks. The instances carry the schematic's names and the
+   summing nodes are labelled, so the extraction keeps sump, sumn and
+   xota/foldp. The cell passes DRC and LVS (229 devices, 19 ports).
+
+   Magic's hierarchical extraction of the cell reads 7,050 fF, its flat
+   extraction of the same GDS 7,347 fF, the figure that the sign-off
+   command's own extraction gives. The difference is coupling between the
+   placed cells and the wiring above them, so the cell is flattened before
+   it is extracted. The leaf cells read 0.7 to 2.8% more when flattened too,
+   and with such extractions the model bench at tt gave an input offset of
+   +0.406 mV against +0.367 mV and a DAC step asymmetry of 118 against
+   176 ppm (``signoff sim signoff/ishvane.toml model --corner tt`` on two
+   copies of 48cfefe). The leaves keep their hierarchical extraction for
+   now, and ``signoff/pending`` lists the difference.
+
+   The loop-gain bench is now ``ishvane/loop_bench.py``. It takes the
+   extraction of integrator1_core from the netlist that signoff supplies,
+   moves the gates of its input pair onto sump_gate and sumn_gate, and
+   breaks each OTA's loop there, integrator 2's at its OTA's input pins.
+   On the leaf cells this break gave margins within 0.25 deg of the earlier
+   break at the OTA's output pins in all eight loops (tt, the deck of the
+   earlier bench run outside CI with its break moved). One build's tt
+   transient then stopped on a time step too small in an a2 guard at p4e's
+   fall, and ran through with 1 Tohm from every node to ground, which the
+   start-up deck already has; a build that ran through without the shunt
+   gave the same margins within 0.02 deg.
+
+   The drawn wiring puts sump beside sumn and outp beside outn in the
+   column and the bands over a long run: 97 and 96 fF between them, against
+   14 and 32 fF inside the cells, and 49 fF from sumn to topsp. In the
+   clean-clone ``.ci/run`` of c51e3e8 OTA1's least margin is 72.9 to 75.6
+   deg over the corners, against 64.4 to 67.0 deg with ideal wires in that
+   of 5cbb517, and its integrate-phase crossover at tt is 41 MHz against
+   59 MHz (time constant 3.84 against 2.71 ns). The least margin of the two
+   OTAs is now OTA2's, 66.8 to 70.1 deg. The rows that join the cells
+   through ideal wires do not see that slower integrator, and
+   ``signoff/pending`` lists it.
+
+Agreement bench over its time-out on a slower host
+--------------------------------------------------
+
+Symptom
+   The clean-clone ``.ci/run`` of c51e3e8 failed: the agreement bench had
+   not finished within its 90 minutes at any corner. Its five transistor
+   runs took about 22 minutes each, after 8 minutes of block benches.
+
+Cause
+   That host ran every bench 1.6 to 2 times slower than the one of the
+   CI of 5cbb517, where a corner took about 60 minutes: the sine runs
+   printed 3,620 to 3,810 CPU-seconds against 1,807 to 1,993, and the
+   model bench at tt on an unchanged copy of 48cfefe 555 against 338. The
+   change of c51e3e8 reaches neither bench.
+
+Fix
+   The agreement bench's time-out is 150 minutes.

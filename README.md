@@ -49,11 +49,18 @@ met so far with their causes and fixes.
 ## Results
 
 Every row of the specification is judged at tt, ss_cold, ss_hot and ff_cold
-unless the table names a corner. "Extracted" means that integrator 1 (ota,
-switches, caps1) and the bias mirrors are simulated from Magic's extraction,
-with the comparators, guards and integrator 2 from their schematics. The
-states below, and the figures in the datasheet's Performance section, come
-from the clean-clone `.ci/run` of 5cbb517.
+unless the table names a corner. In the column "Judged on", "extracted"
+means that integrator 1's ota, switches and caps1 and the bias mirrors are
+simulated from Magic's extraction of each cell on its own (capacitance only),
+joined by the ideal wires of `spice/integrator.spice`, so the wiring between
+the cells of integrator 1 is left out. "Extracted core" means that
+integrator 1 is simulated from Magic's flat extraction of `integrator1_core`,
+the drawn cell with that wiring. Either way integrator 2 uses the same
+extracted ota and switches, and caps2, the comparators, the guards and their
+reference come from their schematics. `signoff/integrator1.toml` holds ota,
+switches, caps1, bias and integrator1_core to DRC and LVS. The states below,
+and the figures in the datasheet's Performance section, come from the
+clean-clone `.ci/run` of c51e3e8.
 
 | Row | What it holds | Limit | Corners | Judged on | State |
 |---|---|---|---|---|---|
@@ -67,8 +74,8 @@ from the clean-clone `.ci/run` of 5cbb517.
 | wrong_decisions_startup | the same over start-up | 0 | all four | extracted | met; no decision is judged at ss_hot (listed in `signoff/pending`) |
 | dac_select_lead | DAC select ahead of its integrate phase | ≥ 0 ns | all four | extracted | met |
 | startup | clocks to settle from a supply ramp | ≤ 32 | all four | extracted | met |
-| ota_phase_margin | OTA loop phase margin on its real loads | ≥ 60 deg | all four | extracted | met |
-| cmfb_phase_margin | CMFB loop phase margin | ≥ 45 deg | all four | extracted | met |
+| ota_phase_margin | OTA loop phase margin on its real loads | ≥ 60 deg | all four | extracted core | met |
+| cmfb_phase_margin | CMFB loop phase margin | ≥ 45 deg | all four | extracted core | met |
 | ota_gain | OTA DC gain over ±1.1 VR | ≥ 60 dB | all four | extracted | met |
 | dac_bottom_settle | DAC bottom plate within 10% of its move after p2 | ≤ 1.88 ns | all four | extracted | met |
 | comparator_offset | StrongARM offset sigma, 30 samples | ≤ 8 mV | tt | schematic | met |
@@ -142,7 +149,7 @@ make test    # builds, runs signoff run on both configurations, prints the CPU t
 | Target | Runs |
 |---|---|
 | `make startup`, `ota_loop`, `ota_gain`, `comparator`, `guard`, `logic`, `flow`, `model`, `agreement` | that bench at tt |
-| `make layout`, `make extracted` | the GDS of the drawn cells, and their extraction with parallel fingers merged (both part of `make build`) |
+| `make layout`, `make extracted` | the GDS of the drawn cells, and their extraction with parallel fingers merged, integrator1_core flattened first (both part of `make build`) |
 | `make crossings`, `dc_mismatch`, `integrator_mismatch` | the records outside CI (configurations in `benches/`) |
 | `make plots`, `transistor_spectrum`, `layout_plot` | `doc/sine_waveforms.png`, `doc/transistor_spectrum.png`, `doc/integrator1_layout.png` |
 | `make model_spectra`, `model_sweep`, `model_review` | the model's corner spectra, its level sweep (`BLOCKS=path/blocks.json` for a corner's blocks) and its residue and asymmetry review |
@@ -153,12 +160,12 @@ make test    # builds, runs signoff run on both configurations, prints the CPU t
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `ota`, `bias`, `strongarm`, `guard`, `guard_reference`, `switches`, `caps1`, `caps2` |
-| `spice/` | `integrator.spice` (both stages), `modulator.spice` and `logic.spice` (d_cosim and its bridges) |
+| `spice/` | `integrator.spice` (both stages, and integrator1_core, the schematic of the drawn integrator 1), `modulator.spice` and `logic.spice` (d_cosim and its bridges) |
 | `rtl/` | `ishvane_logic.sv` and the d_cosim wrapper `ishvane_cosim.v` |
 | `flow/` | the OpenROAD flow's configuration, SDC, scripts and the Verilator lint waiver |
 | `layout/` | `integrator1.tcl`, the Magic script that draws caps1, switches, ota, bias and integrator1_core, and `extract.tcl` |
 | `benches/` | ngspice benches, the logic's reset testbench, and the configurations of the records outside CI |
-| `ishvane/` | the model (`model.py`) and its block benches (`blocks.py`, `model_bench.py`), measurements, raw-file reader, the logic, flow, agreement and integrator benches, the residue check over random dies, the merge of extracted fingers and the CPU figure |
+| `ishvane/` | the model (`model.py`) and its block benches (`blocks.py`, `model_bench.py`), measurements, raw-file reader, the loop-gain, logic, flow, agreement and integrator benches, the residue check over random dies, the merge of extracted fingers and the CPU figure |
 | `scripts/` | plots and the CPU table |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | Python tests, and the planted faults in `tests/faults/` that signoff applies to a copy |
