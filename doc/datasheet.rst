@@ -146,7 +146,8 @@ Every figure below comes from the ``.ci/run`` of 5cbb517 on a clean clone
 the four corners, unless the table names another run. "Extracted" means that integrator 1's
 ota, switches and caps1 and the bias mirrors are simulated from Magic's
 extraction of each cell on its own, with parallel fingers merged
-(capacitance only), joined by the ideal wires of ``spice/integrator.spice``.
+(capacitance only), joined by the ideal wires of ``spice/integrator.spice``,
+so these figures leave out the wiring of integrator 1 as drawn.
 "Extracted core" means that integrator 1 is simulated from Magic's flat
 extraction of ``integrator1_core``, which includes the wiring between its
 cells. Either way integrator 2 uses the same extracted ota and switches, and
@@ -688,8 +689,9 @@ same ``.ci/run`` as the table above.
      - -0.039
      - -0.576
 
-The sndr row is met at every corner, and the stretch row at ss_cold alone
-(66.2 dB). Bin 17 is the lower at every corner, because the residue leak of
+The sndr row is met at the four corners with the leaf cells; it fails at
+ff, 1.7 V, 110 C with integrator 1 as drawn (``signoff/pending``). The
+stretch row is met at ss_cold alone (66.2 dB). Bin 17 is the lower at every corner, because the residue leak of
 integrator 1, (CS + CD)/(CI A), enters unshaped and its harmonics fall in
 band for a low tone; at ss_hot OTA1's least gain over ±1.1 VR, 60.4 dB, sets
 it. The agreement row is met at every corner, within 0.052% of full scale.

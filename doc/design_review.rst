@@ -491,3 +491,10 @@ StrongARM and caps2 from their schematics.
      - DRC and LVS in ``signoff/integrator1.toml``; the loop-gain bench on its
        extraction.
      - Closed (``doc/failures.rst``).
+   * - C19
+     - With integrator 1 as drawn the match and sndr rows fail at ff, 1.7 V,
+       110 C, yet the documents called both met.
+     - serious
+     - The documents limit both to the leaf cells.
+     - ``signoff/pending``
+     - Open (``doc/failures.rst``).

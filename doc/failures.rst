@@ -1244,3 +1244,35 @@ Cause
 
 Fix
    The agreement bench's time-out is 150 minutes.
+
+Match and sndr rows called met that fail with integrator 1 as drawn
+-------------------------------------------------------------------
+
+Symptom
+   The README called the match and sndr rows met, and the datasheet called
+   the sndr row met at every corner. A run of the modulator of
+   ``spice/modulator.spice`` with integrator 1 from the flat extraction of
+   integrator1_core, made outside the project's benches, fails both rows at
+   ff, 1.7 V, 110 C, and the same bench with the leaf cells meets them
+   there. Its figures are not given here, because no bench of the project
+   made them.
+
+Cause
+   Every bench but the loop-gain bench joins the extractions of ota,
+   switches and caps1 through the ideal wires of ``spice/integrator.spice``.
+   Besides sump beside sumn and outp beside outn, the wiring of
+   integrator1_core couples a plate of one side to a plate of the other
+   with nothing to match it on the other side: botsp to topsn 41 fF, botsn
+   to topdp 42 fF and botdp to topdn 62 fF, with sumn to topsp 49 fF, where
+   none reaches 1 fF in the switches' own extraction (Magic's flat
+   extraction by ``make extracted`` on 3348af9). The sampled charge and the
+   DAC charge then no longer scale together, so the modulator's gain falls,
+   and OTA1 is slower. The entry for ``drawn_wiring_unsimulated`` in
+   ``signoff/pending`` said that those rows read integrator 1 faster than
+   it is drawn, but not that they fail with it.
+
+Fix
+   Open. The README and the datasheet now call both rows met with the leaf
+   cells and failing at ff, 1.7 V, 110 C with integrator 1 as drawn, and
+   ``signoff/pending`` says so. The rows are not yet judged on
+   integrator1_core, and the wiring is not yet mended.

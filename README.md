@@ -67,7 +67,7 @@ clean-clone `.ci/run` of c51e3e8.
 | residue | peak held residue, -1 dBFS sine | ≤ 110% of VR | all four | extracted | met |
 | residue_typ | the same at the typical corner | ≤ 110% of VR | tt | extracted | met |
 | residue_small_dc | peak held residue at +0.7 mV DC | ≤ 110% of VR | tt | extracted | met |
-| match | sinc3 output against sinc3 input | ≤ 1.5% FS | all four | extracted | met |
+| match | sinc3 output against sinc3 input | ≤ 1.5% FS | all four | extracted | met with the leaf cells; fails at ff, 1.7 V, 110 C with integrator 1 as drawn (`signoff/pending`) |
 | match_typ | the same at the typical corner | ≤ 1.5% FS | tt | extracted | met |
 | power | power from every supply and reference | ≤ 8 mW | tt | extracted | met |
 | wrong_decisions | decisions against their comparators' inputs, sine | 0 | all four | extracted | met |
@@ -84,7 +84,7 @@ clean-clone `.ci/run` of c51e3e8.
 | guard_offset | guard offset sigma against 0.9 VR, 30 samples | ≤ 8 mV | tt | schematic | met |
 | guard_threshold | guard trip point | 0.85 to 0.95 VR | all four | schematic | met |
 | guard_resolve | guard decision, 1 mV past the trip point | ≤ 3.5 ns | all four | schematic | met |
-| sndr | SNDR at -1 dBFS, lower of bins 17 and 255 | ≥ 62 dB | all four | model | met |
+| sndr | SNDR at -1 dBFS, lower of bins 17 and 255 | ≥ 62 dB | all four | model | met with the leaf cells; fails at ff, 1.7 V, 110 C with integrator 1 as drawn (`signoff/pending`) |
 | sndr_stretch | the stretch SNDR, printed only | ≥ 66 dB | all four | model | met at ss_cold only (stretch, printed) |
 | agreement | model against transistors, five DC inputs | ≤ 0.5% FS | all four | model and extracted | met |
 | ota1_settling | integrator 1's output tail tau, switches included | ≤ 1.7 ns | all four | extracted | missed, pending |
