@@ -1263,8 +1263,8 @@ Cause
    Besides sump beside sumn and outp beside outn, the wiring of
    integrator1_core couples a plate of one side to a plate of the other
    with nothing to match it on the other side: botsp to topsn 41 fF, botsn
-   to topdp 42 fF and botdp to topdn 62 fF, with sumn to topsp 49 fF, where
-   none reaches 1 fF in the switches' own extraction (Magic's flat
+   to topdp 42 fF and botdp to topdn 62 fF, where none reaches 1 fF in
+   the switches' own extraction (Magic's flat
    extraction by ``make extracted`` on 3348af9). The sampled charge and the
    DAC charge then no longer scale together, so the modulator's gain falls,
    and OTA1 is slower. The entry for ``drawn_wiring_unsimulated`` in
